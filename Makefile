@@ -73,10 +73,18 @@ test: venv
 signoff:
 	signoff run $(CONFIG)
 
-# The pending list is printed whatever the verdict, then the verdict decides.
-check: all
-	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; \
+# Each stage prints its time. The pending list is printed whatever the verdict, then
+# the verdict decides.
+STAGE = t0=$$(date +%s); status=0; $(2) || status=$$?; \
+	echo "== stage $(1): $$(( $$(date +%s) - t0 )) s"; [ $$status -eq 0 ]
+
+check:
+	@$(call STAGE,environment,$(MAKE) --no-print-directory venv)
+	@$(call STAGE,layout and LEF,$(MAKE) --no-print-directory layout lef verilog)
+	@$(call STAGE,extraction,$(MAKE) --no-print-directory extract)
+	@$(call STAGE,pytest,$(PYTHON) -m pytest -q tests)
+	@t0=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+	  echo "== stage signoff: $$(( $$(date +%s) - t0 )) s"; \
 	  echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

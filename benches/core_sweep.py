@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,8 +24,10 @@ THRESHOLD_MIN = 0.1 * VDD
 THRESHOLD_MAX = 0.9 * VDD
 
 # Simulator set-up
-PDK_LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-SPICE_OPTIONS = "gmin=1e-15 method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-15"
+ROOT = Path(__file__).resolve().parent.parent
+PDK_LIBRARY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+               / "libs.tech" / "combined" / "sky130.lib.spice")
+SIGNOFF_CONFIG = ROOT / "signoff" / "nelvet.toml"
 CORNER_TEMPERATURES = {"tt": 25.0, "ss": -40.0, "sf": -40.0, "fs": -40.0}
 SWEEP_STEP = 0.001
 TRANSIENT_RAMP = 0.5
@@ -379,6 +382,18 @@ def parameterized_cell(schematic: Schematic) -> str:
     return "\n".join(lines) + "\n"
 
 
+def spice_options(config: Path = SIGNOFF_CONFIG) -> str:
+    """The simulator options of every project tool, from [spice] options of the sign-off configuration."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"cannot read the simulator options from {config}: {error}") from error
+    options = data.get("spice", {}).get("options")
+    if not isinstance(options, str) or not options.strip():
+        raise SweepError(f"{config} has no [spice] options")
+    return options
+
+
 def _deck_head(corner: str, temperature: float, options: str, title: str) -> list[str]:
     return [
         f"* {title}",
@@ -409,13 +424,14 @@ def _test_circuit(cell_file: Path, source: str) -> list[str]:
 
 
 def dc_deck(corner: str, temperature: float, cell_file: Path, sizings: list[dict[str, float]] | None,
-            options: str = SPICE_OPTIONS) -> str:
+            options: str | None = None) -> str:
     """One cell, one process, sizings in sequence.
 
     Without sizings the schematic is included unchanged. With sizings the cell file must be the
     parameterized copy, and every sizing after the first is set by alterparam and reset.
     The falling sweep starts at A = Vdd, where the cell has only one state, so no .nodeset is needed.
     """
+    options = spice_options() if options is None else options
     lines = _deck_head(corner, temperature, options, f"{CELL_NAME} DC threshold sweeps, {corner} at {temperature:g} C")
     if sizings:
         lines.append(f".param {_sizing_parameters(sizings[0])}")
@@ -435,11 +451,12 @@ def dc_deck(corner: str, temperature: float, cell_file: Path, sizings: list[dict
 
 
 def transient_deck(corner: str, temperature: float, cell_file: Path, sizings: list[dict[str, float]] | None,
-                   options: str = SPICE_OPTIONS, ramp: float = TRANSIENT_RAMP) -> str:
+                   options: str | None = None, ramp: float = TRANSIENT_RAMP) -> str:
     hold = TRANSIENT_HOLD
     step = ramp / TRANSIENT_POINTS_PER_RAMP
     stop = 2 * hold + 2 * ramp
     triangle = f"PWL(0 0 {hold:g} 0 {hold + ramp:g} {VDD:g} {hold + 2 * ramp:g} 0 {stop:g} 0)"
+    options = spice_options() if options is None else options
     lines = _deck_head(corner, temperature, options, f"{CELL_NAME} slow triangle, {corner} at {temperature:g} C")
     if sizings:
         lines.append(f".param {_sizing_parameters(sizings[0])}")
@@ -522,7 +539,7 @@ def _measure_corner(corner_text: str, method: str, schematic: Schematic, sizings
 
 
 def measure(schematic_path: Path, corners: list[str], run_dir: Path, sizings: list[dict[str, float]] | None = None,
-            methods: tuple[str, ...] = ("dc",), options: str = SPICE_OPTIONS, ramp: float = TRANSIENT_RAMP,
+            methods: tuple[str, ...] = ("dc",), options: str | None = None, ramp: float = TRANSIENT_RAMP,
             processes: int = MAX_PROCESSES) -> list[Measurement]:
     schematic = read_schematic(schematic_path)
     for sizing in sizings or [schematic.widths()]:

@@ -53,9 +53,16 @@ def read_cell_table(path):
         raise NetlistError(f"{path}: no [[cell]] entries")
     table = {}
     for entry in cells:
+        if not isinstance(entry, dict):
+            raise NetlistError(f"{path}: every cell entry must be a table, not {entry!r}")
         for key, kind in CELL_KEYS.items():
-            if not isinstance(entry.get(key), kind):
+            value = entry.get(key)
+            if not isinstance(value, kind) or isinstance(value, bool):
                 raise NetlistError(f"{path}: cell {entry.get('name', '?')} needs {key} as {kind.__name__}")
+        for key in ("inputs", "outputs"):
+            pins = entry.get(key, [])
+            if not isinstance(pins, list) or not all(isinstance(pin, str) for pin in pins):
+                raise NetlistError(f"{path}: cell {entry['name']} needs {key} as a list of pin names")
         unknown = set(entry) - set(CELL_KEYS) - {"outputs", "class", "sites", "threshold", "weights"}
         if unknown:
             raise NetlistError(f"{path}: cell {entry['name']} has unknown keys {sorted(unknown)}")
@@ -81,6 +88,8 @@ def _logical_lines(text):
 
 
 def _value(text, where):
+    if not text:
+        raise NetlistError(f"{where}: a parameter has no value")
     scale = {"u": 1.0, "n": 1e-3}
     suffix = text[-1].lower()
     number = text[:-1] if suffix in scale else text
@@ -100,9 +109,12 @@ def read_schematic(path, cell=None):
     if not first.startswith("*"):
         raise NetlistError(f"{path}: the first line must be a title comment")
     circuit = None
+    ended = False
     for line in _logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
+        if ended:
+            raise NetlistError(f"{path}: the schematic holds one subcircuit, but {line!r} follows its .ends")
         if keyword == ".subckt":
             if circuit is not None:
                 raise NetlistError(f"{path}: more than one .subckt")
@@ -112,16 +124,20 @@ def read_schematic(path, cell=None):
         elif keyword == ".ends":
             if circuit is None:
                 raise NetlistError(f"{path}: .ends before .subckt")
-            if cell is not None and circuit.name != cell:
-                raise NetlistError(f"{path}: holds {circuit.name}, not {cell}")
-            return circuit
+            ended = True
         elif keyword.startswith("x"):
             if circuit is None:
                 raise NetlistError(f"{path}: device {words[0]} outside .subckt")
+            if words[0] in circuit.devices:
+                raise NetlistError(f"{path}: device {words[0]} appears twice")
             circuit.devices[words[0]] = _device(words, f"{path}: {words[0]}")
         else:
             raise NetlistError(f"{path}: cannot read the line {line!r}")
-    raise NetlistError(f"{path}: no complete .subckt ... .ends")
+    if not ended:
+        raise NetlistError(f"{path}: no complete .subckt ... .ends")
+    if cell is not None and circuit.name != cell:
+        raise NetlistError(f"{path}: holds {circuit.name}, not {cell}")
+    return circuit
 
 
 def _device(words, where):

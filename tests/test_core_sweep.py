@@ -226,3 +226,28 @@ def test_ngspice_failure_raises(tmp_path):
     deck.write_text("* deck\n.end\n")
     with pytest.raises(cs.SweepError, match="exit status 1"):
         cs.run_ngspice(deck, tmp_path, ngspice=str(fake))
+
+
+# Simulator options come from the sign-off configuration
+
+def test_options_are_read_from_the_signoff_configuration():
+    assert "gmin=1e-15" in cs.spice_options()
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(cs.SweepError):
+        cs.spice_options(tmp_path / "absent.toml")
+
+
+def test_configuration_without_options_fails(tmp_path):
+    config = tmp_path / "nelvet.toml"
+    config.write_text('kind = "cells"\n[spice]\ninclude = []\n')
+    with pytest.raises(cs.SweepError):
+        cs.spice_options(config)
+
+
+def test_garbled_configuration_fails(tmp_path):
+    config = tmp_path / "nelvet.toml"
+    config.write_text("[spice\noptions = 'gmin=1e-15'\n")
+    with pytest.raises(cs.SweepError):
+        cs.spice_options(config)

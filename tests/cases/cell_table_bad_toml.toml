@@ -1,0 +1,3 @@
+[[cell]]
+name = "nelvet__inv_1
+function = "!A"

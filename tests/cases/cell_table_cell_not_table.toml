@@ -1,0 +1,1 @@
+cell = [1, 2]

@@ -1,0 +1,13 @@
+[[cell]]
+name = "nelvet__inv_1"
+function = "!A"
+inputs = ["A"]
+outputs = ["Y"]
+drive = 1
+
+[[cell]]
+name = "nelvet__inv_1"
+function = "!A"
+inputs = ["A"]
+outputs = ["Y"]
+drive = 2

@@ -1,0 +1,5 @@
+[[cell]]
+name = "nelvet__inv_1"
+function = "!A"
+inputs = ["A"]
+outputs = ["Y"]

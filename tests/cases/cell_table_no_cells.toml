@@ -1,0 +1,2 @@
+# a table with no [[cell]] entries
+title = "nelvet"

@@ -1,0 +1,4 @@
+* device without l
+.subckt pair A Y VPWR VGND VPB VNB
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42
+.ends

@@ -1,0 +1,3 @@
+* subcircuit that is never closed
+.subckt pair A Y VPWR VGND VPB VNB
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
