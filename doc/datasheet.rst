@@ -1,0 +1,170 @@
+nelvet datasheet
+================
+
+nelvet cells run from 0.5 V to 0.6 V on the 2.38 um ``nelvet7t`` row (``doc/template.rst``).
+Every logic cell switches through the Al-Sarawi Schmitt core, so every input has
+voltage hysteresis. The signed-off operating points are below. The skewed cold
+corners carry no Liberty yet, but logic and the static benches must hold there too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - temperature
+     - supply
+     - Liberty
+   * - tt
+     - tt
+     - 25 C
+     - 0.50 V
+     - ``lib/nelvet__tt_025C_0v50.lib`` (not built yet)
+   * - ss
+     - ss
+     - -40 C
+     - 0.50 V
+     - ``lib/nelvet__ss_n40C_0v50.lib`` (not built yet)
+   * - sf_n40
+     - sf
+     - -40 C
+     - 0.50 V
+     - none
+   * - fs_n40
+     - fs
+     - -40 C
+     - 0.50 V
+     - none
+
+Devices
+-------
+
+Every n device is ``sky130_fd_pr__nfet_01v8_lvt`` and every p device is
+``sky130_fd_pr__pfet_01v8``, all with L = 0.15 um. The smallest n device is 0.42 um
+wide, because nfet_01v8_lvt has no model bin below that width, although the rule deck
+allows 0.36 um of diffusion under areaid.standardc. Every simulation uses the models
+in ``libs.tech/combined/sky130.lib.spice`` and the options of ``[spice]`` in
+``signoff/nelvet.toml`` (gmin 1e-15 and gear integration with tight charge control).
+
+INV_1
+-----
+
+``nelvet__inv_1`` computes Y = !A through the six-transistor core of Fig. 1(c) of
+"Analysis of a Low Power Inverting CMOS Schmitt Trigger Operating in Weak Inversion".
+M1 and M2 form the input inverter, M3 and M4 drive the feedback node g from Y, and M5
+and M6 connect the inner nodes vmp and vmn to the rails under the control of g. The
+output is the core output itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - A
+     - input
+     - data
+   * - Y
+     - output
+     - !A, with hysteresis
+   * - VPWR, VGND
+     - supply
+     - rails
+   * - VPB, VNB
+     - body
+     - nwell and substrate
+
+.. list-table:: INV_1 device sizes (``cells/nelvet__inv_1.spice``)
+   :header-rows: 1
+
+   * - device
+     - type
+     - between
+     - gate
+     - W (um)
+   * - M1
+     - p
+     - vmp, Y
+     - A
+     - 0.65
+   * - M2
+     - n
+     - Y, vmn
+     - A
+     - 0.50
+   * - M3
+     - p
+     - vmp, g
+     - Y
+     - 0.42
+   * - M4
+     - n
+     - g, vmn
+     - Y
+     - 0.42
+   * - M5
+     - p
+     - VPWR, vmp
+     - g
+     - 0.42
+   * - M6
+     - n
+     - vmn, VGND
+     - g
+     - 0.42
+
+The core (M3 to M6) is kept at the smallest width. M1 and M2 were sized on all four
+corners, because the all-minimum cell passes tt and ss but not the skewed cold
+corners: there its V_down falls to 45.5 mV at sf -40 C and its V_up rises to 465.5 mV
+at fs -40 C. Widening M3 or M4 widens the hysteresis at fs and pushes V_up past the
+limit, and widening M5 or M6 gains at most 1 mV of margin. The chosen sizes leave
+8.5 mV of margin, at V_up at fs -40 C.
+
+The thresholds below are from DC sweeps of A in 1 mV steps on the schematic, with Y
+crossing 0.25 V interpolated, one cell per sweep. V_up is taken with A rising (the
+reference's V_HL) and V_down with A falling (V_LH). The limits are at least 50 mV of
+hysteresis, and both thresholds inside 50 mV to 450 mV.
+
+.. list-table:: INV_1 thresholds at 0.50 V, schematic
+   :header-rows: 1
+
+   * - corner
+     - V_up (mV)
+     - V_down (mV)
+     - V_up - V_down (mV)
+   * - tt, 25 C
+     - 411.4
+     - 220.8
+     - 190.7
+   * - ss, -40 C
+     - 357.3
+     - 203.8
+     - 153.6
+   * - sf, -40 C
+     - 219.8
+     - 69.5
+     - 150.3
+   * - fs, -40 C
+     - 441.5
+     - 349.2
+     - 92.3
+
+These figures come from
+``python3 benches/core_sweep.py cells/nelvet__inv_1.spice --corners tt ss sf fs --run-dir build/sizing/final``.
+A slow triangle on A (0.5 s ramps) at tt gives 411.8 mV and 220.6 mV, within 0.4 mV
+of the DC sweeps (the same command with ``--corners tt --method both``), and the
+``ngspice`` test in ``tests/test_core_sweep.py`` holds that agreement to 5 mV.
+The same rows on the extracted layout wait for the hysteresis bench.
+
+The layout is six sites wide, 2.76 um by 2.38 um, or 6.57 um2, against 3.75 um2 for
+the kit's sky130_fd_sc_hd__inv_1. The extra area holds four more devices and a
+diffusion break. M3 and M4 sit on their own strip, and the two vm nodes are joined on
+met1 tracks 1 and 5, so tracks 2 to 4 stay free over the cell. A is on li1 at column 4,
+track 3, and Y at column 2, track 4.
+
+TAP
+---
+
+``nelvet__tap_1`` is one site wide and ties the nwell to VPWR and the substrate to
+VGND. Its ports VPB and VNB are the same nets as VPWR and VGND. Logic cells have no
+taps of their own, so the block flow places TAP to keep every cell within 15 um of a
+tap of each well.
