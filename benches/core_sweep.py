@@ -423,6 +423,15 @@ def _test_circuit(cell_file: Path, source: str) -> list[str]:
     ]
 
 
+def _deck_start(corner, temperature, options, cell_file, sizings, source, title) -> list[str]:
+    options = spice_options() if options is None else options
+    lines = _deck_head(corner, temperature, options, title)
+    if sizings:
+        lines.append(f".param {_sizing_parameters(sizings[0])}")
+    lines += _test_circuit(cell_file, source)
+    return lines + [".control", "set wr_singlescale"]
+
+
 def dc_deck(corner: str, temperature: float, cell_file: Path, sizings: list[dict[str, float]] | None,
             options: str | None = None) -> str:
     """One cell, one process, sizings in sequence.
@@ -431,12 +440,8 @@ def dc_deck(corner: str, temperature: float, cell_file: Path, sizings: list[dict
     parameterized copy, and every sizing after the first is set by alterparam and reset.
     The falling sweep starts at A = Vdd, where the cell has only one state, so no .nodeset is needed.
     """
-    options = spice_options() if options is None else options
-    lines = _deck_head(corner, temperature, options, f"{CELL_NAME} DC threshold sweeps, {corner} at {temperature:g} C")
-    if sizings:
-        lines.append(f".param {_sizing_parameters(sizings[0])}")
-    lines += _test_circuit(cell_file, "0")
-    lines += [".control", "set wr_singlescale"]
+    lines = _deck_start(corner, temperature, options, cell_file, sizings, "0",
+                        f"{CELL_NAME} DC threshold sweeps, {corner} at {temperature:g} C")
     for index in range(len(sizings) if sizings else 1):
         if index > 0:
             lines += _alter_lines(sizings[index])
@@ -456,12 +461,8 @@ def transient_deck(corner: str, temperature: float, cell_file: Path, sizings: li
     step = ramp / TRANSIENT_POINTS_PER_RAMP
     stop = 2 * hold + 2 * ramp
     triangle = f"PWL(0 0 {hold:g} 0 {hold + ramp:g} {VDD:g} {hold + 2 * ramp:g} 0 {stop:g} 0)"
-    options = spice_options() if options is None else options
-    lines = _deck_head(corner, temperature, options, f"{CELL_NAME} slow triangle, {corner} at {temperature:g} C")
-    if sizings:
-        lines.append(f".param {_sizing_parameters(sizings[0])}")
-    lines += _test_circuit(cell_file, triangle)
-    lines += [".control", "set wr_singlescale"]
+    lines = _deck_start(corner, temperature, options, cell_file, sizings, triangle,
+                        f"{CELL_NAME} slow triangle, {corner} at {temperature:g} C")
     for index in range(len(sizings) if sizings else 1):
         if index > 0:
             lines += _alter_lines(sizings[index])

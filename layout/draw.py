@@ -52,16 +52,17 @@ class CellLayout:
     def label(self, text, layer, purpose, x, y):
         self.design.append(Text(xy=[x, y], layer=[layer, purpose], text=text))
 
-    def pin(self, net, x, y, layer="li1"):
-        """A pin square with its label; li1 pins must sit on the row's pin grid."""
-        if layer == "li1":
-            column, row = tp.check_pin_center(x, y)
-            if not 0 <= column < self.sites:
-                raise ValueError(f"{self.name}: pin {net} lies outside the cell")
+    def pin(self, net, column, row):
+        """An li1 pin square with its label, at an li1 column and met1 track of the routing grid."""
+        if not 0 <= column < self.sites or row not in tp.PIN_ROWS:
+            raise ValueError(f"{self.name}: pin {net} at column {column}, track {row} is off the pin grid")
+        x, y = (int(value) for value in self.grid[column, row])
+        tp.check_pin_center(x, y)
         half = tp.PIN_SIZE // 2
-        self.rect(layer, x - half, y - half, x + half, y + half, purpose="pin")
-        self.label(net, layer, "label", x, y)
+        self.rect("li1", x - half, y - half, x + half, y + half, purpose="pin")
+        self.label(net, "li1", "label", x, y)
         self.ports.append(net)
+        return x, y
 
     # Row background
     def rails(self):
@@ -94,6 +95,16 @@ class CellLayout:
         self.rect("nsdm", 0, -tp.WELL_OVERHANG, self.width, tp.NSDM_TOP)
         self.rect("psdm", 0, tp.PSDM_BOTTOM, self.width, self.height + tp.WELL_OVERHANG)
         self.rect("lvtn", 0, -tp.WELL_OVERHANG, self.width, tp.NWELL_EDGE)
+
+    def finish(self, logic=True):
+        """Row background: implants of a logic cell, wells, rails, body labels and marker."""
+        if logic:
+            self.logic_implants()
+        self.wells()
+        self.rails()
+        self.body_labels()
+        self.marker()
+        return self
 
     def marker(self):
         self.rect("areaid", 0, 0, self.width, self.height, purpose="standardc")

@@ -28,7 +28,12 @@ A_PAD_TO_Y = tp.rule("li_space") + tp.rule("li_width")
 N_CONTACT_Y = tp.met1_track_y(1)
 P_CONTACT_Y = tp.met1_track_y(5)
 PAD_Y = tp.met1_track_y(3)
-A_PAD_Y = PAD_Y - 80
+# The A pad's li1 runs vertically, so the pad drops by its li.5 overlap to clear the Y channel.
+A_PAD_Y = PAD_Y - tp.rule("li_over_licon_one_way")
+# Gate pitch between M5/M6 and M1/M2 when they share a width, and the g pad's shift to
+# the left of its gate, which keep the g and A pads poly.2 apart.
+SAME_WIDTH_SPAN = 520
+G_PAD_SHIFT = 60
 G_CHANNEL_Y = tp.met1_track_y(2)
 Y_CHANNEL_Y = tp.met1_track_y(4)
 
@@ -53,7 +58,7 @@ def device_widths(schematic):
 def slots(widths):
     same_strip = widths["XM1"] == widths["XM5"] and widths["XM2"] == widths["XM6"]
     # A width step between M5/M6 and M1/M2 must sit poly.7 away from both gates.
-    span = 520 if same_strip else 2 * (tp.rule("diff_past_gate") + tp.rule("poly_width") // 2)
+    span = SAME_WIDTH_SPAN if same_strip else 2 * (tp.rule("diff_past_gate") + tp.rule("poly_width") // 2)
     a_pad = tp.li_column_x(A_PAD_COLUMN)
     s6_min = a_pad + A_PAD_TO_Y - CONTACT_TO_GATE
     x0 = max(SIDE, s6_min - (2 * CONTACT_TO_GATE + 2 * STRIP_END + STRIP_GAP + CONTACT_TO_GATE + span))
@@ -119,7 +124,7 @@ def build(schematic):
     # Poly pads: licon with 0.05 um of poly beside it and 0.08 um above and below
     pad_x = tp.rule("poly_over_licon")
     pad_y = tp.rule("poly_over_licon_one_way")
-    g_pad = s[4] - 60
+    g_pad = s[4] - G_PAD_SHIFT
     pads = {"Y": (s[2], PAD_Y), "g": (g_pad, PAD_Y), "A": (a_pad, A_PAD_Y)}
     for net, (x, y) in pads.items():
         x0 = x - half_contact - pad_x
@@ -167,14 +172,9 @@ def build(schematic):
     cell.track_wire(1, s[2], s[5])
     cell.track_wire(5, s[2], s[5])
 
-    cell.pin("A", a_pad, PAD_Y)
-    cell.pin("Y", tp.li_column_x(2), Y_CHANNEL_Y)
-    cell.logic_implants()
-    cell.wells()
-    cell.rails()
-    cell.body_labels()
-    cell.marker()
-    return cell
+    cell.pin("A", A_PAD_COLUMN, 3)
+    cell.pin("Y", 2, 4)
+    return cell.finish()
 
 
 if __name__ == "__main__":

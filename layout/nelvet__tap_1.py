@@ -56,11 +56,7 @@ def build():
     cell.rect("li1", center - li_half, licon_y - half - tp.rule("li_over_licon_one_way"),
               center + li_half, cell.height)
 
-    cell.wells()
-    cell.rails()
-    cell.body_labels()
-    cell.marker()
-    return cell
+    return cell.finish(logic=False)
 
 
 if __name__ == "__main__":

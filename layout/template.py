@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, RoutingGrid
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 
 # Database unit is 1 nm; every coordinate handed to laygo2 is an integer in nm.
 DBU_PER_UM = 1000
@@ -187,6 +187,13 @@ def _layer_mapping(layer):
     mapping = CircularMapping(elements=np.empty(1, dtype=object), dtype=object)
     mapping.elements[0] = list(layer)
     return mapping
+
+
+def placement_grid():
+    """Cell origins: one site across, one row up."""
+    sites = OneDimGrid(name="sites", scope=[0, SITE_WIDTH], elements=[0])
+    rows = OneDimGrid(name="rows", scope=[0, ROW_HEIGHT], elements=[0])
+    return PlacementGrid(name=SITE_NAME, vgrid=sites, hgrid=rows)
 
 
 def routing_grid(via_template=None):

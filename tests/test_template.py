@@ -107,3 +107,16 @@ def test_layers_are_distinct():
 def test_cell_width():
     assert tp.cell_width(1) == 460
     assert tp.cell_width(6) == 2760
+
+
+# laygo2 grids
+
+def test_placement_grid_steps_by_site_and_row():
+    grid = tp.placement_grid()
+    assert list(grid[3, 1]) == [3 * tp.SITE_WIDTH, tp.ROW_HEIGHT]
+    assert list(grid.mn([2 * tp.SITE_WIDTH, 0])) == [2, 0]
+
+
+def test_routing_grid_puts_pins_on_columns_and_tracks():
+    grid = tp.routing_grid()
+    assert list(grid[4, 3]) == [tp.li_column_x(4), tp.met1_track_y(3)]
