@@ -155,6 +155,55 @@ of the DC sweeps (the same command with ``--corners tt --method both``), and the
 ``ngspice`` test in ``tests/test_core_sweep.py`` holds that agreement to 5 mV.
 The same rows on the extracted layout wait for the hysteresis bench.
 
+Speed
+~~~~~
+
+The core starts every output edge through a diode-connected M5 or M6, so INV_1 is
+slow, and the cold corners are slower still by three orders of magnitude. Every time
+axis at a corner is therefore set from a step response measured there. The table
+gives INV_1 unloaded, on its extracted layout, with 1 ns input edges. Delay runs from
+the input's 50% point to Y crossing 0.25 V, and the transition from 10% to 90% of
+the swing.
+
+.. list-table:: INV_1 step response, unloaded, extracted
+   :header-rows: 1
+
+   * - corner
+     - Y rise delay
+     - Y rise transition
+     - Y fall delay
+     - Y fall transition
+   * - tt
+     - 2.62 us
+     - 4.8 us
+     - 9.61 us
+     - 7.84 us
+   * - ss
+     - 7.55 ms
+     - 9.24 ms
+     - 14.3 ms
+     - 14.8 ms
+   * - sf_n40
+     - 6.43 ms
+     - 1.29 ms
+     - 67.5 us
+     - 367 us
+   * - fs_n40
+     - 10.1 us
+     - 55.1 us
+     - 630 us
+     - 150 us
+
+These come from
+``python3 char/step_probe.py nelvet__inv_1 --corners tt ss sf_n40 fs_n40 --run-dir build/probe/inv_1``.
+At sf_n40 the falling edge drops quickly to about 0.35 V and then creeps down before
+it snaps to ground, so its transition is longer than its delay. The slowest edge at
+the corners without Liberty, Y rising at sf_n40, sets the ``step_ns`` of INV_1 in
+``signoff/nelvet.toml`` to ten times its delay (65 ms).
+
+Layout
+~~~~~~
+
 The layout is six sites wide, 2.76 um by 2.38 um, or 6.57 um2, against 3.75 um2 for
 the kit's sky130_fd_sc_hd__inv_1. The extra area holds four more devices and a
 diffusion break. M3 and M4 sit on their own strip, and the two vm nodes are joined on
