@@ -58,7 +58,9 @@ First review
      - fails a check
      - Every time axis at a corner comes from a measured step response there.
      - ``char/step_probe.py`` measures the step response at each corner, and the
-       ``step_ns`` of INV_1 at the skewed corners is set from it. The characteriser,
+       ``step_ns`` of INV_1 at the skewed corners is set from it. Its ``ngspice`` tests
+       hold the tt falling delay to a half-step rerun (1%) and to ngspice's own
+       ``.meas`` in a separate deck (2%). The characteriser,
        the supply bench and the speed-cost figure are not built yet.
    * - R6
      - With only gmin added, ngspice's step control idles at nanoamp currents and

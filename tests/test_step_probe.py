@@ -1,3 +1,6 @@
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -211,14 +214,20 @@ def test_unloaded_deck_has_no_load():
 
 # ngspice
 
-@pytest.mark.ngspice
-def test_tt_fall_delay_holds_at_half_the_time_step(tmp_path):
+@pytest.fixture(scope="module")
+def tt_probe(tmp_path_factory):
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing; run 'make extract' in {ROOT} first")
     cell = sp.read_cell("nelvet__inv_1", NETLIST)
     corner = sp.read_corners()["tt"]
     options = sp.read_options()
-    edges = sp.probe_corner(cell, corner, tmp_path / "probe", options, 0.0)
+    edges = sp.probe_corner(cell, corner, tmp_path_factory.mktemp("probe"), options, 0.0)
+    return cell, corner, options, edges
+
+
+@pytest.mark.ngspice
+def test_tt_fall_delay_holds_at_half_the_time_step(tt_probe, tmp_path):
+    cell, corner, options, edges = tt_probe
     assert [sp.problems(edge) for edge in edges] == [[], []]
     fall = next(edge for edge in edges if edge.figures.direction == "fall")
 
@@ -228,3 +237,39 @@ def test_tt_fall_delay_holds_at_half_the_time_step(tmp_path):
     finer = sp.simulate(cell, corner, stops, tmp_path / "half_step", options, 0.0, points=2 * sp.POINTS)
     assert finer[fall.input_edge].direction == "fall"
     assert finer[fall.input_edge].delay == pytest.approx(fall.figures.delay, rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_tt_fall_delay_matches_an_ngspice_measure(tt_probe, tmp_path):
+    # Second estimate: a deck of our own, with the delay taken by ngspice's .meas between
+    # A rising through 0.25 V and Y falling through 0.25 V, so neither the probe's deck
+    # writer nor its crossing code takes part.
+    cell, corner, options, edges = tt_probe
+    fall = next(edge for edge in edges if edge.figures.direction == "fall")
+    assert fall.input_edge == "rise"
+
+    ports = " ".join(port.lower() for port in cell.ports)
+    deck = "\n".join([
+        "* INV_1 falling delay by .meas",
+        f".lib {sp.PDK_LIBRARY} tt",
+        f".option {options}",
+        ".temp 25",
+        f".include {NETLIST}",
+        "vvpwr vpwr 0 0.5", "vvpb vpb 0 0.5", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
+        "va a 0 pwl(0 0 20n 0 21n 0.5)",
+        f"xdut {ports} nelvet__inv_1",
+        ".control",
+        "tran 20n 100u 0 20n",
+        "meas tran delay trig v(a) val=0.25 rise=1 targ v(y) val=0.25 fall=1",
+        "print delay",
+        ".endc",
+        ".end",
+        "",
+    ])
+    (tmp_path / "meas.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "meas.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stdout[-2000:]
+    found = re.search(r"^delay\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+    assert found, "ngspice printed no delay"
+    assert fall.figures.delay == pytest.approx(float(found.group(1)), rel=0.02)
