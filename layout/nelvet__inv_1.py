@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # The two vm contacts are joined on met1 tracks 1 (vmn) and 5 (vmp). Below the
 # poly pads li1 carries g from the left contact column to the g pad, above them it
 # carries Y from the right contact column to the Y pad, so the two never cross.
+# Diffusion contact to gate centre; licon.11 needs 215 nm
 CONTACT_TO_GATE = 240
 STRIP_END = tp.rule("licon_size") // 2 + tp.rule("diff_over_licon_one_way")
 STRIP_GAP = tp.rule("diff_space")
