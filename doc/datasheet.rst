@@ -217,3 +217,34 @@ TAP
 VGND. Its ports VPB and VNB are the same nets as VPWR and VGND. Logic cells have no
 taps of their own, so the block flow places TAP to keep every cell within 15 um of a
 tap of each well.
+
+Build
+-----
+
+``make check`` prints the time of each stage. The times below are from ``.ci/run`` on
+a clean clone, held to two cores with ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - time (s)
+     - budget (s)
+   * - environment
+     - 32
+     - 120
+   * - layout, LEF
+     - 12
+     - 180 (with extraction)
+   * - extraction
+     - 2
+     -
+   * - pytest
+     - 66
+     - 240
+   * - signoff run
+     - 17
+     - 1,320
+   * - whole run
+     - 130
+     - 2,700
