@@ -7,6 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/nelvet.toml
+CELLINFO = cd $(CURDIR)/layout && $(CURDIR)/$(PYTHON) cellinfo.py
 
 CELLS := nelvet__inv_1 nelvet__tap_1
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -43,9 +44,9 @@ build/lef/nelvet__site.lef: layout/site_lef.py layout/template.py $(VENV)/.done
 
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	@mkdir -p $(@D) build/magic/$*
-	cd build/magic/$* && CELL=$* GDS=$(CURDIR)/$< OUT=$(CURDIR)/$@.raw SITE=nelvet7t HEIGHT_UM=2.38 \
-	  WIDTH_UM=$$(cd $(CURDIR)/layout && $(CURDIR)/$(PYTHON) cellinfo.py $* width_um) \
-	  LEF_CLASS="$$(cd $(CURDIR)/layout && $(CURDIR)/$(PYTHON) cellinfo.py $* lef_class)" \
+	cd build/magic/$* && CELL=$* GDS=$(CURDIR)/$< OUT=$(CURDIR)/$@.raw \
+	  SITE=$$($(CELLINFO) $* site) HEIGHT_UM=$$($(CELLINFO) $* height_um) \
+	  WIDTH_UM=$$($(CELLINFO) $* width_um) LEF_CLASS="$$($(CELLINFO) $* lef_class)" \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl > magic.out 2>&1 \
 	  || { cat magic.out; exit 1; }
 	test -s $@.raw

@@ -1,4 +1,4 @@
-"""Prints one field of the cell table for the Makefile (sites, class or width in um)."""
+"""Prints one field of a cell for the Makefile: width_um, height_um, site or lef_class."""
 
 import sys
 from pathlib import Path
@@ -11,6 +11,10 @@ cell, field = sys.argv[1], sys.argv[2]
 entry = table[cell]
 if field == "width_um":
     print(f"{tp.cell_width(entry['sites']) / tp.DBU_PER_UM:.3f}")
+elif field == "height_um":
+    print(f"{tp.ROW_HEIGHT / tp.DBU_PER_UM:.3f}")
+elif field == "site":
+    print(tp.SITE_NAME)
 elif field == "lef_class":
     print("CORE WELLTAP" if entry.get("class") == "welltap" else "CORE")
 else:
