@@ -17,6 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import schematic as schematic_reader  # noqa: E402
+
 # Limits
 VDD = 0.50
 HYSTERESIS_MIN = 0.050
@@ -116,66 +119,26 @@ def _join_continuations(text: str) -> list[str]:
 
 
 def _parse_value(text: str, where: str) -> float:
-    # Widths are plain numbers in um because the PDK library sets the scale.
     if not re.fullmatch(r"[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?", text.strip()):
         raise SweepError(f"{where}: cannot read the value {text!r}")
     return float(text)
 
 
 def parse_schematic(text: str, path: Path) -> Schematic:
-    lines = _join_continuations(text)
-    if not lines or not lines[0].startswith("*"):
-        raise SweepError(f"{path}: the first line must be a title comment starting with '*'")
-
-    header = None
-    body: list[str] = []
-    end_seen = False
-    for number, line in enumerate(lines, start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if header is not None:
-                raise SweepError(f"{path}:{number}: more than one .subckt")
-            header = words[1:]
-        elif keyword == ".ends":
-            end_seen = True
-        elif header is not None and not end_seen:
-            body.append(f"{number}\t{line}")
-
-    if header is None or not end_seen:
-        raise SweepError(f"{path}: no complete .subckt {CELL_NAME} ... .ends block")
-    if header[0] != CELL_NAME or tuple(header[1:]) != CELL_PORTS:
-        raise SweepError(f"{path}: expected '.subckt {CELL_NAME} {' '.join(CELL_PORTS)}', found '.subckt {' '.join(header)}'")
-
-    devices: dict[str, Device] = {}
-    for entry in body:
-        number, line = entry.split("\t", 1)
-        where = f"{path}:{number}"
-        words = line.split()
-        if len(words) < 6 or not words[0].upper().startswith("X"):
-            raise SweepError(f"{where}: not a subcircuit device line: {line!r}")
-        name = words[0].upper()
-        if name not in DEVICES or name in devices:
-            raise SweepError(f"{where}: unexpected or repeated device {words[0]}")
-        model = words[5]
-        if model not in (N_MODEL, P_MODEL):
-            raise SweepError(f"{where}: unknown model {model}")
-        parameters = {}
-        for word in words[6:]:
-            if "=" not in word:
-                raise SweepError(f"{where}: cannot read {word!r}")
-            key, value = word.split("=", 1)
-            parameters[key.lower()] = _parse_value(value, where)
-        if set(parameters) != {"w", "l"}:
-            raise SweepError(f"{where}: expected exactly w= and l=, found {sorted(parameters)}")
-        devices[name] = Device(name, tuple(words[1:5]), model, parameters["w"], parameters["l"])
-
-    missing = [name for name in DEVICES if name not in devices]
-    if missing:
-        raise SweepError(f"{path}: missing devices {', '.join(missing)}")
-    return Schematic(path, tuple(lines), devices)
+    try:
+        circuit = schematic_reader.parse_schematic(text, path)
+    except schematic_reader.NetlistError as error:
+        raise SweepError(str(error)) from error
+    if circuit.name != CELL_NAME or tuple(circuit.ports) != CELL_PORTS:
+        raise SweepError(f"{path}: expected '.subckt {CELL_NAME} {' '.join(CELL_PORTS)}', "
+                         f"found '.subckt {circuit.name} {' '.join(circuit.ports)}'")
+    names = {name.upper(): device for name, device in circuit.devices.items()}
+    if set(names) != set(DEVICES):
+        raise SweepError(f"{path}: expected the devices {', '.join(DEVICES)}, found {', '.join(sorted(names))}")
+    devices = {name: Device(name, (device.drain, device.gate, device.source, device.bulk), device.model,
+                            device.width, device.length)
+               for name, device in names.items()}
+    return Schematic(path, tuple(_join_continuations(text)), devices)
 
 
 def read_schematic(path: Path) -> Schematic:

@@ -105,6 +105,10 @@ def read_schematic(path, cell=None):
         text = path.read_text()
     except FileNotFoundError:
         raise NetlistError(f"{path}: no such schematic") from None
+    return parse_schematic(text, path, cell)
+
+
+def parse_schematic(text, path, cell=None):
     first = text.splitlines()[0] if text else ""
     if not first.startswith("*"):
         raise NetlistError(f"{path}: the first line must be a title comment")
