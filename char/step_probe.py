@@ -19,6 +19,7 @@ if str(ROOT / "benches") not in sys.path:
     sys.path.insert(0, str(ROOT / "benches"))
 
 import core_sweep  # noqa: E402
+import schematic as schematic_reader  # noqa: E402
 
 # Set-up
 SIGNOFF_CONFIG = core_sweep.SIGNOFF_CONFIG
@@ -120,13 +121,7 @@ def parse_capacitance(text: str) -> float:
 # Cell
 
 def subckt_ports(text: str, cell: str, source: str) -> tuple[str, ...]:
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    for line in lines:
+    for line in schematic_reader.logical_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return tuple(words[2:])
@@ -135,17 +130,16 @@ def subckt_ports(text: str, cell: str, source: str) -> tuple[str, ...]:
 
 def cell_pins(cell: str, table: Path = CELL_TABLE) -> tuple[str, str]:
     try:
-        data = tomllib.loads(Path(table).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        entry = schematic_reader.read_cell_table(table).get(cell)
+    except schematic_reader.NetlistError as error:
         raise ProbeError(f"cannot read the cell table {table}: {error}") from error
-    for entry in data.get("cell", []):
-        if entry.get("name") == cell:
-            inputs, outputs = entry.get("inputs", []), entry.get("outputs", [])
-            if len(inputs) != 1 or len(outputs) != 1:
-                raise ProbeError(f"{cell} has inputs {inputs} and outputs {outputs}; "
-                                 "the probe drives cells with one input and one output")
-            return inputs[0], outputs[0]
-    raise ProbeError(f"{table} has no cell {cell}")
+    if entry is None:
+        raise ProbeError(f"{table} has no cell {cell}")
+    inputs, outputs = entry["inputs"], entry.get("outputs", [])
+    if len(inputs) != 1 or len(outputs) != 1:
+        raise ProbeError(f"{cell} has inputs {inputs} and outputs {outputs}; "
+                         "the probe drives cells with one input and one output")
+    return inputs[0], outputs[0]
 
 
 def read_cell(name: str, netlist: Path | None = None, table: Path = CELL_TABLE) -> Cell:

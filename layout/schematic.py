@@ -72,7 +72,8 @@ def read_cell_table(path):
     return table
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Lines with continuations joined, comments and blank lines dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -114,7 +115,7 @@ def parse_schematic(text, path, cell=None):
         raise NetlistError(f"{path}: the first line must be a title comment")
     circuit = None
     ended = False
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if ended:
