@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/nelvet.toml
-CELLINFO = cd $(CURDIR)/layout && $(CURDIR)/$(PYTHON) cellinfo.py
+CELLINFO = $(PYTHON) -m layout.cellinfo
 
 CELLS := nelvet__inv_1 nelvet__tap_1
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -32,21 +32,22 @@ $(VENV)/.done: requirements.txt
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/template.py layout/draw.py layout/schematic.py cells/%.spice cells/cells.toml $(VENV)/.done
+build/gds/%.gds: layout/%.py layout/template.py layout/draw.py nelvet/cells.py cells/%.spice cells/cells.toml $(VENV)/.done
 	@mkdir -p $(@D)
-	cd layout && ../$(PYTHON) $*.py ../$@
+	$(PYTHON) -m layout.$* $@
 
 lef: $(LEF)
 
 build/lef/nelvet__site.lef: layout/site_lef.py layout/template.py $(VENV)/.done
 	@mkdir -p $(@D)
-	cd layout && ../$(PYTHON) site_lef.py ../$@
+	$(PYTHON) -m layout.site_lef $@
 
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	@mkdir -p $(@D) build/magic/$*
-	cd build/magic/$* && CELL=$* GDS=$(CURDIR)/$< OUT=$(CURDIR)/$@.raw \
-	  SITE=$$($(CELLINFO) $* site) HEIGHT_UM=$$($(CELLINFO) $* height_um) \
-	  WIDTH_UM=$$($(CELLINFO) $* width_um) LEF_CLASS="$$($(CELLINFO) $* lef_class)" \
+	site=$$($(CELLINFO) $* site) && height=$$($(CELLINFO) $* height_um) && \
+	  width=$$($(CELLINFO) $* width_um) && lef_class=$$($(CELLINFO) $* lef_class) && \
+	  cd build/magic/$* && CELL=$* GDS=$(CURDIR)/$< OUT=$(CURDIR)/$@.raw \
+	  SITE=$$site HEIGHT_UM=$$height WIDTH_UM=$$width LEF_CLASS="$$lef_class" \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl > magic.out 2>&1 \
 	  || { cat magic.out; exit 1; }
 	test -s $@.raw
@@ -56,8 +57,8 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 
 verilog: $(VERILOG)
 
-$(VERILOG) &: char/verilog_model.py cells/cells.toml layout/schematic.py $(VENV)/.done
-	$(PYTHON) char/verilog_model.py cells/cells.toml build/verilog
+$(VERILOG) &: char/verilog_model.py cells/cells.toml nelvet/cells.py $(VENV)/.done
+	$(PYTHON) -m char.verilog_model cells/cells.toml build/verilog
 
 extract: $(EXTRACTED)
 

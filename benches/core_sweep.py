@@ -6,19 +6,17 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import os
 import re
-import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
-import schematic as schematic_reader  # noqa: E402
+from nelvet import cells as schematic_reader
+from nelvet.config import ConfigError, spice_options
+from nelvet.ngspice import PDK_LIBRARY, NgspiceError, read_table, run_ngspice
 
 # Limits
 VDD = 0.50
@@ -27,10 +25,6 @@ THRESHOLD_MIN = 0.1 * VDD
 THRESHOLD_MAX = 0.9 * VDD
 
 # Simulator set-up
-ROOT = Path(__file__).resolve().parent.parent
-PDK_LIBRARY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-               / "libs.tech" / "combined" / "sky130.lib.spice")
-SIGNOFF_CONFIG = ROOT / "signoff" / "nelvet.toml"
 CORNER_TEMPERATURES = {"tt": 25.0, "ss": -40.0, "sf": -40.0, "fs": -40.0}
 SWEEP_STEP = 0.001
 TRANSIENT_RAMP = 0.5
@@ -288,47 +282,12 @@ def worst_over_corners(results: list[Thresholds]) -> Worst:
 
 # ngspice output
 
-def parse_table(text: str, columns: int, source: str) -> np.ndarray:
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != columns:
-            raise SweepError(f"{source}:{number}: expected {columns} numbers, found {line!r}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError as error:
-            raise SweepError(f"{source}:{number}: cannot parse {line!r}") from error
-        if not all(math.isfinite(value) for value in row):
-            raise SweepError(f"{source}:{number}: value is not finite: {line!r}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise SweepError(f"{source}: fewer than two data rows")
-    return np.array(rows)
-
-
-def read_table(path: Path, columns: int) -> np.ndarray:
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SweepError(f"cannot read simulator output {path}: {error}") from error
-    return parse_table(text, columns, str(path))
-
-
 def check_dc_table(table: np.ndarray, start: float, stop: float, step: float, source: str) -> None:
     expected = round(abs(stop - start) / step) + 1
     if len(table) != expected:
         raise SweepError(f"{source}: {len(table)} points, expected {expected}")
     if abs(table[0, 0] - start) > step / 2 or abs(table[-1, 0] - stop) > step / 2:
         raise SweepError(f"{source}: sweep runs from {table[0, 0]} to {table[-1, 0]}, expected {start} to {stop}")
-
-
-def check_log(text: str, source: str) -> None:
-    for line in text.splitlines():
-        stripped = line.strip().lower()
-        if stripped.startswith("error") or "simulation(s) aborted" in stripped or "timestep too small" in stripped:
-            raise SweepError(f"{source}: ngspice reported: {line.strip()}")
 
 
 # Decks
@@ -343,18 +302,6 @@ def parameterized_cell(schematic: Schematic) -> str:
             line = re.sub(r"\bw\s*=\s*\S+", f"w={{w_{name.lower()}}}", line, flags=re.IGNORECASE)
         lines.append(line)
     return "\n".join(lines) + "\n"
-
-
-def spice_options(config: Path = SIGNOFF_CONFIG) -> str:
-    """The simulator options of every project tool, from [spice] options of the sign-off configuration."""
-    try:
-        data = tomllib.loads(Path(config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SweepError(f"cannot read the simulator options from {config}: {error}") from error
-    options = data.get("spice", {}).get("options")
-    if not isinstance(options, str) or not options.strip():
-        raise SweepError(f"{config} has no [spice] options")
-    return options
 
 
 def _deck_head(corner: str, temperature: float, options: str, title: str) -> list[str]:
@@ -438,22 +385,6 @@ def transient_deck(corner: str, temperature: float, cell_file: Path, sizings: li
 
 
 # Runner
-
-def run_ngspice(deck: Path, folder: Path, ngspice: str = "ngspice") -> None:
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log = folder / "ngspice.log"
-    try:
-        with open(log, "w") as stream:
-            completed = subprocess.run([ngspice, "-b", deck.name], cwd=folder, stdout=stream,
-                                       stderr=subprocess.STDOUT, env=environment)
-    except OSError as error:
-        raise SweepError(f"cannot start {ngspice}: {error}") from error
-    text = log.read_text(errors="replace")
-    if completed.returncode != 0:
-        tail = "\n".join(text.splitlines()[-10:])
-        raise SweepError(f"ngspice failed on {deck} with exit status {completed.returncode}:\n{tail}")
-    check_log(text, str(log))
-
 
 def _corner_temperature(text: str) -> tuple[str, float]:
     if "@" in text:
@@ -602,7 +533,7 @@ def main(argv: list[str] | None = None) -> int:
         methods = ("dc", "transient") if args.method == "both" else (args.method,)
         measurements = measure(args.schematic, args.corners, args.run_dir, sizings or None, methods,
                                ramp=args.ramp, processes=args.processes)
-    except SweepError as error:
+    except (SweepError, NgspiceError, ConfigError) as error:
         print(f"core_sweep: error: {error}", file=sys.stderr)
         return 2
 

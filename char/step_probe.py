@@ -4,28 +4,21 @@
 from __future__ import annotations
 
 import argparse
-import math
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT / "benches") not in sys.path:
-    sys.path.insert(0, str(ROOT / "benches"))
-
-import core_sweep  # noqa: E402
-import schematic as schematic_reader  # noqa: E402
+from nelvet import cells as schematic_reader
+from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners as _read_corners, spice_options
+from nelvet.ngspice import PDK_LIBRARY, NgspiceError, parse_table, run_ngspice
 
 # Set-up
-SIGNOFF_CONFIG = core_sweep.SIGNOFF_CONFIG
 CELL_TABLE = ROOT / "cells" / "cells.toml"
 EXTRACTED = ROOT / "build" / "extracted"
-PDK_LIBRARY = core_sweep.PDK_LIBRARY
 SUPPLY_PORTS = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
 MAX_PROCESSES = 4
 
@@ -48,14 +41,6 @@ EDGES = ("rise", "fall")
 
 class ProbeError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temperature: float
 
 
 @dataclass(frozen=True)
@@ -88,25 +73,15 @@ class Edge:
 
 def read_corners(config: Path = SIGNOFF_CONFIG) -> dict[str, Corner]:
     try:
-        data = tomllib.loads(Path(config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ProbeError(f"cannot read the corners from {config}: {error}") from error
-    corners = {}
-    for table in data.get("corner", []):
-        try:
-            corner = Corner(str(table["name"]), str(table["process"]), float(table["vdd"]), float(table["temp"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise ProbeError(f"{config}: corner {table.get('name', '?')} needs name, process, vdd and temp") from error
-        corners[corner.name] = corner
-    if not corners:
-        raise ProbeError(f"{config} has no [[corner]] tables")
-    return corners
+        return _read_corners(config)
+    except ConfigError as error:
+        raise ProbeError(str(error)) from error
 
 
 def read_options(config: Path = SIGNOFF_CONFIG) -> str:
     try:
-        return core_sweep.spice_options(Path(config))
-    except core_sweep.SweepError as error:
+        return spice_options(Path(config))
+    except ConfigError as error:
         raise ProbeError(str(error)) from error
 
 
@@ -248,10 +223,9 @@ def next_stop(stop: float) -> float | None:
 
 def parse_waveform(text: str, source: str) -> np.ndarray:
     try:
-        table = core_sweep.parse_table(text, 3, source)
-    except core_sweep.SweepError as error:
+        return parse_table(text, 3, source)
+    except NgspiceError as error:
         raise ProbeError(str(error)) from error
-    return table
 
 
 def read_waveform(path: Path) -> np.ndarray:
@@ -319,8 +293,8 @@ def simulate(cell: Cell, corner: Corner, stops: dict[str, float], folder: Path, 
     deck = folder / "deck.spice"
     deck.write_text(step_deck(cell, corner, stops, options, load, points))
     try:
-        core_sweep.run_ngspice(deck, folder)
-    except core_sweep.SweepError as error:
+        run_ngspice(deck, folder)
+    except NgspiceError as error:
         raise ProbeError(f"{corner.name}: {error}") from error
 
     figures = {}

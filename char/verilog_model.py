@@ -2,11 +2,9 @@
 
 import argparse
 import re
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
-from schematic import NetlistError, read_cell_table  # noqa: E402
+from nelvet.cells import NetlistError, read_cell_table
 
 OPERATORS = re.compile(r"^[A-D!&|^() ]+$")
 

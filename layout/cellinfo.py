@@ -3,8 +3,8 @@
 import sys
 from pathlib import Path
 
-import template as tp
-from schematic import read_cell_table
+from layout import template as tp
+from nelvet.cells import read_cell_table
 
 table = read_cell_table(Path(__file__).resolve().parent.parent / "cells" / "cells.toml")
 cell, field = sys.argv[1], sys.argv[2]

@@ -7,7 +7,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect, Text
 
-import template as tp
+from layout import template as tp
 
 
 class CellLayout:

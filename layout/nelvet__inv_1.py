@@ -3,9 +3,9 @@
 import argparse
 from pathlib import Path
 
-import template as tp
-from draw import CellLayout
-from schematic import read_schematic
+from layout import template as tp
+from layout.draw import CellLayout
+from nelvet.cells import read_schematic
 
 NAME = "nelvet__inv_1"
 SITES = 6

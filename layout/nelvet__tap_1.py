@@ -2,8 +2,8 @@
 
 import sys
 
-import template as tp
-from draw import CellLayout
+from layout import template as tp
+from layout.draw import CellLayout
 
 NAME = "nelvet__tap_1"
 TAP_WIDTH = tp.rule("licon_size")

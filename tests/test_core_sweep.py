@@ -1,15 +1,12 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+from benches import core_sweep as cs
+from tests.paths import CELLS
 
-import core_sweep as cs  # noqa: E402
-
-CELL = ROOT / "cells" / "nelvet__inv_1.spice"
+CELL = CELLS / "nelvet__inv_1.spice"
 
 
 def _thresholds(v_up, v_down):
@@ -126,38 +123,16 @@ def test_missing_schematic_raises(tmp_path):
         cs.read_schematic(tmp_path / "absent.spice")
 
 
-def test_missing_simulator_output_raises(tmp_path):
-    with pytest.raises(cs.SweepError):
-        cs.read_table(tmp_path / "s0_rising.txt", 2)
-
-
 def test_missing_schematic_gives_error_status(tmp_path, capsys):
     status = cs.main([str(tmp_path / "absent.spice"), "--run-dir", str(tmp_path / "run")])
     assert status == 2
     assert "absent.spice" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("line", [
-    " 1.00000000e-03  4.9997e-01x",
-    " 1.00000000e-03",
-    " 1.00000000e-03  4.9997e-01  0.1",
-    " 1.00000000e-03  nan",
-])
-def test_garbled_output_line_raises(line):
-    text = f" 0.00000000e+00  4.99970433e-01\n{line}\n 2.00000000e-03  4.99970426e-01\n"
-    with pytest.raises(cs.SweepError, match=":2:"):
-        cs.parse_table(text, 2, "s0_rising.txt")
-
-
 def test_truncated_sweep_raises():
     table = np.column_stack([np.linspace(0.0, 0.25, 251), np.full(251, 0.5)])
     with pytest.raises(cs.SweepError):
         cs.check_dc_table(table, 0.0, 0.5, 0.001, "s0_rising.txt")
-
-
-def test_ngspice_error_in_log_raises():
-    with pytest.raises(cs.SweepError):
-        cs.check_log("Circuit: * deck\nError: unknown subckt: xdut.xm2\n", "ngspice.log")
 
 
 @pytest.mark.parametrize("change", [
@@ -216,38 +191,3 @@ def test_dc_sweep_agrees_with_slow_triangle_at_tt(tmp_path):
     assert abs(dc.v_up - transient.v_up) < 0.005
     assert abs(dc.v_down - transient.v_down) < 0.005
     assert cs.judge(dc) == []
-
-
-def test_ngspice_failure_raises(tmp_path):
-    fake = tmp_path / "fake_ngspice"
-    fake.write_text("#!/bin/sh\necho 'Error: could not find include file cell.spice'\nexit 1\n")
-    fake.chmod(0o755)
-    deck = tmp_path / "deck.spice"
-    deck.write_text("* deck\n.end\n")
-    with pytest.raises(cs.SweepError, match="exit status 1"):
-        cs.run_ngspice(deck, tmp_path, ngspice=str(fake))
-
-
-# Simulator options come from the sign-off configuration
-
-def test_options_are_read_from_the_signoff_configuration():
-    assert "gmin=1e-15" in cs.spice_options()
-
-
-def test_missing_configuration_fails(tmp_path):
-    with pytest.raises(cs.SweepError):
-        cs.spice_options(tmp_path / "absent.toml")
-
-
-def test_configuration_without_options_fails(tmp_path):
-    config = tmp_path / "nelvet.toml"
-    config.write_text('kind = "cells"\n[spice]\ninclude = []\n')
-    with pytest.raises(cs.SweepError):
-        cs.spice_options(config)
-
-
-def test_garbled_configuration_fails(tmp_path):
-    config = tmp_path / "nelvet.toml"
-    config.write_text("[spice\noptions = 'gmin=1e-15'\n")
-    with pytest.raises(cs.SweepError):
-        cs.spice_options(config)

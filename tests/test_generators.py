@@ -2,10 +2,10 @@ import gdstk
 import numpy as np
 import pytest
 
-from paths import CASES, CELLS
-import nelvet__inv_1 as inv
-import nelvet__tap_1 as tap
-import template as tp
+from layout import nelvet__inv_1 as inv
+from layout import nelvet__tap_1 as tap
+from layout import template as tp
+from tests.paths import CASES, CELLS
 
 INV_SCHEMATIC = CELLS / "nelvet__inv_1.spice"
 REAL_WIDTHS = {"XM1": 650, "XM2": 500, "XM3": 420, "XM4": 420, "XM5": 420, "XM6": 420}

@@ -1,7 +1,7 @@
 import pytest
 
-from paths import CASES, CELLS
-from schematic import NetlistError, read_cell_table, read_schematic
+from nelvet.cells import NetlistError, read_cell_table, read_schematic
+from tests.paths import CASES, CELLS
 
 
 # Cell table

@@ -7,11 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "char"))
-
-import step_probe as sp  # noqa: E402
+from char import step_probe as sp
+from tests.paths import CASES, ROOT
 
 VDD = 0.5
 NETLIST = ROOT / "build" / "extracted" / "nelvet__inv_1.spice"

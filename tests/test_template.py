@@ -1,7 +1,6 @@
 import pytest
 
-import paths  # noqa: F401
-import template as tp
+from layout import template as tp
 
 
 # Manufacturing grid

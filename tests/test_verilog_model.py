@@ -1,8 +1,8 @@
 import pytest
 
-from paths import CASES, CELLS
-from schematic import NetlistError, read_cell_table
-from verilog_model import model
+from char.verilog_model import model
+from nelvet.cells import NetlistError, read_cell_table
+from tests.paths import CASES, CELLS
 
 
 def _entry(function, inputs=("A",), outputs=("Y",)):

@@ -1,0 +1,70 @@
+"""Running ngspice in batch mode on the SKY130 combined models, and reading what it writes."""
+
+from __future__ import annotations
+
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+PDK_LIBRARY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+               / "libs.tech" / "combined" / "sky130.lib.spice")
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def parse_table(text: str, columns: int, source: str) -> np.ndarray:
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != columns:
+            raise NgspiceError(f"{source}:{number}: expected {columns} numbers, found {line!r}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError as error:
+            raise NgspiceError(f"{source}:{number}: cannot parse {line!r}") from error
+        if not all(math.isfinite(value) for value in row):
+            raise NgspiceError(f"{source}:{number}: value is not finite: {line!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise NgspiceError(f"{source}: fewer than two data rows")
+    return np.array(rows)
+
+
+def read_table(path: Path, columns: int) -> np.ndarray:
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NgspiceError(f"cannot read simulator output {path}: {error}") from error
+    return parse_table(text, columns, str(path))
+
+
+def check_log(text: str, source: str) -> None:
+    for line in text.splitlines():
+        stripped = line.strip().lower()
+        if stripped.startswith("error") or "simulation(s) aborted" in stripped or "timestep too small" in stripped:
+            raise NgspiceError(f"{source}: ngspice reported: {line.strip()}")
+
+
+def run_ngspice(deck: Path, folder: Path, ngspice: str = "ngspice") -> str:
+    """Runs one deck in its folder with one thread and returns the log; a failure or an error line raises."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    log = Path(folder) / "ngspice.log"
+    try:
+        with open(log, "w") as stream:
+            completed = subprocess.run([ngspice, "-b", Path(deck).name], cwd=folder, stdout=stream,
+                                       stderr=subprocess.STDOUT, env=environment)
+    except OSError as error:
+        raise NgspiceError(f"cannot start {ngspice}: {error}") from error
+    text = log.read_text(errors="replace")
+    if completed.returncode != 0:
+        tail = "\n".join(text.splitlines()[-10:])
+        raise NgspiceError(f"ngspice failed on {deck} with exit status {completed.returncode}:\n{tail}")
+    check_log(text, str(log))
+    return text
