@@ -67,6 +67,7 @@ class Edge:
     figures: Figures
     stop: float
     tries: int
+    load: float = 0.0
 
 
 # Configuration
@@ -247,12 +248,14 @@ def _node(port: str) -> str:
     return port.lower()
 
 
-def step_deck(cell: Cell, corner: Corner, stops: dict[str, float], options: str, load: float,
-              points: int = POINTS) -> str:
+def step_deck(cell: Cell, corner: Corner, stops: dict[tuple[str, int], float], options: str,
+              loads: tuple[float, ...], points: int = POINTS) -> str:
+    """Both input edges at every load in one deck; stops holds the stop time of each (edge, load index)."""
     vdd = corner.vdd
     pin_in, pin_out = _node(cell.input), _node(cell.output)
+    label = ", ".join(f"{load:g}" for load in loads)
     lines = [
-        f"* {cell.name} step response, {corner.name} ({corner.process}, {corner.temperature:g} C), {load:g} F on {cell.output}",
+        f"* {cell.name} step response, {corner.name} ({corner.process}, {corner.temperature:g} C), {label} F on {cell.output}",
         f".lib {PDK_LIBRARY} {corner.process}",
         f".option {options}",
         f".temp {corner.temperature:g}",
@@ -264,72 +267,76 @@ def step_deck(cell: Cell, corner: Corner, stops: dict[str, float], options: str,
     lines += [
         f"Vin {pin_in} 0 PWL(0 {{a_from}} {STEP_START:g} {{a_from}} {STEP_START + STEP_EDGE:g} {{a_to}})",
         f"Xdut {' '.join(_node(port) for port in cell.ports)} {cell.name}",
+        f"Cload {pin_out} 0 {loads[0]:g}",
     ]
-    if load > 0:
-        lines.append(f"Cload {pin_out} 0 {load:g}")
 
-    # Both edges run in turn, so each gets its own stop time. TSTEP also caps the internal
+    # The edges run in turn, so each gets its own stop time. TSTEP also caps the internal
     # step, because a very small TSTEP under a long stop time makes ngspice crawl.
     lines += [".control", "set wr_singlescale"]
     for edge in EDGES:
         if edge == "fall":
             lines += [f"alterparam a_from={vdd:g}", "alterparam a_to=0", "reset"]
-        step = stops[edge] / points
-        lines += [
-            f"tran {step:.6g} {stops[edge]:.6g} 0 {step:.6g}",
-            f"wrdata {edge}.txt v({pin_in}) v({pin_out})",
-        ]
+        for index, load in enumerate(loads):
+            step = stops[edge, index] / points
+            lines += [
+                f"alter cload = {load:g}",
+                f"tran {step:.6g} {stops[edge, index]:.6g} 0 {step:.6g}",
+                f"wrdata {edge}_{index}.txt v({pin_in}) v({pin_out})",
+            ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # Runner
 
-def simulate(cell: Cell, corner: Corner, stops: dict[str, float], folder: Path, options: str, load: float,
-             points: int = POINTS) -> dict[str, Figures]:
+def simulate(cell: Cell, corner: Corner, stops: dict[tuple[str, int], float], folder: Path, options: str,
+             loads: tuple[float, ...], points: int = POINTS) -> dict[tuple[str, int], Figures]:
     folder.mkdir(parents=True, exist_ok=True)
-    for edge in EDGES:
-        (folder / f"{edge}.txt").unlink(missing_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
     deck = folder / "deck.spice"
-    deck.write_text(step_deck(cell, corner, stops, options, load, points))
+    deck.write_text(step_deck(cell, corner, stops, options, loads, points))
     try:
         run_ngspice(deck, folder)
     except NgspiceError as error:
         raise ProbeError(f"{corner.name}: {error}") from error
 
     figures = {}
-    for edge in EDGES:
-        path = folder / f"{edge}.txt"
+    for key in stops:
+        path = folder / f"{key[0]}_{key[1]}.txt"
         table = read_waveform(path)
-        check_window(table, stops[edge], str(path))
+        check_window(table, stops[key], str(path))
         try:
-            figures[edge] = edge_figures(table[:, 0], table[:, 1], table[:, 2], corner.vdd)
+            figures[key] = edge_figures(table[:, 0], table[:, 1], table[:, 2], corner.vdd)
         except ProbeError as error:
             raise ProbeError(f"{path}: {error}") from error
     return figures
 
 
-def probe_corner(cell: Cell, corner: Corner, folder: Path, options: str, load: float) -> list[Edge]:
-    stops = {edge: FIRST_STOP for edge in EDGES}
-    tries = {edge: 0 for edge in EDGES}
+def probe_corner(cell: Cell, corner: Corner, folder: Path, options: str, loads: tuple[float, ...]) -> list[Edge]:
+    """Grows each edge's stop time tenfold until the edge is complete, all loads in one deck per try."""
+    keys = [(edge, index) for edge in EDGES for index in range(len(loads))]
+    stops = {key: FIRST_STOP for key in keys}
+    tries = {key: 0 for key in keys}
     for _ in range(MAX_TRIES):
-        figures = simulate(cell, corner, stops, folder, options, load)
-        for edge in EDGES:
-            tries[edge] += 1
-        pending = [edge for edge in EDGES if not complete(figures[edge])]
-        grown = {edge: next_stop(stops[edge]) for edge in pending}
+        figures = simulate(cell, corner, stops, folder, options, loads)
+        for key in keys:
+            tries[key] += 1
+        pending = [key for key in keys if not complete(figures[key])]
+        grown = {key: next_stop(stops[key]) for key in pending}
         if not pending or any(stop is None for stop in grown.values()):
             break
         stops.update(grown)
-    return [Edge(corner.name, edge, figures[edge], stops[edge], tries[edge]) for edge in EDGES]
+    return [Edge(corner.name, edge, figures[edge, index], stops[edge, index], tries[edge, index], loads[index])
+            for edge, index in keys]
 
 
-def probe(cell: Cell, corners: list[Corner], run_dir: Path, options: str, load: float) -> list[Edge]:
+def probe(cell: Cell, corners: list[Corner], run_dir: Path, options: str, loads: tuple[float, ...],
+          processes: int = MAX_PROCESSES) -> list[Edge]:
     run_dir = Path(run_dir)
-    label = f"{load * 1e15:g}f"
-    workers = max(1, min(MAX_PROCESSES, len(corners)))
+    workers = max(1, min(processes, len(corners)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(probe_corner, cell, corner, run_dir / f"{corner.name}_{label}", options, load)
+        futures = [pool.submit(probe_corner, cell, corner, run_dir / corner.name, options, loads)
                    for corner in corners]
         results = [future.result() for future in futures]
     return [edge for group in results for edge in group]
@@ -346,16 +353,16 @@ def format_time(seconds: float | None) -> str:
     return f"{seconds / 1e-12:.3g} ps"
 
 
-def format_table(cell: Cell, edges: list[Edge], load: float) -> str:
-    header = ("corner", "edge", "delay", "transition", "stop", "result")
+def format_table(cell: Cell, edges: list[Edge]) -> str:
+    header = ("corner", "load", "edge", "delay", "transition", "stop", "result")
     rows = [header]
     for edge in edges:
         direction = edge.figures.direction or "?"
         found = problems(edge)
-        rows.append((edge.corner, f"{cell.output} {direction}", format_time(edge.figures.delay),
+        rows.append((edge.corner, f"{edge.load * 1e15:g} fF", f"{cell.output} {direction}", format_time(edge.figures.delay),
                      format_time(edge.figures.transition), f"{edge.stop:g} s", "; ".join(found) or "ok"))
     widths = [max(len(row[i]) for row in rows) for i in range(len(header))]
-    lines = [f"{cell.name}, {load * 1e15:g} fF on {cell.output}, delay from the input's 50 % point, transition 10-90 %"]
+    lines = [f"{cell.name}, delay from the input's 50 % point, transition 10-90 %"]
     lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
 
     worst = slowest(edges)
@@ -363,6 +370,7 @@ def format_table(cell: Cell, edges: list[Edge], load: float) -> str:
         lines.append(f"slowest edge over these corners: {NO_NUMBER}")
     else:
         lines.append(f"slowest edge over these corners: {cell.output} {worst.figures.direction} at {worst.corner}, "
+                     f"{worst.load * 1e15:g} fF, "
                      f"{format_time(worst.figures.delay)} (step_ns at ten times that: {worst.figures.delay * 1e10:.3g})")
     return "\n".join(lines)
 
@@ -374,13 +382,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("cell", help="cell name, e.g. nelvet__inv_1")
     parser.add_argument("--corners", nargs="+", default=["tt"], help="corner names from the [[corner]] tables")
     parser.add_argument("--run-dir", type=Path, required=True, help="folder for decks and simulator output")
-    parser.add_argument("--load", default="0", help="capacitance on the output, e.g. 2f (default 0)")
+    parser.add_argument("--load", nargs="+", default=["0"], help="capacitances on the output, e.g. 2f 50f (default 0)")
     parser.add_argument("--netlist", type=Path, help="extracted netlist (default build/extracted/<cell>.spice)")
     parser.add_argument("--config", type=Path, default=SIGNOFF_CONFIG, help="sign-off configuration")
     args = parser.parse_args(argv)
 
     try:
-        load = parse_capacitance(args.load)
+        loads = tuple(parse_capacitance(text) for text in args.load)
         known = read_corners(args.config)
         unknown = [name for name in args.corners if name not in known]
         if unknown:
@@ -389,12 +397,12 @@ def main(argv: list[str] | None = None) -> int:
         options = read_options(args.config)
         if not PDK_LIBRARY.is_file():
             raise ProbeError(f"model library {PDK_LIBRARY} is missing")
-        edges = probe(cell, [known[name] for name in args.corners], args.run_dir, options, load)
+        edges = probe(cell, [known[name] for name in args.corners], args.run_dir, options, loads)
     except ProbeError as error:
         print(f"step_probe: error: {error}", file=sys.stderr)
         return 2
 
-    print(format_table(cell, edges, load))
+    print(format_table(cell, edges))
     return 0 if not any(problems(edge) for edge in edges) else 1
 
 

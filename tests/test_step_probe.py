@@ -190,7 +190,8 @@ def test_deck_follows_the_subckt_ports_and_the_corner():
     cell = sp.read_cell("nelvet__inv_1", CASES / "step_probe_inv_1.spice")
     assert cell.ports == ("VPWR", "Y", "VGND", "A", "VPB", "VNB")
     corner = sp.read_corners()["sf_n40"]
-    deck = sp.step_deck(cell, corner, {"rise": 1e-3, "fall": 1e-2}, "gmin=1e-15 method=gear", 2e-15)
+    stops = {("rise", 0): 1e-3, ("fall", 0): 1e-2, ("rise", 1): 2e-3, ("fall", 1): 2e-2}
+    deck = sp.step_deck(cell, corner, stops, "gmin=1e-15 method=gear", (2e-15, 5e-14))
     lines = deck.splitlines()
     assert lines[0].startswith("* nelvet__inv_1 step response")
     assert f".lib {sp.PDK_LIBRARY} sf" in lines
@@ -200,13 +201,19 @@ def test_deck_follows_the_subckt_ports_and_the_corner():
     assert "Cload y 0 2e-15" in lines
     assert "tran 5e-07 0.001 0 5e-07" in lines
     assert "tran 5e-06 0.01 0 5e-06" in lines
+    assert "tran 1e-05 0.02 0 1e-05" in lines
+    # each run sets its own load before it starts, and writes its own file
+    first = lines.index("tran 5e-07 0.001 0 5e-07")
+    assert lines[first - 1] == "alter cload = 2e-15" and lines[first + 1] == "wrdata rise_0.txt v(a) v(y)"
+    last = lines.index("tran 1e-05 0.02 0 1e-05")
+    assert lines[last - 1] == "alter cload = 5e-14" and lines[last + 1] == "wrdata fall_1.txt v(a) v(y)"
     assert "Vvnb vnb 0 0" in lines and "Vvpb vpb 0 0.5" in lines
 
 
-def test_unloaded_deck_has_no_load():
+def test_unloaded_deck_sets_a_zero_load():
     cell = sp.read_cell("nelvet__inv_1", CASES / "step_probe_inv_1.spice")
-    deck = sp.step_deck(cell, sp.read_corners()["tt"], {"rise": 1e-6, "fall": 1e-6}, "gmin=1e-15", 0.0)
-    assert "Cload" not in deck
+    deck = sp.step_deck(cell, sp.read_corners()["tt"], {("rise", 0): 1e-6, ("fall", 0): 1e-6}, "gmin=1e-15", (0.0,))
+    assert deck.count("alter cload = 0\n") == 2
 
 
 # ngspice
@@ -218,7 +225,7 @@ def tt_probe(tmp_path_factory):
     cell = sp.read_cell("nelvet__inv_1", NETLIST)
     corner = sp.read_corners()["tt"]
     options = sp.read_options()
-    edges = sp.probe_corner(cell, corner, tmp_path_factory.mktemp("probe"), options, 0.0)
+    edges = sp.probe_corner(cell, corner, tmp_path_factory.mktemp("probe"), options, (0.0,))
     return cell, corner, options, edges
 
 
@@ -230,10 +237,10 @@ def test_tt_fall_delay_holds_at_half_the_time_step(tt_probe, tmp_path):
 
     # The second estimate is the same deck at the stop times the probe settled on, run
     # with half the maximum time step. The falling delay must agree within 1 %.
-    stops = {edge.input_edge: edge.stop for edge in edges}
-    finer = sp.simulate(cell, corner, stops, tmp_path / "half_step", options, 0.0, points=2 * sp.POINTS)
-    assert finer[fall.input_edge].direction == "fall"
-    assert finer[fall.input_edge].delay == pytest.approx(fall.figures.delay, rel=0.01)
+    stops = {(edge.input_edge, 0): edge.stop for edge in edges}
+    finer = sp.simulate(cell, corner, stops, tmp_path / "half_step", options, (0.0,), points=2 * sp.POINTS)
+    assert finer[fall.input_edge, 0].direction == "fall"
+    assert finer[fall.input_edge, 0].delay == pytest.approx(fall.figures.delay, rel=0.01)
 
 
 @pytest.mark.ngspice
