@@ -6,14 +6,15 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from nelvet.cells import NUMBER
+
 TOKEN = re.compile(r"""
-      (?P<newline>\n)
-    | (?P<space>[ \t\r\f\v]+)
+      (?P<space>\s+)
     | (?P<continuation>\\[ \t\r]*\n)
     | (?P<block_comment>/\*.*?\*/)
     | (?P<open_comment>/\*)
     | (?P<line_comment>//[^\n]*)
-    | (?P<string>"(?:[^"\\\n]|\\[^\n]|\\[ \t\r]*\n)*")
+    | (?P<string>"[^"\\\n]*(?:(?:\\[ \t\r]*\n|\\.)[^"\\\n]*)*")
     | (?P<open_string>")
     | (?P<punctuation>[{}():;,])
     | (?P<word>(?:[^\s{}():;,"\\/]|/(?![/*]))+)
@@ -92,10 +93,9 @@ def numbers(value, where=""):
         for word in re.split(r"[,\s]+", text.strip()):
             if not word:
                 continue
-            try:
-                result.append(float(word))
-            except ValueError:
-                raise LibertyError(f"{where}: {word!r} is not a number") from None
+            if not NUMBER.match(word):
+                raise LibertyError(f"{where}: {word!r} is not a number")
+            result.append(float(word))
     return result
 
 
@@ -171,9 +171,9 @@ def _tokens(text, path):
     for match in TOKEN.finditer(text):
         kind = match.lastgroup
         token = match.group()
-        if kind == "newline" or kind == "continuation":
+        if kind == "continuation":
             line += 1
-        elif kind == "block_comment":
+        elif kind == "space" or kind == "block_comment":
             line += token.count("\n")
         elif kind == "string":
             tokens.append(("value", STRING_CONTINUATION.sub("", token[1:-1]).replace('\\"', '"'), line))
@@ -225,9 +225,10 @@ class _Parser:
             token = self.take()
             if token and token[0] == ")":
                 return arguments
-            if token is None or token[0] != ",":
-                self.fail(token, f"expected ',' or ')' in the arguments of {key}, "
-                                 f"found {token[1] if token else 'the end of the file'!r}")
+            if token is None:
+                self.fail(token, f"the ( after {key} is never closed")
+            if token[0] != ",":
+                self.fail(token, f"expected ',' or ')' in the arguments of {key}, found {token[1]!r}")
             token = self.take()
 
     def end_of_statement(self, key, line):
