@@ -15,13 +15,16 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/nelvet__site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LOGIC_CELLS := nelvet__inv_1
 VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
+TT_LIB := build/lib/nelvet__tt_025C_0v50.lib
+LIBS := $(TT_LIB) build/lib/nelvet__ss_n40C_0v50.lib
+CORES ?= 2
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout lef verilog extract views test signoff check clean
+.PHONY: all venv layout lef verilog extract lib views test signoff check clean
 .DELETE_ON_ERROR:
 
-all: layout lef verilog extract
+all: layout lef extract lib verilog
 
 venv: $(VENV)/.done
 
@@ -46,8 +49,10 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	@mkdir -p $(@D) build/magic/$*
 	site=$$($(CELLINFO) $* site) && height=$$($(CELLINFO) $* height_um) && \
 	  width=$$($(CELLINFO) $* width_um) && lef_class=$$($(CELLINFO) $* lef_class) && \
+	  inputs=$$($(CELLINFO) $* inputs) && outputs=$$($(CELLINFO) $* outputs) && \
 	  cd build/magic/$* && CELL=$* GDS=$(CURDIR)/$< OUT=$(CURDIR)/$@.raw \
 	  SITE=$$site HEIGHT_UM=$$height WIDTH_UM=$$width LEF_CLASS="$$lef_class" \
+	  INPUTS="$$inputs" OUTPUTS="$$outputs" \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl > magic.out 2>&1 \
 	  || { cat magic.out; exit 1; }
 	test -s $@.raw
@@ -57,16 +62,23 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 
 verilog: $(VERILOG)
 
-$(VERILOG) &: char/verilog_model.py cells/cells.toml nelvet/cells.py $(VENV)/.done
-	$(PYTHON) -m char.verilog_model cells/cells.toml build/verilog
+$(VERILOG) &: char/verilog_model.py cells/cells.toml nelvet/cells.py nelvet/liberty.py $(TT_LIB) $(VENV)/.done
+	$(PYTHON) -m char.verilog_model cells/cells.toml build/verilog --liberty $(TT_LIB)
 
 extract: $(EXTRACTED)
 
 $(EXTRACTED) &: $(GDS) $(wildcard cells/*.spice) $(CONFIG)
 	signoff extract $(CONFIG)
 
-views: lef verilog
+# One ngspice process per cell and corner, CORES of them at once
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(wildcard char/*.py) $(wildcard nelvet/*.py) layout/template.py cells/cells.toml $(CONFIG) $(VENV)/.done
+	$(PYTHON) -m char.characterise --cores $(CORES)
+
+views: lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 test: venv
@@ -82,8 +94,9 @@ STAGE = t0=$$(date +%s); status=0; $(2) || status=$$?; \
 
 check:
 	@$(call STAGE,environment,$(MAKE) --no-print-directory venv)
-	@$(call STAGE,layout and LEF,$(MAKE) --no-print-directory layout lef verilog)
+	@$(call STAGE,layout and LEF,$(MAKE) --no-print-directory layout lef)
 	@$(call STAGE,extraction,$(MAKE) --no-print-directory extract)
+	@$(call STAGE,characterisation,$(MAKE) --no-print-directory lib verilog)
 	@$(call STAGE,pytest,$(PYTHON) -m pytest -q tests)
 	@t0=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
 	  echo "== stage signoff: $$(( $$(date +%s) - t0 )) s"; \

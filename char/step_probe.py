@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Step response of one nelvet cell at each corner, simulated on its extracted netlist."""
+"""Step response of one nelvet cell at each corner, simulated on its extracted netlist, with its inputs tied."""
 
 from __future__ import annotations
 
@@ -50,6 +50,7 @@ class Cell:
     ports: tuple[str, ...]
     input: str
     output: str
+    inputs: tuple[str, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -104,7 +105,7 @@ def subckt_ports(text: str, cell: str, source: str) -> tuple[str, ...]:
     raise ProbeError(f"{source}: no '.subckt {cell}' line")
 
 
-def cell_pins(cell: str, table: Path = CELL_TABLE) -> tuple[str, str]:
+def cell_pins(cell: str, table: Path = CELL_TABLE) -> tuple[tuple[str, ...], str]:
     try:
         entry = schematic_reader.read_cell_table(table).get(cell)
     except schematic_reader.NetlistError as error:
@@ -112,10 +113,10 @@ def cell_pins(cell: str, table: Path = CELL_TABLE) -> tuple[str, str]:
     if entry is None:
         raise ProbeError(f"{table} has no cell {cell}")
     inputs, outputs = entry["inputs"], entry.get("outputs", [])
-    if len(inputs) != 1 or len(outputs) != 1:
+    if not inputs or len(outputs) != 1:
         raise ProbeError(f"{cell} has inputs {inputs} and outputs {outputs}; "
-                         "the probe drives cells with one input and one output")
-    return inputs[0], outputs[0]
+                         "the probe drives cells with inputs and one output")
+    return tuple(inputs), outputs[0]
 
 
 def read_cell(name: str, netlist: Path | None = None, table: Path = CELL_TABLE) -> Cell:
@@ -125,11 +126,11 @@ def read_cell(name: str, netlist: Path | None = None, table: Path = CELL_TABLE) 
     except OSError as error:
         raise ProbeError(f"cannot read the extracted netlist {netlist} ('make extract' writes it): {error}") from error
     ports = subckt_ports(text, name, str(netlist))
-    pin_in, pin_out = cell_pins(name, table)
-    expected = set(SUPPLY_PORTS) | {pin_in, pin_out}
+    pins_in, pin_out = cell_pins(name, table)
+    expected = set(SUPPLY_PORTS) | set(pins_in) | {pin_out}
     if set(ports) != expected or len(ports) != len(expected):
         raise ProbeError(f"{netlist}: ports {' '.join(ports)} are not {' '.join(sorted(expected))}")
-    return Cell(name, netlist.resolve(), ports, pin_in, pin_out)
+    return Cell(name, netlist.resolve(), ports, pins_in[0], pin_out, pins_in)
 
 
 # Waveform figures
@@ -266,7 +267,7 @@ def step_deck(cell: Cell, corner: Corner, stops: dict[tuple[str, int], float], o
         lines.append(f"V{_node(port)} {_node(port)} 0 {vdd if high else 0:g}")
     lines += [
         f"Vin {pin_in} 0 PWL(0 {{a_from}} {STEP_START:g} {{a_from}} {STEP_START + STEP_EDGE:g} {{a_to}})",
-        f"Xdut {' '.join(_node(port) for port in cell.ports)} {cell.name}",
+        f"Xdut {' '.join(_node(cell.input) if port in cell.inputs else _node(port) for port in cell.ports)} {cell.name}",
         f"Cload {pin_out} 0 {loads[0]:g}",
     ]
 

@@ -15,6 +15,8 @@ elif field == "height_um":
     print(f"{tp.ROW_HEIGHT / tp.DBU_PER_UM:.3f}")
 elif field == "site":
     print(tp.SITE_NAME)
+elif field in ("inputs", "outputs"):
+    print(" ".join(entry.get(field, [])))
 elif field == "lef_class":
     print("CORE WELLTAP" if entry.get("class") == "welltap" else "CORE")
 else:

@@ -12,6 +12,19 @@ property LEFsymmetry "X Y"
 foreach {net use} {VPB power VNB ground VPWR power VGND ground} {
     if {[port $net index] ne ""} {
         port $net use $use
+        port $net class bidirectional
+    }
+}
+
+# Signal directions from the cell table
+foreach {names class} [list $::env(INPUTS) input $::env(OUTPUTS) output] {
+    foreach net $names {
+        if {[port $net index] eq ""} {
+            puts stderr "lef.tcl: $cell has no port $net"
+            exit 1
+        }
+        port $net use signal
+        port $net class $class
     }
 }
 

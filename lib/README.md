@@ -1,1 +1,1 @@
-Committed Liberty, nelvet__<corner>.lib, copied from build/lib by `make views` once the characteriser writes it.
+Committed Liberty, one file per corner (nelvet__<corner>.lib), copied from build/lib by `make views`.
