@@ -4,7 +4,7 @@ nelvet datasheet
 nelvet cells run from 0.5 V to 0.6 V on the 2.38 um ``nelvet7t`` row (``doc/template.rst``).
 Every logic cell switches through the Al-Sarawi Schmitt core, so every input has
 voltage hysteresis. The signed-off operating points are below. The skewed cold
-corners carry no Liberty yet, but logic and the static benches must hold there too.
+corners carry no Liberty, but logic and the static benches must hold there too.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ corners carry no Liberty yet, but logic and the static benches must hold there t
      - tt
      - 25 C
      - 0.50 V
-     - ``lib/nelvet__tt_025C_0v50.lib`` (not built yet)
+     - ``lib/nelvet__tt_025C_0v50.lib``
    * - ss
      - ss
      - -40 C
      - 0.50 V
-     - ``lib/nelvet__ss_n40C_0v50.lib`` (not built yet)
+     - ``lib/nelvet__ss_n40C_0v50.lib``
    * - sf_n40
      - sf
      - -40 C
@@ -201,6 +201,65 @@ it snaps to ground, so its transition is longer than its delay. The slowest edge
 the corners without Liberty, Y rising at sf_n40, sets the ``step_ns`` of INV_1 in
 ``signoff/nelvet.toml`` to ten times its delay (65 ms).
 
+Timing and power
+~~~~~~~~~~~~~~~~
+
+The Liberty tables come from ``make lib`` (``char/characterise.py``) on the extracted
+netlist. Each corner has its own slew index, because a grid that suits tt would never
+let the cell switch at ss. The probe gives the step response at 1 fF and 50 fF, and
+the index runs in six geometric steps from a twentieth of the fastest unloaded output
+transition to the slowest output transition at 50 fF. The load index is the same at
+both corners, and 50 fF is the stated max_capacitance. Delays are measured from the
+input's 50% point to the output's, and transitions between 20% and 80% of the swing,
+with a straight input ramp.
+
+.. list-table:: INV_1 index grids
+   :header-rows: 1
+
+   * - corner
+     - probe, fastest edge at 1 fF
+     - probe, slowest edge at 50 fF
+     - slew index
+     - load index (fF)
+   * - tt
+     - 5.71 us
+     - 44.2 us
+     - 0.286, 0.783, 2.15, 5.88, 16.1, 44.2 us
+     - 1, 2, 5, 10, 20, 50
+   * - ss
+     - 10.6 ms
+     - 77.8 ms
+     - 0.531, 1.44, 3.9, 10.6, 28.7, 77.8 ms
+     - 1, 2, 5, 10, 20, 50
+
+.. list-table:: INV_1 at 5 fF and the fastest slew of each grid (0.286 us at tt, 0.531 ms at ss)
+   :header-rows: 1
+
+   * - corner
+     - Y rise delay
+     - Y rise transition
+     - Y fall delay
+     - Y fall transition
+     - rise and fall energy
+   * - tt
+     - 6.23 us
+     - 6.75 us
+     - 19.0 us
+     - 6.31 us
+     - 0.472 fJ, 0.301 fJ
+   * - ss
+     - 11.9 ms
+     - 10.1 ms
+     - 27.4 ms
+     - 14.1 ms
+     - 0.464 fJ, 0.237 fJ
+
+The input capacitance of A is 1.43 fF at tt and 1.33 fF at ss. Leakage is 1.25 pW with
+A low and 1.29 pW with A high at tt, and about 0.53 fW at ss. The rise energy leaves out
+the load's own C Vdd^2, which the supply gives on the rising edge. The Verilog model's
+specify delays are the tt tables' middle entries (5.88 us slew, 10 fF), 12.6 us rising
+and 29.8 us falling.
+
 Layout
 ~~~~~~
 
@@ -216,7 +275,11 @@ TAP
 ``nelvet__tap_1`` is one site wide and ties the nwell to VPWR and the substrate to
 VGND. Its ports VPB and VNB are the same nets as VPWR and VGND. Logic cells have no
 taps of their own, so the block flow places TAP to keep every cell within 15 um of a
-tap of each well.
+tap of each well. Its Liberty entry gives its area and power pins only. In place of
+logic and arcs, ``benches/cells_without_logic.py`` holds the static current of each of
+its four supply ports to within 1 pA and their total power below 1 pW at every corner,
+and its extracted netlist (one 0.30 fF capacitor between VPWR and VGND) gives 0 for
+each.
 
 Build
 -----

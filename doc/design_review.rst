@@ -49,8 +49,9 @@ First review
      - fails a check
      - ``make`` writes only into ``build/``. ``make views`` copies LEF and Verilog into
        ``lef/`` and ``verilog/``, and each ``[[rebuilt]]`` pair names both folders.
-     - The rebuilt check of every CI run, for LEF and Verilog now and for Liberty once
-       it exists.
+     - The rebuilt check of every CI run, which pairs ``lef/``, ``lib/`` and ``verilog/``
+       with ``build/lef``, ``build/lib`` and ``build/verilog``. ``make`` writes only into
+       ``build/``, and ``make views`` copies the three folders.
    * - R5
      - The Schmitt core is slow (microseconds at tt, milliseconds at ss for 2 fF), and
        ss delays are 600 to 1,400 times tt. A time axis scaled from tt never lets the
@@ -60,17 +61,25 @@ First review
      - ``char/step_probe.py`` measures the step response at each corner, and the
        ``step_ns`` of INV_1 at the skewed corners is set from it. Its ``ngspice`` tests
        hold the tt falling delay to a half-step rerun (1%) and to ngspice's own
-       ``.meas`` in a separate deck (2%). The characteriser,
-       the supply bench and the speed-cost figure are not built yet.
+       ``.meas`` in a separate deck (2%). ``char/characterise.py`` probes every cell at
+       1 fF and 50 fF at each corner and sets the slew index, the settle time and the
+       largest time step of each transient from it, so INV_1's slews run from 0.286 us
+       to 44.2 us at tt and from 0.531 ms to 77.8 ms at ss
+       (``tests/test_characterise.py`` holds the grid and time-axis rules). The arcs
+       check of every CI run compares the tables with its own ngspice runs at both
+       corners. The supply bench and the speed-cost figure are not built yet.
    * - R6
      - With only gmin added, ngspice's step control idles at nanoamp currents and
        slews and supply peaks come out wrong by factors of 2 to 5.
      - fails a check
      - ``[spice] options`` in ``signoff/nelvet.toml`` carries gmin and the integration
        controls, and every project tool reads them from there.
-     - ``benches/core_sweep.py`` and ``char/step_probe.py`` read the options from the
-       configuration (tested). signoff's own logic decks ran with them at sf_n40 and
-       fs_n40 in every CI run. The step-halving test is not built yet (characteriser).
+     - Every tool reads the options through ``nelvet/config.py`` (tested). The
+       ``ngspice`` tests in ``tests/test_characterise.py`` rerun one INV_1 arc at tt
+       (10 fF, 5.88 us slew) and one supply edge (Y rising into 1 pF on a 10 ms slew)
+       at half the largest time step, and hold delay, slew and peak VPWR current to 1%.
+       The same supply edge's peak is held to 1 pF times its steepest dV/dt within 5%,
+       and its signed charge to 1 pF times 0.5 V within 2%.
    * - R7
      - The supply check accepted a doubled charge, failed a correct cell with a
        10%-90% window and let a swapped edge pass through crowbar charge.

@@ -163,8 +163,8 @@ def test_charge_is_taken_beyond_the_standing_current():
     table = _waveform(trial, [(0.0, VDD), (fall, VDD), (fall + 10e-6, 0.0), (trial.stop, 0.0)], {3: pulse},
                       points=200001)
     found = ch.measure(trial, table, Logic(INV), VDD)
-    assert found.charges["VPWR"] == pytest.approx(2e-15, rel=0.01)
-    assert ch.energy(found, VDD) == pytest.approx(1e-15, rel=0.01)
+    assert found.charges["VPWR"] == pytest.approx(2e-15, rel=0.01, abs=0)
+    assert ch.energy(found, VDD) == pytest.approx(1e-15, rel=0.01, abs=0)
     assert found.charges["VGND"] == 0.0
 
 
@@ -245,7 +245,7 @@ def test_leakage_is_the_power_of_every_source():
     state = logic.leakage_states()[0]
     (watts,) = ch.read_leakage(LOG, [state], logic, VDD, "ngspice.log")
     # VPWR gives 2 pA and VPB 1 fA at 0.5 V; the ground sources give nothing at 0 V
-    assert watts == pytest.approx(0.5 * 2.001e-12)
+    assert watts == pytest.approx(0.5 * 2.001e-12, abs=0)
 
 
 @pytest.mark.parametrize("change", [("leak0_vpb = -1.000000e-15", ""), ("-1.000000e-15", "-1.0e-15x"),
@@ -265,7 +265,7 @@ def test_held_leakage_is_read_at_the_end_of_the_hold():
     table[:, 0] = [0.0, hold.stop / 2, hold.stop]
     table[-1, 1:4] = [level * VDD for level in state.vector] + [VDD]
     table[-1, 4] = -3e-12
-    assert ch.held_leakage(hold, table, logic, VDD) == pytest.approx(1.5e-12)
+    assert ch.held_leakage(hold, table, logic, VDD) == pytest.approx(1.5e-12, abs=0)
     table[-1, 3] = 0.4
     with pytest.raises(ch.CharError, match="holds at"):
         ch.held_leakage(hold, table, logic, VDD)
@@ -359,7 +359,7 @@ def test_peak_and_slope_of_the_edge():
     table = _waveform(trial, [(0.0, VDD), (fall, VDD), (fall + 10e-6, 0.0), (trial.stop, 0.0)], {3: pulse},
                       points=200001)
     found = ch.measure(trial, table, Logic(INV), VDD)
-    assert found.peaks["VPWR"] == pytest.approx(2.01e-9, rel=1e-6)
+    assert found.peaks["VPWR"] == pytest.approx(2.01e-9, rel=1e-6, abs=0)
     assert found.steepest == pytest.approx(VDD / 10e-6, rel=1e-6)
 
 
@@ -394,7 +394,7 @@ def test_arc_holds_at_half_the_time_step(halved):
 def test_supply_edge_holds_at_half_the_time_step(halved):
     _, results = halved
     normal, half = results["supply_normal"], results["supply_half"]
-    assert half.peaks["VPWR"] == pytest.approx(normal.peaks["VPWR"], rel=0.01)
+    assert half.peaks["VPWR"] == pytest.approx(normal.peaks["VPWR"], rel=0.01, abs=0)
     assert half.delay == pytest.approx(normal.delay, rel=0.01)
 
 
@@ -403,6 +403,9 @@ def test_supply_peak_matches_the_load_current(halved):
     # Hand check: with 1 pF on Y the peak VPWR current is the load's C dV/dt, within 5 %
     _, results = halved
     found = results["supply_normal"]
-    assert found.peaks["VPWR"] == pytest.approx(1e-12 * found.steepest, rel=0.05)
-    # and what VPWR gives less what VGND takes over the rising edge is C dV within 2 %
-    assert found.charges["VPWR"] - found.charges["VGND"] == pytest.approx(1e-12 * VDD, rel=0.02)
+    assert found.peaks["VPWR"] == pytest.approx(1e-12 * found.steepest, rel=0.05, abs=0)
+    # and what VPWR gives less what VGND takes over the rising edge is C dV within 2 %; the charge
+    # into VGND is the negative of the charge that it delivers
+    taken = -found.charges["VGND"]
+    assert taken > 0
+    assert found.charges["VPWR"] - taken == pytest.approx(1e-12 * VDD, rel=0.02, abs=0)

@@ -95,7 +95,7 @@ def test_group_given_twice():
 ])
 def test_time_unit(unit, seconds):
     library = parse_liberty(f'library (l) {{ time_unit : "{unit}" ; }}')
-    assert time_unit(library) == pytest.approx(seconds, rel=1e-12)
+    assert time_unit(library) == pytest.approx(seconds, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("unit", ["2ns", "1000ps", "1 ns", "ns", "1s", "1fs", ""])

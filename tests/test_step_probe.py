@@ -177,8 +177,8 @@ def test_short_run_is_an_error():
 
 
 def test_load_values():
-    assert sp.parse_capacitance("2f") == pytest.approx(2e-15)
-    assert sp.parse_capacitance("0.5pF") == pytest.approx(0.5e-12)
+    assert sp.parse_capacitance("2f") == pytest.approx(2e-15, abs=0)
+    assert sp.parse_capacitance("0.5pF") == pytest.approx(0.5e-12, abs=0)
     assert sp.parse_capacitance("0") == 0.0
     with pytest.raises(sp.ProbeError, match="cannot read the load"):
         sp.parse_capacitance("two")
