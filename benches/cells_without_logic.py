@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from nelvet.cells import NetlistError, logical_lines
+from nelvet.cells import NetlistError, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, read_corners, spice_options
 from nelvet.ngspice import PDK_LIBRARY, NgspiceError, run_ngspice
 
@@ -41,20 +41,15 @@ class Setup:
 
 def cell_ports(netlist: Path, cell: str) -> list[str]:
     try:
-        lines = logical_lines(Path(netlist).read_text())
+        ports = list(subckt_ports(Path(netlist).read_text(), cell, str(netlist)))
     except OSError as error:
         raise BenchError(f"cannot read netlist {netlist}: {error}") from error
     except NetlistError as error:
-        raise BenchError(f"{netlist}: {error}") from error
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            ports = words[2:]
-            if sorted(port.upper() for port in ports) != sorted(SUPPLIES):
-                raise BenchError(f"{netlist}: {cell} has the ports {' '.join(ports)}, "
-                                 f"expected exactly {' '.join(sorted(SUPPLIES))}")
-            return ports
-    raise BenchError(f"{netlist}: no .subckt {cell}")
+        raise BenchError(str(error)) from error
+    if sorted(port.upper() for port in ports) != sorted(SUPPLIES):
+        raise BenchError(f"{netlist}: {cell} has the ports {' '.join(ports)}, "
+                         f"expected exactly {' '.join(sorted(SUPPLIES))}")
+    return ports
 
 
 # Deck

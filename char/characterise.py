@@ -15,7 +15,7 @@ import numpy as np
 
 from char import liberty, step_probe
 from char.logic import Arc, Change, Logic, LogicError, State
-from nelvet.cells import NetlistError, read_cell_table
+from nelvet.cells import NetlistError, read_cell_table, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
 from nelvet.ngspice import PDK_LIBRARY, NgspiceError, parse_table, run_ngspice
 
@@ -467,7 +467,10 @@ def prepare(name: str, entry: dict, corner: Corner, options: str, run_dir: Path,
             text = netlist.read_text()
         except OSError as error:
             raise CharError(f"cannot read the extracted netlist {netlist} ('make extract' writes it): {error}") from error
-        ports = step_probe.subckt_ports(text, name, str(netlist))
+        try:
+            ports = subckt_ports(text, name, str(netlist))
+        except NetlistError as error:
+            raise CharError(str(error)) from error
         wanted = set(SUPPLY_PORTS) | set(logic.inputs) | {logic.output}
         if set(ports) != wanted:
             raise CharError(f"{netlist}: ports {' '.join(ports)} are not {' '.join(sorted(wanted))}")

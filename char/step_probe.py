@@ -98,11 +98,10 @@ def parse_capacitance(text: str) -> float:
 # Cell
 
 def subckt_ports(text: str, cell: str, source: str) -> tuple[str, ...]:
-    for line in schematic_reader.logical_lines(text):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return tuple(words[2:])
-    raise ProbeError(f"{source}: no '.subckt {cell}' line")
+    try:
+        return schematic_reader.subckt_ports(text, cell, source)
+    except schematic_reader.NetlistError as error:
+        raise ProbeError(str(error)) from error
 
 
 def cell_pins(cell: str, table: Path = CELL_TABLE) -> tuple[tuple[str, ...], str]:

@@ -88,6 +88,15 @@ def logical_lines(text):
     return lines
 
 
+def subckt_ports(text, cell, source):
+    """The ports of '.subckt CELL' in a netlist's text; the name matches in any case."""
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return tuple(words[2:])
+    raise NetlistError(f"{source}: no '.subckt {cell}' line")
+
+
 def _value(text, where):
     if not text:
         raise NetlistError(f"{where}: a parameter has no value")

@@ -52,9 +52,16 @@ def check_log(text: str, source: str) -> None:
             raise NgspiceError(f"{source}: ngspice reported: {line.strip()}")
 
 
+def single_thread(folder: Path) -> None:
+    """ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, unless its start-up file sets
+    num_threads. Two spinning threads per process on a two-core machine slow every run tenfold."""
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+
+
 def run_ngspice(deck: Path, folder: Path, ngspice: str = "ngspice") -> str:
     """Runs one deck in its folder with one thread and returns the log; a failure or an error line raises."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    single_thread(folder)
     log = Path(folder) / "ngspice.log"
     try:
         with open(log, "w") as stream:

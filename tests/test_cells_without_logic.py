@@ -112,7 +112,7 @@ def test_missing_netlist_fails(capsys, tmp_path):
 
 
 def test_cell_missing_from_netlist_fails():
-    with pytest.raises(bench.BenchError, match="no .subckt nelvet__tap_1"):
+    with pytest.raises(bench.BenchError, match=r"no '\.subckt nelvet__tap_1' line"):
         bench.cell_ports(CASES / "cells_without_logic_rail_resistor.spice", "nelvet__tap_1")
 
 

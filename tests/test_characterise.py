@@ -155,7 +155,7 @@ def test_delay_and_slew_by_the_library_thresholds():
     assert found.transition == pytest.approx(6e-6, rel=1e-3)
 
 
-def test_charge_is_taken_beyond_the_standing_current():
+def test_charge_peak_and_slope_of_the_edge():
     trial = _falling_trial()
     fall = trial.edge_start + 5e-6
     # VPWR (column 3) delivers 2 nA for 1 us on top of 10 pA, so 2 fC; ngspice signs it negative
@@ -166,6 +166,8 @@ def test_charge_is_taken_beyond_the_standing_current():
     assert found.charges["VPWR"] == pytest.approx(2e-15, rel=0.01, abs=0)
     assert ch.energy(found, VDD) == pytest.approx(1e-15, rel=0.01, abs=0)
     assert found.charges["VGND"] == 0.0
+    assert found.peaks["VPWR"] == pytest.approx(2.01e-9, rel=1e-6, abs=0)
+    assert found.steepest == pytest.approx(VDD / 10e-6, rel=1e-6)
 
 
 @pytest.mark.parametrize("end, fails", [(0.0104, True), (0.0096, False)])
@@ -350,17 +352,6 @@ def test_deck_loads_models_options_and_each_trial():
     assert f"tran {trial.max_step:.6g} {trial.stop:.9g} 0 {trial.max_step:.6g}" in lines
     assert "wrdata trial_0.txt v(a) v(y) i(vvpwr) i(vvpb) i(vvgnd) i(vvnb) i(vin_a)" in lines
     assert lines.count("op") == 2
-
-
-def test_peak_and_slope_of_the_edge():
-    trial = _falling_trial()
-    fall = trial.edge_start + 5e-6
-    pulse = lambda time: -(10e-12 + 2e-9 * ((time > fall) & (time < fall + 1e-6)))  # noqa: E731
-    table = _waveform(trial, [(0.0, VDD), (fall, VDD), (fall + 10e-6, 0.0), (trial.stop, 0.0)], {3: pulse},
-                      points=200001)
-    found = ch.measure(trial, table, Logic(INV), VDD)
-    assert found.peaks["VPWR"] == pytest.approx(2.01e-9, rel=1e-6, abs=0)
-    assert found.steepest == pytest.approx(VDD / 10e-6, rel=1e-6)
 
 
 # Half the time step (design review R6)

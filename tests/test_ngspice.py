@@ -33,3 +33,13 @@ def test_ngspice_failure_raises(tmp_path):
     deck.write_text("* deck\n.end\n")
     with pytest.raises(NgspiceError, match="exit status 1"):
         run_ngspice(deck, tmp_path, ngspice=str(fake))
+
+
+def test_every_run_is_held_to_one_thread(tmp_path):
+    fake = tmp_path / "fake_ngspice"
+    fake.write_text("#!/bin/sh\ncat .spiceinit\n")
+    fake.chmod(0o755)
+    deck = tmp_path / "deck.spice"
+    deck.write_text("* deck\n.end\n")
+    log = run_ngspice(deck, tmp_path, ngspice=str(fake))
+    assert log.strip() == "set num_threads=1"

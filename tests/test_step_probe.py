@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from char import step_probe as sp
+from nelvet.ngspice import single_thread
 from tests.paths import CASES, ROOT
 
 VDD = 0.5
@@ -271,9 +272,19 @@ def test_tt_fall_delay_matches_an_ngspice_measure(tt_probe, tmp_path):
         "",
     ])
     (tmp_path / "meas.sp").write_text(deck)
+    single_thread(tmp_path)
     result = subprocess.run(["ngspice", "-b", "meas.sp"], cwd=tmp_path, capture_output=True, text=True,
                             env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert result.returncode == 0, result.stdout[-2000:]
     found = re.search(r"^delay\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
     assert found, "ngspice printed no delay"
     assert fall.figures.delay == pytest.approx(float(found.group(1)), rel=0.02)
+
+
+def test_gate_inputs_are_tied_to_one_source():
+    cell = sp.read_cell("th22", CASES / "step_probe_th22.spice", CASES / "step_probe_th22.toml")
+    assert cell.inputs == ("A", "B")
+    deck = sp.step_deck(cell, sp.read_corners()["tt"], {("rise", 0): 1e-6, ("fall", 0): 1e-6}, "gmin=1e-15", (0.0,))
+    lines = deck.splitlines()
+    assert "Xdut a a vgnd vnb vpb vpwr y th22" in lines
+    assert sum(line.startswith("Vin ") for line in lines) == 1
