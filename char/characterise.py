@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Characterises the library on its extracted netlists and writes one Liberty file per timed corner."""
 
 from __future__ import annotations
@@ -15,6 +14,7 @@ import numpy as np
 
 from char import liberty, step_probe
 from char.logic import Arc, Change, Logic, LogicError, State
+from layout import template
 from nelvet.cells import NetlistError, read_cell_table, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
 from nelvet.ngspice import PDK_LIBRARY, NgspiceError, parse_table, run_ngspice
@@ -478,8 +478,6 @@ def prepare(name: str, entry: dict, corner: Corner, options: str, run_dir: Path,
 
 
 def _area(entry: dict) -> float:
-    from layout import template
-
     return round(template.cell_width(entry["sites"]) * template.ROW_HEIGHT / template.DBU_PER_UM ** 2, 6)
 
 

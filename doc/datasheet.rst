@@ -285,7 +285,10 @@ Build
 -----
 
 ``make check`` prints the time of each stage. The times below are from ``.ci/run`` on
-a clean clone, held to two cores with ``taskset -c 0,1``.
+a clean clone of the commit that added the characteriser's one-thread start-up file,
+held to two cores with ``taskset -c 0,1``. The characterisation stage probes and
+characterises INV_1 at tt and ss, two ngspice processes at once, in 87 s of wall time.
+Run alone the same way, ``make lib`` took 70 s of wall time and 109 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -297,17 +300,20 @@ a clean clone, held to two cores with ``taskset -c 0,1``.
      - 32
      - 120
    * - layout, LEF
-     - 12
+     - 23
      - 180 (with extraction)
    * - extraction
-     - 2
+     - 3
      -
+   * - characterisation
+     - 87
+     - 600
    * - pytest
-     - 66
+     - 121
      - 240
    * - signoff run
-     - 17
+     - 20
      - 1,320
    * - whole run
-     - 130
+     - 286
      - 2,700

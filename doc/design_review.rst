@@ -122,7 +122,12 @@ First review
      - degrades a figure
      - One ngspice session per cell and corner, stage times printed, 15 minutes in hand.
      - ``.ci/run`` prints the time of every stage. The datasheet's build section gives
-       the times of the run that made them.
+       the times of the run that made them. The characteriser runs one ngspice process
+       per cell and corner, two at once by default. ngspice starts two OpenMP threads
+       per process unless its start-up file sets ``num_threads``, and on two cores that
+       made the characterisation stage take 578 s instead of about 70 s, so
+       ``nelvet/ngspice.py`` writes ``set num_threads=1`` into every run folder
+       (``tests/test_ngspice.py``).
 
 Second review
 -------------

@@ -400,3 +400,56 @@ def test_supply_peak_matches_the_load_current(halved):
     taken = -found.charges["VGND"]
     assert taken > 0
     assert found.charges["VPWR"] - taken == pytest.approx(1e-12 * VDD, rel=0.02, abs=0)
+
+
+# Tables from measurements
+
+def _synthetic(logic, slews, delays):
+    """Made-up results: each side state's delay from delays, 1 fC from VPWR, 0.5 fC from each input."""
+    results = {}
+    for arc in logic.arcs():
+        for edge, change in arc.changes:
+            for slew_index in range(len(slews)):
+                for load_index in range(len(ch.LOADS)):
+                    name = f"{arc.related}_{ch._side_label(arc)}_{edge}_{slew_index}_{load_index}"
+                    charges = {"VPWR": 1e-15, "VPB": 0.0, "VGND": -1e-15, "VNB": 0.0}
+                    charges |= {pin: 0.5e-15 if pin == arc.related else 0.0 for pin in logic.inputs}
+                    delay = delays[arc.related, arc.when, edge] * (1 + slew_index + load_index)
+                    results[name] = ch.Measured(delay, 2 * delay, charges, {}, 0.0, 0.0, 0.0)
+    return results
+
+
+def test_gate_view_has_side_state_arcs_and_slowest_default_arcs():
+    logic = Logic(TH22)
+    job = ch.CellJob("th22", read_corners()["tt"], logic, ROOT, ("A", "B"), 10.0, False, ROOT, "")
+    job.slews = np.array([1e-7, 1e-6])
+    delays = {("A", "B", "rise"): 3e-6, ("A", "!B", "fall"): 5e-6, ("B", "A", "rise"): 4e-6, ("B", "!A", "fall"): 2e-6}
+    states = logic.leakage_states()
+    view = ch.build_view(job, _synthetic(logic, job.slews, delays), [1e-12] * len(states), states)
+    assert view.statetable[1] == ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]
+    conditional = {(timing.related, timing.when): sorted(timing.tables) for timing in view.timings if timing.when}
+    assert conditional[("A", "B")] == ["cell_rise", "rise_transition"]
+    assert conditional[("A", "!B")] == ["cell_fall", "fall_transition"]
+    default = {timing.related: timing.tables for timing in view.timings if not timing.when}
+    assert default["A"]["cell_rise"][1, 2] == pytest.approx(3e-6 * 4)
+    assert default["A"]["cell_fall"][0, 0] == pytest.approx(5e-6)
+    assert default["B"]["fall_transition"][0, 0] == pytest.approx(4e-6)
+    # 0.5 fC over 0.5 V from both input edges
+    assert view.capacitance["A"] == {"rise": pytest.approx(1e-15, abs=0), "fall": pytest.approx(1e-15, abs=0)}
+    assert len(view.leakage) == 6 and ("!A & B & Y", 1e-12) in view.leakage
+
+
+def test_rise_energy_leaves_out_the_load():
+    logic = Logic(INV)
+    job = ch.CellJob("nelvet__inv_1", read_corners()["tt"], logic, ROOT, ("A",), 6.5688, False, ROOT, "")
+    job.slews = np.array([1e-7, 1e-6])
+    results = _synthetic(logic, job.slews, {("A", "", "rise"): 1e-6, ("A", "", "fall"): 2e-6})
+    view = ch.build_view(job, results, [1e-12, 2e-12], logic.leakage_states())
+    (power,) = view.powers
+    # VPWR gives 1 fC at 0.5 V, so 0.5 fJ; the rise gives up the load's C Vdd^2 (1 fF: 0.25 fJ, 50 fF: 12.5 fJ)
+    assert power.tables["fall_power"][0, 0] == pytest.approx(0.5e-15, abs=0)
+    assert power.tables["rise_power"][0, 0] == pytest.approx(0.25e-15, abs=0)
+    assert power.tables["rise_power"][1, 5] == pytest.approx(0.5e-15 - 12.5e-15, abs=0)
+    (timing,) = view.timings
+    assert timing.when == "" and timing.sense == "negative_unate"
+    assert view.function == "!A" and view.statetable is None
