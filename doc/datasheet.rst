@@ -288,7 +288,8 @@ Build
 a clean clone of the commit that added the characteriser's one-thread start-up file,
 held to two cores with ``taskset -c 0,1``. The characterisation stage probes and
 characterises INV_1 at tt and ss, two ngspice processes at once, in 87 s of wall time.
-Run alone the same way, ``make lib`` took 70 s of wall time and 109 s of CPU.
+Run alone the same way, ``python -m char.characterise --corners tt ss`` took 70 s of wall time and
+109 s of CPU.
 
 .. list-table::
    :header-rows: 1
