@@ -3,16 +3,14 @@
 from __future__ import annotations
 
 import argparse
-import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from nelvet.cells import NetlistError, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, read_corners, spice_options
-from nelvet.ngspice import PDK_LIBRARY, NgspiceError, run_ngspice
+from nelvet.ngspice import PDK_LIBRARY, NgspiceError, printed_values, run_ngspice
 
 # Supplies and the level of each, as a share of Vdd
 SUPPLIES = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
@@ -20,9 +18,6 @@ EXTRACTED = ROOT / "build" / "extracted"
 DECK = "deck.spice"
 VALUES = "values.txt"
 PICO = 1e12
-
-LINE = re.compile(r"^(\S+)\s*=\s*(\S+)$")
-
 
 class BenchError(RuntimeError):
     pass
@@ -80,30 +75,11 @@ def deck_text(cell: str, ports: list[str], setup: Setup) -> str:
 # ngspice output
 
 def parse_values(text: str, source: str) -> dict[str, float]:
-    expected = {f"v({port.lower()})" for port in SUPPLIES} | {f"i({source_name(port)})" for port in SUPPLIES}
-    values: dict[str, float] = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = LINE.match(line.strip())
-        if not match:
-            raise BenchError(f"{source}:{number}: cannot parse {line!r}")
-        name, word = match.group(1).lower(), match.group(2)
-        if name not in expected:
-            raise BenchError(f"{source}:{number}: unexpected value {name}")
-        if name in values:
-            raise BenchError(f"{source}:{number}: {name} appears twice")
-        try:
-            value = float(word)
-        except ValueError as error:
-            raise BenchError(f"{source}:{number}: cannot parse {line!r}") from error
-        if not math.isfinite(value):
-            raise BenchError(f"{source}:{number}: value is not finite: {line!r}")
-        values[name] = value
-    missing = sorted(expected - set(values))
-    if missing:
-        raise BenchError(f"{source}: no value for {', '.join(missing)}")
-    return values
+    names = [f"v({port.lower()})" for port in SUPPLIES] + [f"i({source_name(port)})" for port in SUPPLIES]
+    try:
+        return printed_values(text, names, source, every_line=True)
+    except NgspiceError as error:
+        raise BenchError(str(error)) from error
 
 
 def figures(values: dict[str, float]) -> dict[str, float]:

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +16,7 @@ from char.logic import Arc, Change, Logic, LogicError, State
 from layout import template
 from nelvet.cells import NetlistError, read_cell_table, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
-from nelvet.ngspice import PDK_LIBRARY, NgspiceError, parse_table, run_ngspice
+from nelvet.ngspice import PDK_LIBRARY, NgspiceError, parse_table, printed_values, run_ngspice
 
 CELL_TABLE = ROOT / "cells" / "cells.toml"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -86,8 +85,6 @@ class Measured:
     charges: dict[str, float]  # coulombs delivered into the cell by each source, less its standing current
     peaks: dict[str, float]  # largest current that each source delivers into the cell over the edge
     steepest: float  # largest |dV/dt| of the output over the edge
-    start_level: float
-    end_level: float
 
 
 @dataclass
@@ -276,10 +273,6 @@ def deck(job: CellJob, trials: list[Trial | Hold], states: list[State]) -> str:
 
 # Waveforms
 
-def crossings(time, values, level: float, rising: bool) -> np.ndarray:
-    return step_probe.crossings(time, values, level, rising)
-
-
 def measure(trial: Trial, table: np.ndarray, logic: Logic, vdd: float) -> Measured:
     """Delay and slew by signoff's thresholds, and the charge of each source over the edge."""
     time = table[:, 0]
@@ -304,13 +297,13 @@ def measure(trial: Trial, table: np.ndarray, logic: Logic, vdd: float) -> Measur
     if abs(after - new) > RAIL_SHARE * vdd:
         raise CharError(f"{trial.name}: the output ends at {after:.4g} V, not within {RAIL_SHARE:.0%} of {new:g} V")
 
-    input_middle = crossings(time[window], moved[window], vdd / 2, trial.change.input_rises)
+    input_middle = step_probe.crossings(time[window], moved[window], vdd / 2, trial.change.input_rises)
     if input_middle.size != 1:
         raise CharError(f"{trial.name}: the input crosses mid-rail {input_middle.size} times")
     levels = {}
     for share in (liberty.SLEW_LOWER_PCT, liberty.OUTPUT_THRESHOLD_PCT, liberty.SLEW_UPPER_PCT):
-        found = crossings(time[window], output[window], share / 100 * vdd, rising)
-        back = crossings(time[window], output[window], share / 100 * vdd, not rising)
+        found = step_probe.crossings(time[window], output[window], share / 100 * vdd, rising)
+        back = step_probe.crossings(time[window], output[window], share / 100 * vdd, not rising)
         if found.size != 1 or back.size:
             raise CharError(f"{trial.name}: the output crosses {share}% of the swing {found.size} times "
                             f"the right way and {back.size} times back")
@@ -328,7 +321,7 @@ def measure(trial: Trial, table: np.ndarray, logic: Logic, vdd: float) -> Measur
         drawn = drawn - drawn[-1]
         charges[name] = float(np.trapezoid(drawn, time[window]))
     steepest = float(np.max(np.abs(np.diff(output[window]) / np.diff(time[window]))))
-    return Measured(delay, transition, charges, peaks, steepest, before, after)
+    return Measured(delay, transition, charges, peaks, steepest)
 
 
 def held_leakage(hold: Hold, table: np.ndarray, logic: Logic, vdd: float) -> float:
@@ -351,30 +344,20 @@ def energy(measured: Measured, vdd: float) -> float:
 
 
 def read_leakage(log: str, states: list[State], logic: Logic, vdd: float, source: str) -> list[float]:
-    values = {}
-    for name, text in re.findall(r"^\s*(leak\d+_\w+)\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE):
-        try:
-            values[name] = float(text)
-        except ValueError as error:
-            raise CharError(f"{source}: cannot read {name} = {text!r}") from error
+    sources = list(SUPPLY_PORTS) + [f"in_{pin}" for pin in logic.inputs]
+    names = [f"leak{index}_{_node(port)}" for index in range(len(states)) for port in sources + ["out"]]
+    try:
+        values = printed_values(log, names, source)
+    except NgspiceError as error:
+        raise CharError(str(error)) from error
     powers = []
     for index, state in enumerate(states):
-        total = 0.0
-        levels = dict(SUPPLY_PORTS)
-        for port in list(SUPPLY_PORTS) + [f"in_{pin}" for pin in logic.inputs]:
-            name = f"leak{index}_{_node(port)}"
-            if name not in values or not np.isfinite(values[name]):
-                raise CharError(f"{source}: ngspice printed no {name}")
-            if port.startswith("in_"):
-                volts = state.vector[logic.inputs.index(port[3:])] * vdd
-            else:
-                volts = vdd if levels[port] else 0.0
-            total += -values[name] * volts
-        out = values.get(f"leak{index}_out")
-        if out is None or abs(out - state.output * vdd) > RAIL_SHARE * vdd:
-            raise CharError(f"{source}: the operating point of state {index} has the output at {out} V, "
+        volts = [vdd if high else 0.0 for high in SUPPLY_PORTS.values()] + [level * vdd for level in state.vector]
+        powers.append(sum(-values[f"leak{index}_{_node(port)}"] * level for port, level in zip(sources, volts)))
+        out = values[f"leak{index}_out"]
+        if abs(out - state.output * vdd) > RAIL_SHARE * vdd:
+            raise CharError(f"{source}: the operating point of state {index} has the output at {out:g} V, "
                             f"not at {state.output * vdd:g} V")
-        powers.append(total)
     return powers
 
 

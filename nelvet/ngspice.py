@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -43,6 +44,42 @@ def read_table(path: Path, columns: int) -> np.ndarray:
     except OSError as error:
         raise NgspiceError(f"cannot read simulator output {path}: {error}") from error
     return parse_table(text, columns, str(path))
+
+
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def printed_values(text: str, names, source: str, every_line: bool = False) -> dict[str, float]:
+    """The values that ngspice's print gave as "name = value" for each of names. With every_line, the text
+    holds nothing else; otherwise other lines are passed over."""
+    wanted = {name.lower() for name in names}
+    values: dict[str, float] = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = PRINTED.match(line)
+        if not match:
+            if every_line:
+                raise NgspiceError(f"{source}:{number}: cannot parse {line!r}")
+            continue
+        name, word = match.group(1).lower(), match.group(2)
+        if name not in wanted:
+            if every_line:
+                raise NgspiceError(f"{source}:{number}: unexpected value {name}")
+            continue
+        if name in values:
+            raise NgspiceError(f"{source}:{number}: {name} appears twice")
+        try:
+            value = float(word)
+        except ValueError as error:
+            raise NgspiceError(f"{source}:{number}: cannot parse {line!r}") from error
+        if not math.isfinite(value):
+            raise NgspiceError(f"{source}:{number}: value is not finite: {line!r}")
+        values[name] = value
+    missing = sorted(wanted - set(values))
+    if missing:
+        raise NgspiceError(f"{source}: no value for {', '.join(missing)}")
+    return values
 
 
 def check_log(text: str, source: str) -> None:

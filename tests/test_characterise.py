@@ -415,7 +415,7 @@ def _synthetic(logic, slews, delays):
                     charges = {"VPWR": 1e-15, "VPB": 0.0, "VGND": -1e-15, "VNB": 0.0}
                     charges |= {pin: 0.5e-15 if pin == arc.related else 0.0 for pin in logic.inputs}
                     delay = delays[arc.related, arc.when, edge] * (1 + slew_index + load_index)
-                    results[name] = ch.Measured(delay, 2 * delay, charges, {}, 0.0, 0.0, 0.0)
+                    results[name] = ch.Measured(delay, 2 * delay, charges, {}, 0.0)
     return results
 
 

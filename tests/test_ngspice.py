@@ -1,6 +1,6 @@
 import pytest
 
-from nelvet.ngspice import NgspiceError, check_log, parse_table, read_table, run_ngspice
+from nelvet.ngspice import NgspiceError, check_log, parse_table, printed_values, read_table, run_ngspice
 
 
 def test_missing_simulator_output_raises(tmp_path):
@@ -25,21 +25,44 @@ def test_ngspice_error_in_log_raises():
         check_log("Circuit: * deck\nError: unknown subckt: xdut.xm2\n", "ngspice.log")
 
 
-def test_ngspice_failure_raises(tmp_path):
-    fake = tmp_path / "fake_ngspice"
-    fake.write_text("#!/bin/sh\necho 'Error: could not find include file cell.spice'\nexit 1\n")
+def _fake_run(folder, script):
+    fake = folder / "fake_ngspice"
+    fake.write_text("#!/bin/sh\n" + script)
     fake.chmod(0o755)
-    deck = tmp_path / "deck.spice"
+    deck = folder / "deck.spice"
     deck.write_text("* deck\n.end\n")
+    return run_ngspice(deck, folder, ngspice=str(fake))
+
+
+def test_ngspice_failure_raises(tmp_path):
     with pytest.raises(NgspiceError, match="exit status 1"):
-        run_ngspice(deck, tmp_path, ngspice=str(fake))
+        _fake_run(tmp_path, "echo 'Error: could not find include file cell.spice'\nexit 1\n")
 
 
 def test_every_run_is_held_to_one_thread(tmp_path):
-    fake = tmp_path / "fake_ngspice"
-    fake.write_text("#!/bin/sh\ncat .spiceinit\n")
-    fake.chmod(0o755)
-    deck = tmp_path / "deck.spice"
-    deck.write_text("* deck\n.end\n")
-    log = run_ngspice(deck, tmp_path, ngspice=str(fake))
-    assert log.strip() == "set num_threads=1"
+    assert _fake_run(tmp_path, "cat .spiceinit\n").strip() == "set num_threads=1"
+
+
+# Printed values
+
+PRINTED = "Circuit: * deck\nleak0_vpwr = -2.5e-12\nleak0_out = 4.99e-01\n"
+
+
+def test_printed_values_pass_over_other_lines():
+    assert printed_values(PRINTED, ["leak0_vpwr", "leak0_out"], "log") == {"leak0_vpwr": -2.5e-12, "leak0_out": 0.499}
+
+
+@pytest.mark.parametrize("text, message", [
+    (PRINTED.replace("-2.5e-12", "-2.5e-12x"), ":2: cannot parse"),
+    (PRINTED.replace("-2.5e-12", "nan"), "not finite"),
+    (PRINTED + "leak0_out = 0.5\n", "twice"),
+    (PRINTED.replace("leak0_out", "leak1_out"), "no value for leak0_out"),
+])
+def test_garbled_printed_values_fail(text, message):
+    with pytest.raises(NgspiceError, match=message):
+        printed_values(text, ["leak0_vpwr", "leak0_out"], "log")
+
+
+def test_every_line_mode_refuses_anything_else():
+    with pytest.raises(NgspiceError, match=":1: cannot parse"):
+        printed_values(PRINTED, ["leak0_vpwr", "leak0_out"], "log", every_line=True)
