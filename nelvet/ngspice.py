@@ -6,6 +6,7 @@ import math
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,62 @@ PDK_LIBRARY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PD
 
 class NgspiceError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Setup:
+    """What a deck needs to simulate at one corner: its name, supply and header lines (models, options, temperature)."""
+
+    name: str
+    vdd: float
+    header: tuple[str, ...]
+
+
+# Models
+
+def model_lines(process: str, mismatch: bool = False, library: Path | None = None) -> list[str]:
+    """The kit library's section for a process, with its includes made absolute.
+
+    ngspice reads every section of sky130.lib.spice to find the one that a .lib line names, which
+    takes 8 to 10 s; including the section's own files takes about 0.5 s and loads the same models.
+    """
+    library = PDK_LIBRARY if library is None else Path(library)
+    section = f"{process}_mm" if mismatch else process
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise NgspiceError(f"cannot read the model library {library}: {error}") from error
+    lines: list[str] | None = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if lines is None:
+            if words[:2] == [".lib", section] and len(words) == 2:
+                lines = []
+            continue
+        if words[:1] == [".endl"]:
+            if not lines:
+                break
+            return lines
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".include" and len(words) == 2:
+            path = library.parent / words[1].strip("'\"")
+            if not path.is_file():
+                raise NgspiceError(f"{library}:{number}: the section {section} includes {path}, which is missing")
+            lines.append(f".include {path}")
+        elif words[0] == ".param":
+            lines.append(line.strip())
+        else:
+            raise NgspiceError(f"{library}:{number}: cannot read {line.strip()!r} in the section {section}")
+    raise NgspiceError(f"{library} has no section {section} with models")
+
+
+def corner_setup(corner, options: str, seed: int | None = None, library: Path | None = None) -> Setup:
+    """Header lines for a corner of signoff/nelvet.toml; a seed gives one mismatch sample."""
+    lines = model_lines(corner.process, seed is not None, library)
+    seed_option = "" if seed is None else f"seed={seed} "
+    lines += [f".option {seed_option}{options}", f".temp {corner.temperature:g}"]
+    return Setup(corner.name, corner.vdd, tuple(lines))
 
 
 def parse_table(text: str, columns: int, source: str) -> np.ndarray:

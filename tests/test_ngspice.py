@@ -1,6 +1,8 @@
 import pytest
 
-from nelvet.ngspice import NgspiceError, check_log, parse_table, printed_values, read_table, run_ngspice
+from nelvet.config import Corner
+from nelvet.ngspice import (NgspiceError, check_log, corner_setup, model_lines, parse_table, printed_values, read_table,
+                            run_ngspice)
 
 
 def test_missing_simulator_output_raises(tmp_path):
@@ -66,3 +68,59 @@ def test_garbled_printed_values_fail(text, message):
 def test_every_line_mode_refuses_anything_else():
     with pytest.raises(NgspiceError, match=":1: cannot parse"):
         printed_values(PRINTED, ["leak0_vpwr", "leak0_out"], "log", every_line=True)
+
+
+# Model header
+
+LIBRARY = """* library
+.lib tt
+.param MC_MM_SWITCH=0
+.include continuous/models.spice
+.endl tt
+
+.lib tt_mm
+.param MC_MM_SWITCH=1
+.include continuous/models.spice
+.endl tt_mm
+"""
+
+
+def _library(folder, text=LIBRARY):
+    (folder / "continuous").mkdir()
+    (folder / "continuous" / "models.spice").write_text("* models\n")
+    path = folder / "models.lib.spice"
+    path.write_text(text)
+    return path
+
+
+def test_model_lines_take_the_section_with_absolute_includes(tmp_path):
+    path = _library(tmp_path)
+    assert model_lines("tt", library=path) == [".param MC_MM_SWITCH=0", f".include {tmp_path}/continuous/models.spice"]
+    assert model_lines("tt", mismatch=True, library=path)[0] == ".param MC_MM_SWITCH=1"
+
+
+@pytest.mark.parametrize("text, message", [
+    (LIBRARY, "no section nokit"),
+    (LIBRARY.replace(".endl tt\n", "").replace(".lib tt_mm", ".lib other"), "cannot read '.lib other'"),
+    (LIBRARY.replace("continuous/models.spice\n.endl tt\n", "continuous/gone.spice\n.endl tt\n"), "gone.spice, which is missing"),
+    (LIBRARY.replace(".include continuous/models.spice\n.endl tt\n", ".endl tt\n").replace(".param MC_MM_SWITCH=0\n", ""),
+     "no section tt"),
+])
+def test_model_lines_fail_on_a_missing_or_garbled_section(tmp_path, text, message):
+    process = "nokit" if "nokit" in message else "tt"
+    with pytest.raises(NgspiceError, match=message):
+        model_lines(process, library=_library(tmp_path, text))
+
+
+def test_model_lines_fail_on_a_missing_library(tmp_path):
+    with pytest.raises(NgspiceError, match="cannot read the model library"):
+        model_lines("tt", library=tmp_path / "missing.lib.spice")
+
+
+def test_corner_setup_adds_seed_options_and_temperature(tmp_path):
+    corner = Corner("ss", "tt", 0.5, -40.0)
+    setup = corner_setup(corner, "gmin=1e-15", seed=7, library=_library(tmp_path))
+    assert setup.header[0] == ".param MC_MM_SWITCH=1"
+    assert setup.header[-2:] == (".option seed=7 gmin=1e-15", ".temp -40")
+    assert (setup.name, setup.vdd) == ("ss", 0.5)
+    assert corner_setup(corner, "gmin=1e-15", library=tmp_path / "models.lib.spice").header[-2] == ".option gmin=1e-15"
