@@ -16,7 +16,7 @@ from char.logic import Arc, Change, Logic, LogicError, State
 from layout import template
 from nelvet.cells import NetlistError, read_cell_table, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
-from nelvet.ngspice import PDK_LIBRARY, NgspiceError, parse_table, printed_values, run_ngspice
+from nelvet.ngspice import NgspiceError, corner_setup, model_lines, parse_table, printed_values, run_ngspice
 
 CELL_TABLE = ROOT / "cells" / "cells.toml"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -228,9 +228,7 @@ def deck(job: CellJob, trials: list[Trial | Hold], states: list[State]) -> str:
     vdd = corner.vdd
     lines = [
         f"* {job.name} characterisation, {corner.name} ({corner.process}, {corner.temperature:g} C, {vdd:g} V)",
-        f".lib {PDK_LIBRARY} {corner.process}",
-        f".option {job.options}",
-        f".temp {corner.temperature:g}",
+        *corner_setup(corner, job.options).header,
         f".include {job.netlist}",
     ]
     for port, high in SUPPLY_PORTS.items():
@@ -467,9 +465,9 @@ def _area(entry: dict) -> float:
 def probe_job(job: CellJob) -> Expected:
     cell = step_probe.Cell(job.name, job.netlist, job.ports, job.logic.inputs[0], job.logic.output, job.logic.inputs)
     try:
-        edges = step_probe.probe_corner(cell, job.corner, job.folder / "probe", job.options,
+        edges = step_probe.probe_corner(cell, corner_setup(job.corner, job.options), job.folder / "probe",
                                         (LIGHT_PROBE, HEAVY_PROBE))
-    except step_probe.ProbeError as error:
+    except (step_probe.ProbeError, NgspiceError) as error:
         raise CharError(f"{job.name} at {job.corner.name}: {error}") from error
     return expected_from_probe(edges)
 
@@ -526,8 +524,10 @@ def characterise(cells: list[str], corners: list[Corner], out_dir: Path, run_dir
     if unknown:
         raise CharError(f"{table} has no cell {', '.join(unknown)}")
     options = spice_options(config)
-    if not PDK_LIBRARY.is_file():
-        raise CharError(f"model library {PDK_LIBRARY} is missing")
+    try:
+        model_lines("tt")
+    except NgspiceError as error:
+        raise CharError(str(error)) from error
     jobs = [prepare(name, entries[name], corner, options, run_dir, netlist_dir) for corner in corners for name in cells]
     with ThreadPoolExecutor(max_workers=max(1, cores)) as pool:
         views = list(pool.map(run_job, jobs))

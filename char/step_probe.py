@@ -14,7 +14,7 @@ import numpy as np
 
 from nelvet import cells as schematic_reader
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners as _read_corners, spice_options
-from nelvet.ngspice import PDK_LIBRARY, NgspiceError, parse_table, run_ngspice
+from nelvet.ngspice import NgspiceError, Setup, corner_setup, parse_table, run_ngspice
 
 # Set-up
 CELL_TABLE = ROOT / "cells" / "cells.toml"
@@ -248,17 +248,15 @@ def _node(port: str) -> str:
     return port.lower()
 
 
-def step_deck(cell: Cell, corner: Corner, stops: dict[tuple[str, int], float], options: str,
-              loads: tuple[float, ...], points: int = POINTS) -> str:
+def step_deck(cell: Cell, setup: Setup, stops: dict[tuple[str, int], float], loads: tuple[float, ...],
+              points: int = POINTS) -> str:
     """Both input edges at every load in one deck; stops holds the stop time of each (edge, load index)."""
-    vdd = corner.vdd
+    vdd = setup.vdd
     pin_in, pin_out = _node(cell.input), _node(cell.output)
     label = ", ".join(f"{load:g}" for load in loads)
     lines = [
-        f"* {cell.name} step response, {corner.name} ({corner.process}, {corner.temperature:g} C), {label} F on {cell.output}",
-        f".lib {PDK_LIBRARY} {corner.process}",
-        f".option {options}",
-        f".temp {corner.temperature:g}",
+        f"* {cell.name} step response, {setup.name}, {label} F on {cell.output}",
+        *setup.header,
         f".include {cell.netlist}",
         f".param a_from=0 a_to={vdd:g}",
     ]
@@ -289,17 +287,17 @@ def step_deck(cell: Cell, corner: Corner, stops: dict[tuple[str, int], float], o
 
 # Runner
 
-def simulate(cell: Cell, corner: Corner, stops: dict[tuple[str, int], float], folder: Path, options: str,
+def simulate(cell: Cell, setup: Setup, stops: dict[tuple[str, int], float], folder: Path,
              loads: tuple[float, ...], points: int = POINTS) -> dict[tuple[str, int], Figures]:
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.txt"):
         old.unlink()
     deck = folder / "deck.spice"
-    deck.write_text(step_deck(cell, corner, stops, options, loads, points))
+    deck.write_text(step_deck(cell, setup, stops, loads, points))
     try:
         run_ngspice(deck, folder)
     except NgspiceError as error:
-        raise ProbeError(f"{corner.name}: {error}") from error
+        raise ProbeError(f"{setup.name}: {error}") from error
 
     figures = {}
     for key in stops:
@@ -307,19 +305,19 @@ def simulate(cell: Cell, corner: Corner, stops: dict[tuple[str, int], float], fo
         table = read_waveform(path)
         check_window(table, stops[key], str(path))
         try:
-            figures[key] = edge_figures(table[:, 0], table[:, 1], table[:, 2], corner.vdd)
+            figures[key] = edge_figures(table[:, 0], table[:, 1], table[:, 2], setup.vdd)
         except ProbeError as error:
             raise ProbeError(f"{path}: {error}") from error
     return figures
 
 
-def probe_corner(cell: Cell, corner: Corner, folder: Path, options: str, loads: tuple[float, ...]) -> list[Edge]:
+def probe_corner(cell: Cell, setup: Setup, folder: Path, loads: tuple[float, ...]) -> list[Edge]:
     """Grows each edge's stop time tenfold until the edge is complete, all loads in one deck per try."""
     keys = [(edge, index) for edge in EDGES for index in range(len(loads))]
     stops = {key: FIRST_STOP for key in keys}
     tries = {key: 0 for key in keys}
     for _ in range(MAX_TRIES):
-        figures = simulate(cell, corner, stops, folder, options, loads)
+        figures = simulate(cell, setup, stops, folder, loads)
         for key in keys:
             tries[key] += 1
         pending = [key for key in keys if not complete(figures[key])]
@@ -327,17 +325,16 @@ def probe_corner(cell: Cell, corner: Corner, folder: Path, options: str, loads: 
         if not pending or any(stop is None for stop in grown.values()):
             break
         stops.update(grown)
-    return [Edge(corner.name, edge, figures[edge, index], stops[edge, index], tries[edge, index], loads[index])
+    return [Edge(setup.name, edge, figures[edge, index], stops[edge, index], tries[edge, index], loads[index])
             for edge, index in keys]
 
 
-def probe(cell: Cell, corners: list[Corner], run_dir: Path, options: str, loads: tuple[float, ...],
+def probe(cell: Cell, setups: list[Setup], run_dir: Path, loads: tuple[float, ...],
           processes: int = MAX_PROCESSES) -> list[Edge]:
     run_dir = Path(run_dir)
-    workers = max(1, min(processes, len(corners)))
+    workers = max(1, min(processes, len(setups)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(probe_corner, cell, corner, run_dir / corner.name, options, loads)
-                   for corner in corners]
+        futures = [pool.submit(probe_corner, cell, setup, run_dir / setup.name, loads) for setup in setups]
         results = [future.result() for future in futures]
     return [edge for group in results for edge in group]
 
@@ -395,10 +392,9 @@ def main(argv: list[str] | None = None) -> int:
             raise ProbeError(f"unknown corner {', '.join(unknown)}; {args.config} has {', '.join(known)}")
         cell = read_cell(args.cell, args.netlist)
         options = read_options(args.config)
-        if not PDK_LIBRARY.is_file():
-            raise ProbeError(f"model library {PDK_LIBRARY} is missing")
-        edges = probe(cell, [known[name] for name in args.corners], args.run_dir, options, loads)
-    except ProbeError as error:
+        setups = [corner_setup(known[name], options) for name in args.corners]
+        edges = probe(cell, setups, args.run_dir, loads)
+    except (ProbeError, NgspiceError) as error:
         print(f"step_probe: error: {error}", file=sys.stderr)
         return 2
 

@@ -53,3 +53,21 @@ def spice_options(config: Path = SIGNOFF_CONFIG) -> str:
     if not isinstance(options, str) or not options.strip():
         raise ConfigError(f"{config} has no [spice] options")
     return options
+
+
+def sampled_rows_missing_corners(config: Path = SIGNOFF_CONFIG) -> list[str]:
+    """Every [[spec]] row with samples must name every corner: without a corners key signoff samples at tt
+    alone, where the thresholds pass, and the skewed corners' failures would go unseen."""
+    data = read_config(config)
+    corners = set(read_corners(config))
+    problems = []
+    for row in data.get("spec", []):
+        if "samples" not in row:
+            continue
+        named = row.get("corners")
+        if not isinstance(named, list):
+            problems.append(f"{row.get('name', '?')}: samples without corners")
+        elif set(named) != corners:
+            missing = sorted(corners - set(named))
+            problems.append(f"{row.get('name', '?')}: samples at {', '.join(named)}, not at {', '.join(missing)}")
+    return problems

@@ -3,7 +3,9 @@ import math
 import pytest
 
 from benches import cells_without_logic as bench
+from benches.runs import Run
 from nelvet.config import read_config
+from nelvet.ngspice import Setup
 from tests.paths import CASES, ROOT
 
 SUPPLY_VALUES = {
@@ -136,7 +138,7 @@ def test_signoff_variables_missing_fails(capsys, monkeypatch):
 
 
 def _setup(tmp_path, netlist):
-    return bench.Setup("tt", 0.5, ("* no models",), netlist, tmp_path / "run")
+    return Run(Setup("tt", 0.5, ("* no models",)), netlist, tmp_path / "run")
 
 
 def test_simulator_that_writes_nothing_fails(tmp_path):

@@ -1,6 +1,8 @@
 import pytest
 
+from nelvet import config
 from nelvet.config import ConfigError, spice_options
+from tests.paths import CASES
 
 
 # Simulator options come from the sign-off configuration
@@ -26,3 +28,20 @@ def test_garbled_configuration_fails(tmp_path):
     config.write_text("[spice\noptions = 'gmin=1e-15'\n")
     with pytest.raises(ConfigError):
         spice_options(config)
+
+
+# Mismatch rows
+
+def test_every_samples_row_names_every_corner():
+    assert config.sampled_rows_missing_corners() == []
+
+
+def test_samples_row_without_every_corner_is_rejected():
+    problems = config.sampled_rows_missing_corners(CASES / "config_samples_tt_only.toml")
+    assert problems == ["v_up_mismatch: samples without corners",
+                        "v_down_mismatch: samples at tt, not at sf_n40"]
+
+
+def test_samples_check_fails_on_a_missing_configuration(tmp_path):
+    with pytest.raises(config.ConfigError, match="cannot read"):
+        config.sampled_rows_missing_corners(tmp_path / "none.toml")

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from char import step_probe as sp
-from nelvet.ngspice import single_thread
+from nelvet.ngspice import PDK_LIBRARY, single_thread
 from tests.paths import CASES, ROOT
 
 VDD = 0.5
@@ -192,10 +192,10 @@ def test_deck_follows_the_subckt_ports_and_the_corner():
     assert cell.ports == ("VPWR", "Y", "VGND", "A", "VPB", "VNB")
     corner = sp.read_corners()["sf_n40"]
     stops = {("rise", 0): 1e-3, ("fall", 0): 1e-2, ("rise", 1): 2e-3, ("fall", 1): 2e-2}
-    deck = sp.step_deck(cell, corner, stops, "gmin=1e-15 method=gear", (2e-15, 5e-14))
+    deck = sp.step_deck(cell, sp.corner_setup(corner, "gmin=1e-15 method=gear"), stops, (2e-15, 5e-14))
     lines = deck.splitlines()
-    assert lines[0].startswith("* nelvet__inv_1 step response")
-    assert f".lib {sp.PDK_LIBRARY} sf" in lines
+    assert lines[0].startswith("* nelvet__inv_1 step response, sf_n40")
+    assert any(line.startswith(".include") and line.endswith("parameters_fet_sf.spice") for line in lines)
     assert ".option gmin=1e-15 method=gear" in lines
     assert ".temp -40" in lines
     assert "Xdut vpwr y vgnd a vpb vnb nelvet__inv_1" in lines
@@ -213,7 +213,8 @@ def test_deck_follows_the_subckt_ports_and_the_corner():
 
 def test_unloaded_deck_sets_a_zero_load():
     cell = sp.read_cell("nelvet__inv_1", CASES / "step_probe_inv_1.spice")
-    deck = sp.step_deck(cell, sp.read_corners()["tt"], {("rise", 0): 1e-6, ("fall", 0): 1e-6}, "gmin=1e-15", (0.0,))
+    deck = sp.step_deck(cell, sp.corner_setup(sp.read_corners()["tt"], "gmin=1e-15"), {("rise", 0): 1e-6, ("fall", 0): 1e-6},
+                        (0.0,))
     assert deck.count("alter cload = 0\n") == 2
 
 
@@ -226,7 +227,7 @@ def tt_probe(tmp_path_factory):
     cell = sp.read_cell("nelvet__inv_1", NETLIST)
     corner = sp.read_corners()["tt"]
     options = sp.read_options()
-    edges = sp.probe_corner(cell, corner, tmp_path_factory.mktemp("probe"), options, (0.0,))
+    edges = sp.probe_corner(cell, sp.corner_setup(corner, options), tmp_path_factory.mktemp("probe"), (0.0,))
     return cell, corner, options, edges
 
 
@@ -239,7 +240,8 @@ def test_tt_fall_delay_holds_at_half_the_time_step(tt_probe, tmp_path):
     # The second estimate is the same deck at the stop times the probe settled on, run
     # with half the maximum time step. The falling delay must agree within 1 %.
     stops = {(edge.input_edge, 0): edge.stop for edge in edges}
-    finer = sp.simulate(cell, corner, stops, tmp_path / "half_step", options, (0.0,), points=2 * sp.POINTS)
+    finer = sp.simulate(cell, sp.corner_setup(corner, options), stops, tmp_path / "half_step", (0.0,),
+                        points=2 * sp.POINTS)
     assert finer[fall.input_edge, 0].direction == "fall"
     assert finer[fall.input_edge, 0].delay == pytest.approx(fall.figures.delay, rel=0.01)
 
@@ -256,7 +258,7 @@ def test_tt_fall_delay_matches_an_ngspice_measure(tt_probe, tmp_path):
     ports = " ".join(port.lower() for port in cell.ports)
     deck = "\n".join([
         "* INV_1 falling delay by .meas",
-        f".lib {sp.PDK_LIBRARY} tt",
+        f".lib {PDK_LIBRARY} tt",
         f".option {options}",
         ".temp 25",
         f".include {NETLIST}",
@@ -284,7 +286,8 @@ def test_tt_fall_delay_matches_an_ngspice_measure(tt_probe, tmp_path):
 def test_gate_inputs_are_tied_to_one_source():
     cell = sp.read_cell("th22", CASES / "step_probe_th22.spice", CASES / "step_probe_th22.toml")
     assert cell.inputs == ("A", "B")
-    deck = sp.step_deck(cell, sp.read_corners()["tt"], {("rise", 0): 1e-6, ("fall", 0): 1e-6}, "gmin=1e-15", (0.0,))
+    deck = sp.step_deck(cell, sp.corner_setup(sp.read_corners()["tt"], "gmin=1e-15"), {("rise", 0): 1e-6, ("fall", 0): 1e-6},
+                        (0.0,))
     lines = deck.splitlines()
     assert "Xdut a a vgnd vnb vpb vpwr y th22" in lines
     assert sum(line.startswith("Vin ") for line in lines) == 1

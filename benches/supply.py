@@ -1,0 +1,252 @@
+"""Supply current of a logic cell driving 1 pF from a slow triangle on its inputs, one corner per run."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches import runs
+from benches.runs import BenchCell, BenchError, Run
+from char import step_probe
+from nelvet.ngspice import NgspiceError, parse_table, run_ngspice
+
+LOAD = 1e-12
+# The first triangle period, in slowest step delays at 1 pF, and how often it may double
+FIRST_PERIOD_DELAYS = 50
+MAX_DOUBLINGS = 12
+PEAK_TOLERANCE = 0.02
+# Each half of the triangle starts after a hold of HOLD_SHARE of the period
+HOLD_SHARE = 0.25
+# Largest time step as a share of the period. A slow input stretches the output edge with the
+# period (the window starts on the slow droop before the snap), so the edge keeps its share.
+STEPS_PER_PERIOD = 4000
+# Edge windows run from 2 % to 98 % of the output swing
+WINDOW_SHARE = 0.02
+COLUMNS = ("time", "in", "out", "i(vvpwr)", "i(vvgnd)", "i(vvpb)", "i(vvnb)")
+OUTPUT = "supply.txt"
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One output edge in its 2-98 % window, with the charges that each rail gives and the VPWR peak."""
+
+    rising: bool
+    start: float
+    stop: float
+    swing: float
+    vpwr_charge: float
+    vgnd_charge: float
+    vpwr_peak: float
+    slope_peak: float
+    well_charge: float = 0.0
+
+    def charge_ratio(self, load: float) -> float:
+        """(Q_VPWR - Q_VGND) over C dV_out, both signed."""
+        return (self.vpwr_charge - self.vgnd_charge) / (load * self.swing)
+
+    def peak_ratio(self, load: float) -> float:
+        return self.vpwr_peak / (load * self.slope_peak)
+
+    def well_ratio(self, load: float) -> float:
+        """Q_VPB - Q_VNB over C dV_out: the part of C dV_out that the well ties carry instead of the rails."""
+        return self.well_charge / (load * self.swing)
+
+
+@dataclass(frozen=True)
+class Trial:
+    period: float
+    rise: Edge | None
+    fall: Edge | None
+
+
+# Waveform figures
+
+def integral(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
+    """Trapezoid sum of values over start to stop, with the ends interpolated."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2)
+
+
+def edge_in(table: np.ndarray, begin: float, end: float, rising: bool) -> Edge | None:
+    """The output edge between begin and end: its window from 2 % to 98 % of the swing between the output's
+    levels at begin and at end, or None where the output does not make that edge."""
+    time, output = table[:, 0], table[:, 2]
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        return None
+    t, v = time[inside], output[inside]
+    low, high = (v[0], v[-1]) if rising else (v[-1], v[0])
+    if high - low <= 0:
+        return None
+    near = low + WINDOW_SHARE * (high - low) if rising else high - WINDOW_SHARE * (high - low)
+    far = high - WINDOW_SHARE * (high - low) if rising else low + WINDOW_SHARE * (high - low)
+    arrive = step_probe.crossings(t, v, far, rising)
+    if arrive.size == 0:
+        return None
+    leave = step_probe.crossings(t, v, near, rising)
+    leave = leave[leave <= arrive[0]]
+    if leave.size == 0:
+        return None
+    start, stop = float(leave[-1]), float(arrive[0])
+
+    # ngspice gives a source's current as flowing into its positive node
+    vpwr, vpb = -table[:, 3], -table[:, 5]
+    vgnd, vnb = table[:, 4], table[:, 6]
+    swing = float(np.interp(stop, time, output) - np.interp(start, time, output))
+    window = (time >= start) & (time <= stop)
+    slopes = np.diff(output) / np.diff(time)
+    middle = (time[1:] + time[:-1]) / 2
+    in_window = (middle >= start) & (middle <= stop)
+    if not np.any(window) or not np.any(in_window):
+        return None
+    slope_peak = float(np.max(slopes[in_window]) if rising else np.min(slopes[in_window]))
+    wells = integral(time, vpb, start, stop) - integral(time, vnb, start, stop)
+    return Edge(rising, start, stop, swing, integral(time, vpwr, start, stop), integral(time, vgnd, start, stop),
+                float(np.max(vpwr[window])), slope_peak, wells)
+
+
+def peaks_agree(first: Trial, second: Trial, tolerance: float = PEAK_TOLERANCE) -> bool:
+    """Both edges' VPWR peaks of the longer period within tolerance of the shorter one's."""
+    for a, b in ((first.rise, second.rise), (first.fall, second.fall)):
+        if a is None or b is None or a.vpwr_peak <= 0:
+            return False
+        if abs(b.vpwr_peak - a.vpwr_peak) > tolerance * a.vpwr_peak:
+            return False
+    return True
+
+
+# Deck
+
+def triangle(period: float, vdd: float) -> tuple[list[tuple[float, float]], dict[str, tuple[float, float]]]:
+    """Input points, and the span of each half in which the input moves and the output follows."""
+    hold = HOLD_SHARE * period
+    ramp = period / 2 - hold
+    top = hold + ramp
+    points = [(0.0, 0.0), (hold, 0.0), (top, vdd), (top + hold, vdd), (period, 0.0), (period + hold, 0.0)]
+    return points, {"up": (hold, top + hold), "down": (top + hold, period + hold)}
+
+
+def deck(cell: BenchCell, run: Run, period: float, max_step: float) -> tuple[str, dict, float]:
+    vdd = run.setup.vdd
+    points, halves = triangle(period, vdd)
+    stop = points[-1][0]
+    text = " ".join(f"{time:.9g} {level:.6g}" for time, level in points)
+    nodes = {pin: "in" for pin in cell.inputs}
+    nodes[cell.output] = "out"
+    lines = [
+        f"* {cell.name} supply current, {run.setup.name}, triangle period {period:g} s, {LOAD:g} F",
+        *run.setup.header,
+        f".include {run.netlist}",
+        *runs.supply_lines(vdd),
+        f"vin in 0 pwl({text})",
+        runs.instance_line(cell, nodes),
+        f"cload out 0 {LOAD:g}",
+        ".control",
+        "set wr_singlescale",
+        f"tran {max_step:.6g} {stop:.9g} 0 {max_step:.6g}",
+        f"wrdata {OUTPUT} v(in) v(out) i(vvpwr) i(vvgnd) i(vvpb) i(vvnb)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), halves, stop
+
+
+def check_window(table: np.ndarray, stop: float, source: str) -> None:
+    if abs(table[0, 0]) > 1e-15 or abs(table[-1, 0] - stop) > 1e-6 * stop:
+        raise BenchError(f"{source}: the run covers {table[0, 0]:g} to {table[-1, 0]:g} s, expected 0 to {stop:g} s")
+
+
+def edges(table: np.ndarray, cell: BenchCell, halves: dict) -> tuple[Edge | None, Edge | None]:
+    """The rising and falling output edge; the logic says which input half makes which."""
+    logic = cell.logic
+    low = (0,) * len(logic.inputs)
+    before = logic.next_output(low, 0)
+    up_rises = logic.next_output((1,) * len(logic.inputs), before) == 1
+    up = edge_in(table, *halves["up"], rising=up_rises)
+    down = edge_in(table, *halves["down"], rising=not up_rises)
+    return (up, down) if up_rises else (down, up)
+
+
+def simulate(cell: BenchCell, run: Run, period: float, max_step: float, ngspice: str = "ngspice") -> Trial:
+    folder = run.folder / f"period_{period:.6g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / OUTPUT
+    output.unlink(missing_ok=True)
+    text, halves, stop = deck(cell, run, period, max_step)
+    path = folder / "deck.spice"
+    path.write_text(text)
+    run_ngspice(path, folder, ngspice)
+    try:
+        table = parse_table(output.read_text(), len(COLUMNS), str(output))
+    except OSError as error:
+        raise BenchError(f"cannot read simulator output {output}: {error}") from error
+    except NgspiceError as error:
+        raise BenchError(str(error)) from error
+    check_window(table, stop, str(output))
+    rise, fall = edges(table, cell, halves)
+    return Trial(period, rise, fall)
+
+
+# Figures
+
+def figures(trial: Trial | None, doublings: int, load: float = LOAD) -> dict[str, float | None]:
+    rise = trial.rise if trial else None
+    fall = trial.fall if trial else None
+    return {
+        "period_s": trial.period if trial else None,
+        "doublings": doublings,
+        "rise_peak_na": rise.vpwr_peak * 1e9 if rise else None,
+        "fall_peak_na": fall.vpwr_peak * 1e9 if fall else None,
+        "rise_charge_ratio": rise.charge_ratio(load) if rise else None,
+        "fall_charge_ratio": fall.charge_ratio(load) if fall else None,
+        "rise_peak_ratio": rise.peak_ratio(load) if rise else None,
+        "fall_vpwr_charge_cv": fall.vpwr_charge / (load * abs(fall.swing)) if fall else None,
+        "rise_well_charge_ratio": rise.well_ratio(load) if rise else None,
+        "fall_well_charge_ratio": fall.well_ratio(load) if fall else None,
+    }
+
+
+def measure(cell: BenchCell, run: Run, steps: int = STEPS_PER_PERIOD, ngspice: str = "ngspice") -> dict[str, float | None]:
+    """Doubles the period until both VPWR peaks move by less than PEAK_TOLERANCE, and reports the longer run."""
+    run.folder.mkdir(parents=True, exist_ok=True)
+    edges = runs.step_response(cell, run, LOAD, ngspice)
+    if any(edge.delay is None for edge in edges):
+        return figures(None, 0)
+    period = FIRST_PERIOD_DELAYS * max(edge.delay for edge in edges)
+    last = simulate(cell, run, period, period / steps, ngspice)
+    for doubling in range(1, MAX_DOUBLINGS + 1):
+        period *= 2
+        trial = simulate(cell, run, period, period / steps, ngspice)
+        if peaks_agree(last, trial):
+            return figures(trial, doubling)
+        last = trial
+    return figures(None, MAX_DOUBLINGS)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(
+        description="Peak VPWR current and the charge of each supply on the output's rising and falling edge, "
+                    "with 1 pF on the output and a triangle on the tied inputs whose period doubles until both "
+                    "peaks hold within 2 %. Under signoff the corner, models, netlist and folder come from the "
+                    "SIGNOFF_ variables. Exit status 1 when a simulation fails or an input is missing.")
+    runs.add_arguments(parser)
+    args = parser.parse_args(argv)
+    try:
+        run = runs.run_from(args)
+        cell = runs.read_cell(args.cell, run.netlist)
+        result = measure(cell, run)
+    except (BenchError, NgspiceError) as error:
+        print(f"supply: error: {error}", file=sys.stderr)
+        return 1
+    print(runs.format_figures(result))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+* Made-up cell library that stops inside a subcircuit
+.subckt cut_inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
