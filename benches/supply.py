@@ -72,19 +72,18 @@ def integral(time: np.ndarray, values: np.ndarray, start: float, stop: float) ->
     return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2)
 
 
-def edge_in(table: np.ndarray, begin: float, end: float, rising: bool) -> Edge | None:
-    """The output edge between begin and end: its window from 2 % to 98 % of the swing between the output's
-    levels at begin and at end, or None where the output does not make that edge."""
+def edge_in(table: np.ndarray, begin: float, end: float, rising: bool, vdd: float) -> Edge | None:
+    """The output edge between begin and end in its window from 2 % to 98 % of the swing between the rails,
+    or None where the output does not start at its rail or never gets within 2 % of the other one."""
     time, output = table[:, 0], table[:, 2]
     inside = (time >= begin) & (time <= end)
     if np.count_nonzero(inside) < 3:
         return None
     t, v = time[inside], output[inside]
-    low, high = (v[0], v[-1]) if rising else (v[-1], v[0])
-    if high - low <= 0:
+    near = WINDOW_SHARE * vdd if rising else (1 - WINDOW_SHARE) * vdd
+    far = (1 - WINDOW_SHARE) * vdd if rising else WINDOW_SHARE * vdd
+    if (v[0] > near) if rising else (v[0] < near):
         return None
-    near = low + WINDOW_SHARE * (high - low) if rising else high - WINDOW_SHARE * (high - low)
-    far = high - WINDOW_SHARE * (high - low) if rising else low + WINDOW_SHARE * (high - low)
     arrive = step_probe.crossings(t, v, far, rising)
     if arrive.size == 0:
         return None
@@ -112,7 +111,8 @@ def edge_in(table: np.ndarray, begin: float, end: float, rising: bool) -> Edge |
 
 def peaks_agree(first: Trial, second: Trial, tolerance: float = PEAK_TOLERANCE) -> bool:
     """Both edges' VPWR peaks of the longer period within tolerance of the shorter one's."""
-    for a, b in ((first.rise, second.rise), (first.fall, second.fall)):
+    shorter, longer = sorted((first, second), key=lambda trial: trial.period)
+    for a, b in ((shorter.rise, longer.rise), (shorter.fall, longer.fall)):
         if a is None or b is None or a.vpwr_peak <= 0:
             return False
         if abs(b.vpwr_peak - a.vpwr_peak) > tolerance * a.vpwr_peak:
@@ -162,14 +162,17 @@ def check_window(table: np.ndarray, stop: float, source: str) -> None:
         raise BenchError(f"{source}: the run covers {table[0, 0]:g} to {table[-1, 0]:g} s, expected 0 to {stop:g} s")
 
 
-def edges(table: np.ndarray, cell: BenchCell, halves: dict) -> tuple[Edge | None, Edge | None]:
+def edges(table: np.ndarray, cell: BenchCell, halves: dict, vdd: float) -> tuple[Edge | None, Edge | None]:
     """The rising and falling output edge; the logic says which input half makes which."""
     logic = cell.logic
-    low = (0,) * len(logic.inputs)
+    low, high = (0,) * len(logic.inputs), (1,) * len(logic.inputs)
     before = logic.next_output(low, 0)
-    up_rises = logic.next_output((1,) * len(logic.inputs), before) == 1
-    up = edge_in(table, *halves["up"], rising=up_rises)
-    down = edge_in(table, *halves["down"], rising=not up_rises)
+    after = logic.next_output(high, before)
+    if not logic.unique(low) or after == before or logic.next_output(low, after) != before:
+        raise BenchError(f"{cell.name}: tied inputs do not switch the output and back")
+    up_rises = after == 1
+    up = edge_in(table, *halves["up"], rising=up_rises, vdd=vdd)
+    down = edge_in(table, *halves["down"], rising=not up_rises, vdd=vdd)
     return (up, down) if up_rises else (down, up)
 
 
@@ -189,7 +192,7 @@ def simulate(cell: BenchCell, run: Run, period: float, max_step: float, ngspice:
     except NgspiceError as error:
         raise BenchError(str(error)) from error
     check_window(table, stop, str(output))
-    rise, fall = edges(table, cell, halves)
+    rise, fall = edges(table, cell, halves, run.setup.vdd)
     return Trial(period, rise, fall)
 
 
@@ -215,10 +218,10 @@ def figures(trial: Trial | None, doublings: int, load: float = LOAD) -> dict[str
 def measure(cell: BenchCell, run: Run, steps: int = STEPS_PER_PERIOD, ngspice: str = "ngspice") -> dict[str, float | None]:
     """Doubles the period until both VPWR peaks move by less than PEAK_TOLERANCE, and reports the longer run."""
     run.folder.mkdir(parents=True, exist_ok=True)
-    edges = runs.step_response(cell, run, LOAD, ngspice)
-    if any(edge.delay is None for edge in edges):
+    response = runs.step_response(cell, run, LOAD, ngspice)
+    if any(edge.delay is None for edge in response):
         return figures(None, 0)
-    period = FIRST_PERIOD_DELAYS * max(edge.delay for edge in edges)
+    period = FIRST_PERIOD_DELAYS * max(edge.delay for edge in response)
     last = simulate(cell, run, period, period / steps, ngspice)
     for doubling in range(1, MAX_DOUBLINGS + 1):
         period *= 2
