@@ -16,7 +16,7 @@ import numpy as np
 
 from nelvet import cells as schematic_reader
 from nelvet.config import ConfigError, spice_options
-from nelvet.ngspice import PDK_LIBRARY, NgspiceError, read_table, run_ngspice
+from nelvet.ngspice import NgspiceError, model_lines, read_table, run_ngspice
 
 # Limits
 VDD = 0.50
@@ -307,7 +307,7 @@ def parameterized_cell(schematic: Schematic) -> str:
 def _deck_head(corner: str, temperature: float, options: str, title: str) -> list[str]:
     return [
         f"* {title}",
-        f".lib {PDK_LIBRARY} {corner}",
+        *model_lines(corner),
         f".option {options}",
         f".temp {temperature:g}",
     ]

@@ -172,7 +172,7 @@ def test_deck_takes_options_from_its_argument():
     schematic = cs.read_schematic(CELL)
     deck = cs.dc_deck("sf", -40.0, Path("/tmp/cell.spice"), [schematic.widths()] * 2, options="reltol=1e-4")
     assert ".option reltol=1e-4\n" in deck
-    assert f".lib {cs.PDK_LIBRARY} sf\n" in deck
+    assert "parameters_fet_sf.spice\n" in deck
     assert ".temp -40\n" in deck
     assert deck.count("alterparam") == len(cs.DEVICES)
     assert deck.count("reset") == 1
