@@ -32,6 +32,19 @@ Each cell has a generator, `layout/<cell>.py`, that reads the device sizes from 
 
 `char/characterise.py` writes `build/lib/nelvet__tt_025C_0v50.lib` and `build/lib/nelvet__ss_n40C_0v50.lib` from the extracted netlists that signoff simulates. For each cell and corner it first probes the step response at 1 fF and 50 fF (`char/step_probe.py`), because the Schmitt core's edges take microseconds at tt and milliseconds at ss. The slew index runs from a twentieth of the fastest unloaded output edge to the slowest output edge at 50 fF, and the load index from 1 fF to 50 fF, the stated max_capacitance. One ngspice process per cell and corner then runs every arc, side state, slew and load in its `.control` block, with the largest time step at a hundredth of the expected edge, followed by one operating point per input state for leakage. Delays use the 50% points and slews the 20% and 80% points with a straight input ramp, as signoff does, and the Verilog models take their specify delays from the tt Liberty.
 
+## Benches
+
+signoff runs the benches in `benches/` at every corner on the extracted netlists, with the corner, models and netlist in its `SIGNOFF_` variables, and holds their printed figures to the `[[spec]]` rows of `signoff/nelvet.toml`. Each bench also runs on its own, for example
+`.venv/bin/python -m benches.hysteresis --cell nelvet__inv_1 --run-dir build/hysteresis --corner ss`,
+and `--seed N` gives one mismatch sample as signoff numbers them. Every time axis comes from the cell's own step response at the corner:
+
+- `hysteresis.py` ramps the inputs up and down over 16,000 step delays, one cell per simulation, and prints V_up, V_down and their difference. A threshold gate is also swept one input at a time outside the mismatch samples.
+- `swing.py` walks through every static and hold state and prints the greatest distance of the output from its rail, in % of Vdd.
+- `supply.py` puts 1 pF on the output and a triangle on the tied inputs, doubles the period until both VPWR peaks move by less than 2%, and prints the peaks and the charge of each rail over each edge.
+- `kit_comparison.py` runs INV_1, the kit's sky130_fd_sc_hd__inv_1 (read from `PDK_ROOT` at run time) and a two-device inverter on one deck for the datasheet.
+
+The tools include the kit section's model files directly (`nelvet.ngspice.model_lines`), which loads in about 0.5 s, where a `.lib` line on `sky130.lib.spice` takes 8 to 10 s because ngspice reads every section.
+
 ## Folders
 
 | folder | contents |
@@ -40,7 +53,7 @@ Each cell has a generator, `layout/<cell>.py`, that reads the device sizes from 
 | `layout/` | the row template, drawing helpers and one generator per cell |
 | `char/` | step-response probe, characteriser, Liberty writer and the Verilog model writer |
 | `nelvet/` | readers and the ngspice runner shared by `layout/`, `char/` and `benches/` |
-| `benches/` | bench programs; `core_sweep.py` sizes the Schmitt core, `cells_without_logic.py` holds TAP |
+| `benches/` | bench programs: `hysteresis.py`, `swing.py` and `supply.py` for every logic cell, `cells_without_logic.py` for TAP, `kit_comparison.py` for the datasheet and `core_sweep.py` for sizing |
 | `lef/`, `lib/`, `verilog/` | committed views, copied from `build/` by `make views` |
 | `signoff/` | `nelvet.toml` and the pending list |
 | `doc/` | template, datasheet and the design review table |
