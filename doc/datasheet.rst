@@ -42,7 +42,9 @@ Every n device is ``sky130_fd_pr__nfet_01v8_lvt`` and every p device is
 ``sky130_fd_pr__pfet_01v8``, all with L = 0.15 um. The smallest n device is 0.42 um
 wide, because nfet_01v8_lvt has no model bin below that width, although the rule deck
 allows 0.36 um of diffusion under areaid.standardc. Every simulation uses the models
-in ``libs.tech/combined/sky130.lib.spice`` and the options of ``[spice]`` in
+of the corner's section of ``libs.tech/combined/sky130.lib.spice`` (its own files,
+included directly), the kit's ngspice start-up settings in ``libs.tech/ngspice/spinit``,
+which also decide how each mismatch sample is drawn, and the options of ``[spice]`` in
 ``signoff/nelvet.toml`` (gmin 1e-15 and gear integration with tight charge control).
 
 INV_1
@@ -117,14 +119,74 @@ corners, because the all-minimum cell passes tt and ss but not the skewed cold
 corners: there its V_down falls to 45.5 mV at sf -40 C and its V_up rises to 465.5 mV
 at fs -40 C. Widening M3 or M4 widens the hysteresis at fs and pushes V_up past the
 limit, and widening M5 or M6 gains at most 1 mV of margin. The chosen sizes leave
-8.5 mV of margin, at V_up at fs -40 C.
+8.5 mV of margin, at V_up at fs -40 C. These sizing runs were DC sweeps of the
+schematic with ``benches/core_sweep.py``, made before the tools took the kit's ngspice
+start-up settings. Under those settings ngspice's DC sweep no longer starts each point
+from the last, so the bistable core jumps between its states, and the sweep's
+agreement test with a slow triangle is now a listed miss in ``tests/test_core_sweep.py``.
+The nominal figures of the extracted cell below come from slow transient ramps instead.
 
-The thresholds below are from DC sweeps of A in 1 mV steps on the schematic, with Y
-crossing 0.25 V interpolated, one cell per sweep. V_up is taken with A rising (the
-reference's V_HL) and V_down with A falling (V_LH). The limits are at least 50 mV of
-hysteresis, and both thresholds inside 50 mV to 450 mV.
+Thresholds and swing
+~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: INV_1 thresholds at 0.50 V, schematic
+``benches/hysteresis.py`` ramps A up and back down, one cell per simulation, and takes
+each threshold where Y crosses 0.25 V. V_up is taken with A rising (the reference's
+V_HL) and V_down with A falling (V_LH). Each ramp lasts 16,000 times the slower step
+delay of the cell at the corner, so the input moves by 0.03 mV while the output
+completes an edge. ``benches/swing.py`` walks through every static state and gives
+the greatest distance of Y from its rail. The limits are at least 50 mV of
+hysteresis, both thresholds inside 50 mV to 450 mV, and the swing within 2% of
+each rail. Both benches ran on the extracted netlist in the CI run of
+``signoff run signoff/nelvet.toml`` (``build/signoff/nelvet/spec/values.csv``).
+
+.. list-table:: INV_1 thresholds and swing at 0.50 V, extracted
+   :header-rows: 1
+
+   * - corner
+     - V_up (mV)
+     - V_down (mV)
+     - V_up - V_down (mV)
+     - Y from VGND (% of Vdd)
+     - Y from VPWR (% of Vdd)
+   * - tt, 25 C
+     - 412.3
+     - 220.3
+     - 192.0
+     - 0.00193
+     - 0.00591
+   * - ss, -40 C
+     - 384.6
+     - 184.7
+     - 199.9
+     - 0.000107
+     - 0.000133
+   * - sf, -40 C
+     - 220.8
+     - 66.1
+     - 154.7
+     - 0.00197
+     - 0.00458
+   * - fs, -40 C
+     - 442.5
+     - 349.0
+     - 93.5
+     - 0.0321
+     - 0.0634
+
+Each row comes from one corner of the run, and a single corner can be run by hand,
+for example ``python -m benches.hysteresis --cell nelvet__inv_1 --run-dir build/hysteresis --corner sf_n40``.
+At tt the thresholds lie within 0.7 mV of a second ramp thirteen times slower, whose
+crossings ngspice's own measure takes, and halving
+the ramp rate moves them by 0.35 mV or less at tt and ss (``tests/test_hysteresis.py``).
+
+Mismatch
+~~~~~~~~
+
+The thresholds are held in each of 30 fixed-seed samples of the kit's mismatch
+models at every corner, because the devices are small and in weak inversion. The
+samples come from the same bench in the same run (``SIGNOFF_SEED`` 1 to 30).
+
+.. list-table:: INV_1 over 30 mismatch samples at 0.50 V, extracted
    :header-rows: 1
 
    * - corner
@@ -132,28 +194,77 @@ hysteresis, and both thresholds inside 50 mV to 450 mV.
      - V_down (mV)
      - V_up - V_down (mV)
    * - tt, 25 C
-     - 411.4
-     - 220.8
-     - 190.7
+     - 377.3 to 439.7
+     - 176.0 to 252.3
+     - 169.8 to 214.6
    * - ss, -40 C
-     - 357.3
-     - 203.8
-     - 153.6
+     - 351.2 to 421.1
+     - 138.3 to 219.4
+     - 174.3 to 232.0
    * - sf, -40 C
-     - 219.8
-     - 69.5
-     - 150.3
+     - 180.0 to 256.5
+     - 13.9 to 106.3
+     - 107.2 to 194.8
    * - fs, -40 C
-     - 441.5
-     - 349.2
-     - 92.3
+     - 380.9 to 476.6
+     - 305.2 to 381.8
+     - 38.1 to 131.8
 
-These figures come from
-``python3 benches/core_sweep.py cells/nelvet__inv_1.spice --corners tt ss sf fs --run-dir build/sizing/final``.
-A slow triangle on A (0.5 s ramps) at tt gives 411.8 mV and 220.6 mV, within 0.4 mV
-of the DC sweeps (the same command with ``--corners tt --method both``), and the
-``ngspice`` test in ``tests/test_core_sweep.py`` holds that agreement to 5 mV.
-The same rows on the extracted layout wait for the hysteresis bench.
+Seven samples put V_up above 450 mV at fs -40 C, six put V_down below 50 mV at sf
+-40 C, and one leaves 38 mV of hysteresis at fs -40 C, although every nominal figure
+passes. The three mismatch rows therefore stay on ``signoff/pending``. A gate with
+V_down near 14 mV can stay set when its driver only swings to within 2% of VGND.
+
+The spread does not come from one device. A 10 mV offset in the gate voltage of M1 to
+M4 moves V_up at fs by about 0.5 mV each, so M3 and M4 carry half the mismatch, and the
+30-sample spread is about 20 mV (one sigma). The skewed corners also move the
+thresholds further for narrow devices, because the kit's models scale the corner shift
+of each device with 1/W. A sizing study tried the widths below, each at four corners
+with 30 samples. The study used DC sweeps without the kit's start-up settings (P, its
+own mismatch draws) or a slow triangle with them (S, the draws that signoff and the
+benches take), on the schematic or on a generator variant that draws fingers. Least
+spare is the smallest distance to any limit over the 120 samples, negative where a
+limit is broken.
+
+.. list-table:: INV_1 sizing study under mismatch, M1/M2/M3/M4/M5/M6 in um
+   :header-rows: 1
+
+   * - widths
+     - netlist
+     - least spare (mV)
+   * - 0.65/0.50/0.42/0.42/0.42/0.42 (today)
+     - extracted
+     - -27.5 (P), -35.7 (S)
+   * - 0.78/0.53/0.42/0.42/0.78/0.53 (widest single fingers of the template)
+     - schematic
+     - -12.7 (P), -11.3 (S)
+   * - 0.71/0.53/0.42/0.42/0.63/0.53 (widest that the pad row allows)
+     - extracted
+     - -21.5 (P)
+   * - 1.30/1.00/0.42/0.42/0.84/0.84, single devices
+     - schematic
+     - -4.1 (P), +0.9 (S, sf and fs only)
+   * - 1.30/1.00/0.42/0.42/0.84/0.84, two fingers each of M1, M2, M5, M6
+     - extracted
+     - -18.5 (P)
+   * - two fingers of 0.78/0.53/0.42/0.42/0.78/0.53 on every device
+     - schematic
+     - -5.5 (P), -0.5 (S)
+   * - four fingers of the same on every device
+     - schematic
+     - +1.5 (P), -5.5 (S)
+   * - six fingers of the same on every device
+     - schematic
+     - +3.5 (P), +6.5 (S)
+
+Fingers do not move the nominal thresholds, because each finger keeps the corner shift
+of its own narrow width, and they narrow the spread only as the square root of their
+number. The first sizing that holds every sample needs six fingers of every device,
+about 22 sites against today's 6, with a new pad row. We keep today's INV_1 and leave
+the rows open until the template or the device rules change. Wider single devices
+(a taller diffusion zone, or p devices turned along the row) and longer channels are
+the levers left, and both need a change of the plan.
+
 
 Speed
 ~~~~~
@@ -195,7 +306,7 @@ the swing.
      - 150 us
 
 These come from
-``python3 char/step_probe.py nelvet__inv_1 --corners tt ss sf_n40 fs_n40 --run-dir build/probe/inv_1``.
+``python -m char.step_probe nelvet__inv_1 --corners tt ss sf_n40 fs_n40 --run-dir build/probe/inv_1``.
 At sf_n40 the falling edge drops quickly to about 0.35 V and then creeps down before
 it snaps to ground, so its transition is longer than its delay. The slowest edge at
 the corners without Liberty, Y rising at sf_n40, sets the ``step_ns`` of INV_1 in
@@ -259,6 +370,97 @@ A low and 1.29 pW with A high at tt, and about 0.53 fW at ss. The rise energy le
 the load's own C Vdd^2, which the supply gives on the rising edge. The Verilog model's
 specify delays are the tt tables' middle entries (5.88 us slew, 10 fF), 12.6 us rising
 and 29.8 us falling.
+
+Supply current
+~~~~~~~~~~~~~~
+
+``benches/supply.py`` follows Section IV of the reference: 1 pF on Y and a slow
+triangle on A, with the current of each supply recorded. Each output edge is taken
+over the window from 2% to 98% of the swing. The triangle must be slow enough that A
+hardly moves while Y switches, so its period starts at 50 step delays with 1 pF and
+doubles until both VPWR peaks move by less than 2%. A faster triangle gives larger
+peaks, because it drives the input past the threshold during the edge. The charges
+are integrated in Python over the samples that ngspice writes. The charge that VPWR
+gives less the charge that VGND takes must equal 1 pF times the change of Y within
+2%, with its sign, and the rising peak must lie within 5% of 1 pF times the steepest
+slope of Y. The falling edge's VPWR charge is given without a bound. Its window
+starts on the slow droop before the snap and so adds up the crowbar current near
+V_up, which grows with the period.
+
+.. list-table:: INV_1 supply edges with 1 pF at 0.50 V, extracted
+   :header-rows: 1
+
+   * - corner
+     - period
+     - VPWR peak, Y rising
+     - VPWR peak, Y falling
+     - charge / C dV, Y rising
+     - charge / C dV, Y falling
+     - peak / C max dV/dt, Y rising
+     - VPWR charge, Y falling
+   * - tt, 25 C
+     - 17.9 s (8 doublings)
+     - 548 pA
+     - 52.8 pA
+     - 0.997
+     - 0.994
+     - 1.027
+     - 12.4 C dV
+   * - ss, -40 C
+     - 44,931 s (9 doublings)
+     - 2.44 pA
+     - 26.9 fA
+     - -0.077
+     - -0.078
+     - 1.027
+     - 11.1 C dV
+
+These are from the same CI run. At ss the two charge rows fail. Over the 800 s
+windows of the 44,900 s triangle, the simulator's gmin across the drain junctions
+(1e-15 S, about 0.5 fA each) carries more than C dV through VPB and VNB, which the
+bench prints as ``rise_well_charge_ratio`` (1.12 rising and 1.04 falling). The cell itself is not at fault, and the
+rows stay on ``signoff/pending`` (``doc/design_review.rst``, L7).
+
+Comparison with the kit
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table sets INV_1 beside the kit's sky130_fd_sc_hd__inv_1 at the same 0.50 V, and
+beside a plain inverter made of INV_1's M1 and M2 alone, which shows what the core
+costs. The kit's netlist is read from ``PDK_ROOT`` at run time. All three run on one
+deck for each corner, with 1 ns input edges. The charge is that drawn from VPWR over
+one cycle of A, less the leakage over the same time, and the leakage is the power from
+VPWR at the operating point with A at each rail.
+
+.. table:: INV_1, sky130_fd_sc_hd__inv_1 and plain_inv_1 at 0.50 V, 1 ns input edges (``python -m benches.kit_comparison --run-dir build/kit_comparison``)
+
+   =========  =========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+   corner     cell                       load  Y fall delay  Y rise delay  charge (fC)  charge / C Vdd  leakage, A low (pW)  leakage, A high (pW)  area (um2)
+   =========  =========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+   tt, 25 C   nelvet__inv_1 (extracted)  2 fF  13.8 us       4.14 us       2.64                         1.25                 1.29                  6.57
+   tt, 25 C   nelvet__inv_1 (extracted)  1 pF  1.4 ms        628 us        510          1.020           1.25                 1.29                  6.57
+   tt, 25 C   sky130_fd_sc_hd__inv_1     2 fF  63.1 ns       502 ns        1.44                         0.0175               0.000569              3.75
+   tt, 25 C   sky130_fd_sc_hd__inv_1     1 pF  20.7 us       166 us        501          1.001           0.0175               0.000569              3.75
+   tt, 25 C   plain_inv_1 (M1, M2 only)  2 fF  13.7 ns       23.2 ns       1.31                         0.14                 3.64                  not drawn
+   tt, 25 C   plain_inv_1 (M1, M2 only)  1 pF  4.86 us       8.35 us       501          1.001           0.14                 3.64                  not drawn
+   ss, -40 C  nelvet__inv_1 (extracted)  2 fF  20.2 ms       8.77 ms       2.61                         0.000301             0.000165              6.57
+   ss, -40 C  nelvet__inv_1 (extracted)  1 pF  1.77 s        623 ms        499          0.999           0.000301             0.000165              6.57
+   ss, -40 C  sky130_fd_sc_hd__inv_1     2 fF  2.65 us       1.6 ms        1.38                         0.00509              0                     3.75
+   ss, -40 C  sky130_fd_sc_hd__inv_1     1 pF  889 us        534 ms        486          0.973           0.00509              0                     3.75
+   ss, -40 C  plain_inv_1 (M1, M2 only)  2 fF  1 us          2.25 us       1.28                         0.00528              0.000276              not drawn
+   ss, -40 C  plain_inv_1 (M1, M2 only)  1 pF  378 us        848 us        501          1.001           0.00528              0.000276              not drawn
+   =========  =========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+
+The table comes from ``python -m benches.kit_comparison --run-dir build/kit_comparison``
+(about 20 s). The core costs INV_1 a factor of about 1,000 on the falling edge and 180
+on the rising edge against the plain inverter with the same input devices, at tt and
+2 fF, and about 20,000 and 3,900 at ss. That is the price of the hysteresis, because
+every output edge starts through the diode-connected M5 or M6. At 2 fF INV_1 also
+draws about twice the charge of either inverter, because current runs through the
+core while it switches slowly. Against the kit's cell, INV_1 is 220 times slower on
+the falling edge and 8 times slower on the rising edge at tt and 2 fF. With 1 pF the
+rising edges differ by 3.8 times at tt and by 1.2 times at ss, where the kit's hvt
+pull-up is slow too. At tt the kit's cell leaks about a hundred times less, because it
+uses pfet_01v8_hvt and the standard nfet_01v8. At ss both leak less than 0.01 pW.
 
 Layout
 ~~~~~~

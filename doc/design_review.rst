@@ -67,7 +67,10 @@ First review
        to 44.2 us at tt and from 0.531 ms to 77.8 ms at ss
        (``tests/test_characterise.py`` holds the grid and time-axis rules). The arcs
        check of every CI run compares the tables with its own ngspice runs at both
-       corners. The supply bench and the speed-cost figure are not built yet.
+       corners. The hysteresis, swing and supply benches take their time axes from a
+       step response of the cell at the corner of each run (``benches/runs.py``), and
+       the supply bench doubles its triangle period from there (L2). The speed cost is
+       in the datasheet's comparison with the kit, from ``benches/kit_comparison.py``.
    * - R6
      - With only gmin added, ngspice's step control idles at nanoamp currents and
        slews and supply peaks come out wrong by factors of 2 to 5.
@@ -85,18 +88,25 @@ First review
        10%-90% window and let a swapped edge pass through crowbar charge.
      - blocks a requirement
      - Edge windows run from 2% to 98% of the swing. The signed charge must equal
-       C dV_out within 2% on both edges, the VPWR charge on the falling edge stays
-       under 0.05 CV, and the rising peak is held to C max(dV/dt).
-     - The rows ``inv_1_rise_charge``, ``inv_1_fall_charge``, ``inv_1_fall_vpwr_charge``
-       and ``inv_1_rise_peak`` are written. The supply bench is not built yet.
+       C dV_out within 2% on both edges, and the rising peak is held to C max(dV/dt).
+       The bound on the falling edge's VPWR charge was dropped (L2).
+     - ``benches/supply.py`` integrates each supply's current over the windows in Python
+       and prints the signed charge over C dV_out for both edges and the rising peak
+       over 1 pF times the steepest slope of Y. In CI, ``inv_1_rise_peak`` passes at
+       tt and ss (1.027 at both), and the charge rows pass at tt (0.997 rising, 0.994
+       falling) and fail at ss (L7). ``tests/test_supply.py`` holds one charge and one
+       peak to hand values and catches a swapped or doubled current.
    * - R8
      - With the Vm,n cut at tt the output never crosses mid-rail. A bench that exits
        with an error there is counted as broken, so the fault is not caught.
      - fails a check
      - A threshold that is never crossed is printed as no number, which fails the row,
        and the bench exits non-zero only when ngspice fails.
-     - ``benches/core_sweep.py`` reports "no number" for a curve that never crosses
-       (tested). The hysteresis bench and the ``stinv_vmn_cut`` fault are not built yet.
+     - ``benches/hysteresis.py`` prints ``v_up_mv = no number`` where Y never crosses
+       0.25 V, and signoff reports such a row as not measured. A ``tests/cases`` copy
+       of the extracted INV_1 with M2's source cut off from vmn prints no number for
+       V_up at tt and exits 0 (``tests/test_hysteresis.py``). The ``stinv_vmn_cut``
+       fault is not built yet.
    * - R9
      - The case against pfet_01v8_hvt used a current that was mostly gmin leak. At
        gmin 1e-15 an hvt inverter does switch at ss.
@@ -115,8 +125,13 @@ First review
        one cell's jump.
      - degrades a figure
      - One cell under test per sweep.
-     - ``benches/core_sweep.py`` puts exactly one cell in each deck. The hysteresis
-       bench is not built yet.
+     - ``benches/hysteresis.py`` writes one deck for each sweep with exactly one cell
+       in it, and ramps the input slowly in a transient, so there is no restart. The
+       ramp takes 16,000 times the slower step delay at the corner. Halving its rate
+       moves each INV_1 threshold by 0.35 mV or less at tt and ss, and the tt
+       thresholds lie within 0.7 mV of a second, thirteen times slower ramp whose
+       crossings ngspice's own measure takes
+       (``tests/test_hysteresis.py``).
    * - R12
      - The 2-core CI budget added up to 58 minutes.
      - degrades a figure
@@ -127,7 +142,11 @@ First review
        per process unless its start-up file sets ``num_threads``, and on two cores that
        made the characterisation stage take 578 s instead of about 70 s, so
        ``nelvet/ngspice.py`` writes ``set num_threads=1`` into every run folder
-       (``tests/test_ngspice.py``).
+       (``tests/test_ngspice.py``). A ``.lib`` line on ``sky130.lib.spice`` makes
+       ngspice read every section of the library, 8 to 10 s for each process. Every tool
+       now includes its section's files directly (``nelvet.ngspice.model_lines``, the
+       same files that signoff's header includes), about 0.5 s. ``make lib`` with two
+       processes reported 79 s before and 10 s after, with the same Liberty.
 
 Second review
 -------------
@@ -171,3 +190,111 @@ Second review
        and holds both gains within 1% of the hand values 0.6226 and 0.2239. Exchanged,
        they become 0.7761 and 0.3774, so the slope-factor fault points at this row.
      - Not built yet (model tool).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - Thirty mismatch samples of the extracted INV_1 put V_down below 50 mV at sf -40 C
+       and V_up above 450 mV at fs -40 C, although every nominal figure passes. Such a
+       gate can stay set when its driver swings only to within 2% of a rail.
+     - fails a check
+     - Threshold and hysteresis rows with 30 samples at every corner. Sizing fixes the
+       cause, and a row that still fails stays listed with its figures.
+     - The rows ``inv_1_v_up_mismatch``, ``inv_1_v_down_mismatch`` and
+       ``inv_1_hysteresis_mismatch`` run in CI at all four corners and fail as L1 says:
+       V_up reaches 476.6 mV at fs -40 C, V_down falls to 13.9 mV at sf -40 C and the
+       hysteresis to 38.1 mV at fs -40 C. They stay on ``signoff/pending`` with their
+       ranges. A sizing study of single devices up to the template's zones, two to six
+       fingers and the sizes named here found no cell under about 22 sites that holds
+       every sample (datasheet, Mismatch), so INV_1 keeps its sizes. The schematic
+       sizing named here (1.30/1.00/0.84/0.84 um) kept 0.9 mV to spare on signoff's
+       draws, not 7.6 mV, and needs two fingers per device in the template, where it
+       keeps the thresholds of today's cell.
+   * - L2
+     - The bound of 0.05 CV on the falling edge's VPWR charge fails a correct INV_1,
+       because the 2% point sits on the slow droop before the snap and the window adds
+       up the static crowbar current near V_up. A fixed triangle period measures the
+       input ramp, not the cell.
+     - fails a check
+     - The bound is dropped and the charge is printed. Each corner's period doubles
+       until both VPWR peaks move by less than 2%, and is printed with them.
+     - ``benches/supply.py`` starts at 50 step delays with 1 pF and doubles, at most 12
+       times. In CI the period settles at 17.9 s at tt (8 doublings) and 44,900 s at ss
+       (9 doublings), and the falling edge's VPWR charge is 12.4 CV at tt and 11.1 CV
+       at ss. ``tests/test_supply.py`` covers the doubling, its count limit and the
+       2% test in both orders.
+   * - L3
+     - signoff runs a command bench once for each corner and sample, so per-input
+       sweeps in every sampled run would cost more than the whole CI budget.
+     - blocks a requirement
+     - Sampled rows take their figures from one sweep per cell (tied inputs for a
+       threshold gate), and per-input sweeps run in the unsampled run at each corner.
+     - ``benches/hysteresis.py`` skips the per-input sweeps when ``SIGNOFF_SEED`` is
+       set (``tests/test_hysteresis.py``). Each run takes one step response and one
+       sweep, 2.3 to 2.7 s of CPU for INV_1 (twelve sampled runs timed by hand, three
+       at each corner), so the 120 sampled runs cost about 5 minutes of CPU.
+   * - L4
+     - A row with samples and no ``corners`` key runs at tt alone, where INV_1 passes,
+       so the failures at sf -40 C and fs -40 C would not show.
+     - fails a check
+     - Every samples row names all four corners, and a test rejects one that does not.
+     - The three INV_1 mismatch rows name tt, ss, sf_n40 and fs_n40.
+       ``nelvet.config.sampled_rows_missing_corners`` finds a samples row without
+       every corner, and ``tests/test_config.py`` runs it on ``signoff/nelvet.toml`` and
+       on a case with a row that lacks the key and one that names tt alone.
+   * - L5
+     - A layout fault whose entry has no ``build`` leaves the old GDS in the copy, so
+       LVS passes and the Vm,n cut is not caught.
+     - fails a check
+     - Each layout fault builds the patched cell alone through a per-cell make target.
+     - Not built yet (``stinv_vmn_cut``).
+   * - L6
+     - The ncl bench over every order of TH34W2_1's inputs at a fixed step of ten
+       delays would take about 24 minutes of two cores.
+     - blocks a requirement
+     - Each step ends when the output and inner nodes settle, with an upper bound from
+       the step response, and the cost per step is measured on TH23W2_1 first.
+     - Not built yet (ncl bench).
+   * - L7
+     - At ss -40 C the supply triangle settles at a period of 44,900 s, and the 2-98%
+       windows last about 800 s. Over that time the gmin leak of the drain junctions
+       (1e-15 S each, about 0.5 fA at 0.5 V) carries 1.12 C dV_out through VPB and VNB
+       instead of VPWR and VGND, so Q_VPWR - Q_VGND comes out at -0.08 C dV_out on
+       both edges. The cell is not at fault. The deck that the bench wrote for the next
+       period (90,700 s), run once more by hand with gmin at 1e-17, gives 0.977. With
+       gmin at 1e-15, adding each well tie to its rail gives 1.09, the rest being the
+       simulator's residual in the summed currents (about 25 aA, over 1,500 s).
+     - fails a check
+     - Open. The rows ``inv_1_rise_charge`` and ``inv_1_fall_charge`` stay on
+       ``signoff/pending`` at ss with their figures. The bench prints the well ties'
+       share (``rise_well_charge_ratio``, ``fall_well_charge_ratio``) so that the cause
+       shows in every run. A lower gmin would change the ``[spice]`` options of every
+       simulation, and is left to the plan.
+     - ``benches/supply.py`` in CI (the figures above).
+   * - L8
+     - signoff's decks run with the kit's ngspice start-up settings
+       (``libs.tech/ngspice/spinit``: ``ngbehavior=hsa`` and ``ng_nomodcheck``), and
+       the project's runs did not. The nominal figures agree, but the same seed draws
+       other mismatch values, so the benches' samples were not the ones the kit's
+       settings give (least V_down at sf -40 C 26.4 mV without them, 13.9 mV with
+       them). Under the same settings ngspice's DC sweep does not start each point
+       from the last, so a bistable cell's DC sweep jumps between its states.
+     - fails a check
+     - ``nelvet.ngspice.single_thread`` writes the kit's start-up lines, read from
+       ``PDK_ROOT`` at run time, with ``num_threads=1`` into every run folder. The
+       hysteresis bench ramps in a transient, never a DC sweep.
+     - ``tests/test_ngspice.py`` (the start-up file, and a missing or garbled kit
+       file). Liberty is unchanged by the settings (``make lib``, rebuilt check).
+       The DC agreement test of ``benches/core_sweep.py`` is now a listed miss
+       (strict xfail), and the hysteresis bench's second estimate is a slower
+       transient ramp measured by ngspice.

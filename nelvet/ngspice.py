@@ -146,10 +146,28 @@ def check_log(text: str, source: str) -> None:
             raise NgspiceError(f"{source}: ngspice reported: {line.strip()}")
 
 
+KIT_START_UP = PDK_LIBRARY.parents[1] / "ngspice" / "spinit"
+
+
+def kit_start_up(path: Path | None = None) -> list[str]:
+    """The kit's own ngspice settings (HSPICE-compatible parsing of its models), which decide how each
+    mismatch sample is drawn; signoff's decks run with them too."""
+    path = KIT_START_UP if path is None else Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NgspiceError(f"cannot read the kit's ngspice start-up file {path}: {error}") from error
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    if not lines or not all(line.startswith("set ") for line in lines):
+        raise NgspiceError(f"{path}: expected only 'set' lines, found {lines!r}")
+    return lines
+
+
 def single_thread(folder: Path) -> None:
-    """ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, unless its start-up file sets
-    num_threads. Two spinning threads per process on a two-core machine slow every run tenfold."""
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    """Writes the run folder's start-up file: the kit's settings, and one thread. ngspice starts two OpenMP
+    threads whatever OMP_NUM_THREADS says, unless its start-up file sets num_threads, and two spinning
+    threads per process on a two-core machine slow every run tenfold."""
+    (Path(folder) / ".spiceinit").write_text("\n".join(kit_start_up() + ["set num_threads=1"]) + "\n")
 
 
 def run_ngspice(deck: Path, folder: Path, ngspice: str = "ngspice") -> str:

@@ -562,35 +562,37 @@ def test_half_the_ramp_rate_moves_each_threshold_under_1_mv(inverter_rates, corn
 
 
 @pytest.mark.ngspice
-def test_tt_thresholds_agree_with_a_dc_sweep(inverter_rates, tmp_path):
-    # Second estimate: a DC sweep of A in 0.1 mV steps, up and then back down so that it stays on each
-    # branch, with the thresholds taken by ngspice's own measure at mid-rail.
+def test_tt_thresholds_agree_with_a_second_ramp(inverter_rates, tmp_path):
+    # Second estimate: a deck of our own with a triangle of 2 s ramps, about thirteen times slower
+    # than the bench's at tt, and the thresholds taken by ngspice's own measure at mid-rail, so
+    # neither the bench's deck writer nor its crossing code takes part. A DC sweep cannot serve:
+    # with the kit's start-up settings ngspice does not start each DC point from the last, and
+    # the bistable core jumps between its states.
     setup = corner_setup(read_corners()["tt"], spice_options())
     deck = "\n".join([
-        "* INV_1 switching thresholds by DC sweep",
+        "* INV_1 switching thresholds by a slow triangle",
         *setup.header,
         f".include {NETLIST}",
         "vvpwr vpwr 0 0.5", "vvpb vpb 0 0.5", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
-        "va a 0 0",
+        "va a 0 pwl(0 0 1m 0 2.001 0.5 4.001 0 4.002 0)",
         "xdut a vgnd vnb vpb vpwr y nelvet__inv_1",
         ".control",
-        "dc va 0 0.5 0.1m",
-        "meas dc v_up when v(y)=0.25 fall=1",
-        "dc va 0.5 0 -0.1m",
-        "meas dc v_down when v(y)=0.25 rise=1",
+        "tran 0.4m 4.002 0 0.4m",
+        "meas tran v_up find v(a) when v(y)=0.25 fall=1",
+        "meas tran v_down find v(a) when v(y)=0.25 rise=1",
         ".endc",
         ".end",
         "",
     ])
     (tmp_path / "deck.spice").write_text(deck)
     log = run_ngspice(tmp_path / "deck.spice", tmp_path)
-    dc = printed_values(log, ["v_up", "v_down"], str(tmp_path / "ngspice.log"))
-    assert dc["v_up"] > dc["v_down"]
+    ramp = printed_values(log, ["v_up", "v_down"], str(tmp_path / "ngspice.log"))
+    assert ramp["v_up"] > ramp["v_down"]
 
     bench = inverter_rates["tt", 1.0]
-    assert bench["v_up_mv"] == pytest.approx(dc["v_up"] * 1e3, abs=1.0)
-    assert bench["v_down_mv"] == pytest.approx(dc["v_down"] * 1e3, abs=1.0)
-    assert bench["hysteresis_mv"] == pytest.approx((dc["v_up"] - dc["v_down"]) * 1e3, abs=2.0)
+    assert bench["v_up_mv"] == pytest.approx(ramp["v_up"] * 1e3, abs=1.0)
+    assert bench["v_down_mv"] == pytest.approx(ramp["v_down"] * 1e3, abs=1.0)
+    assert bench["hysteresis_mv"] == pytest.approx((ramp["v_up"] - ramp["v_down"]) * 1e3, abs=2.0)
 
 
 @pytest.mark.ngspice

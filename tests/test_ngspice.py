@@ -1,7 +1,7 @@
 import pytest
 
 from nelvet.config import Corner
-from nelvet.ngspice import (NgspiceError, check_log, corner_setup, model_lines, parse_table, printed_values, read_table,
+from nelvet.ngspice import (NgspiceError, check_log, corner_setup, kit_start_up, model_lines, parse_table, printed_values, read_table,
                             run_ngspice)
 
 
@@ -42,7 +42,28 @@ def test_ngspice_failure_raises(tmp_path):
 
 
 def test_every_run_is_held_to_one_thread(tmp_path):
-    assert _fake_run(tmp_path, "cat .spiceinit\n").strip() == "set num_threads=1"
+    lines = _fake_run(tmp_path, "cat .spiceinit\n").splitlines()
+    assert lines[-1] == "set num_threads=1"
+    assert "set ngbehavior=hsa" in lines
+
+
+def test_kit_start_up_lines_are_read(tmp_path):
+    path = tmp_path / "spinit"
+    path.write_text("* kit settings\nset ngbehavior=hsa\n\nset ng_nomodcheck\n")
+    assert kit_start_up(path) == ["set ngbehavior=hsa", "set ng_nomodcheck"]
+
+
+@pytest.mark.parametrize("text", ["", "* only a comment\n", "set ngbehavior=hsa\nsource other.spice\n"])
+def test_empty_or_garbled_kit_start_up_fails(tmp_path, text):
+    path = tmp_path / "spinit"
+    path.write_text(text)
+    with pytest.raises(NgspiceError, match="expected only 'set' lines"):
+        kit_start_up(path)
+
+
+def test_missing_kit_start_up_fails(tmp_path):
+    with pytest.raises(NgspiceError, match="cannot read the kit's ngspice start-up file"):
+        kit_start_up(tmp_path / "spinit")
 
 
 # Printed values
