@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.hysteresis import Thresholds
 from nelvet import cells as schematic_reader
 from nelvet.config import ConfigError, spice_options
 from nelvet.ngspice import NgspiceError, model_lines, read_table, run_ngspice
@@ -67,18 +68,6 @@ class Schematic:
 
     def widths(self) -> dict[str, float]:
         return {name: device.width for name, device in self.devices.items()}
-
-
-@dataclass(frozen=True)
-class Thresholds:
-    v_up: float | None
-    v_down: float | None
-
-    @property
-    def hysteresis(self) -> float | None:
-        if self.v_up is None or self.v_down is None:
-            return None
-        return self.v_up - self.v_down
 
 
 @dataclass(frozen=True)

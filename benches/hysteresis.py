@@ -7,7 +7,6 @@ import math
 import sys
 from collections import deque
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -15,7 +14,7 @@ from benches import runs
 from benches.runs import BenchCell, BenchError, Run
 from char import step_probe
 from char.logic import Change, State
-from nelvet.ngspice import NgspiceError, parse_table, run_ngspice
+from nelvet.ngspice import NgspiceError
 
 # Time axis, in multiples of the slower output edge of the step response at the corner.
 # A ramp of RAMP_EDGES edges moves the input by 0.03 mV per edge time; halving the rate
@@ -239,27 +238,9 @@ def sweep_thresholds(table: np.ndarray, cell: BenchCell, ramps: list[Ramp], vdd:
     return result
 
 
-def check_window(table: np.ndarray, stop: float, source: str) -> None:
-    if abs(table[0, 0]) > 1e-15 or abs(table[-1, 0] - stop) > 1e-6 * stop:
-        raise BenchError(f"{source}: the run covers {table[0, 0]:g} to {table[-1, 0]:g} s, expected 0 to {stop:g} s")
-
-
 def run_sweep(cell: BenchCell, sweep: Sweep, run: Run, times: Timing, ngspice: str = "ngspice") -> list:
-    folder = run.folder / sweep.name
-    folder.mkdir(parents=True, exist_ok=True)
-    output = folder / f"{sweep.name}.txt"
-    output.unlink(missing_ok=True)
     text, ramps, stop = deck(cell, sweep, run, times)
-    path = folder / "deck.spice"
-    path.write_text(text)
-    run_ngspice(path, folder, ngspice)
-    try:
-        table = parse_table(output.read_text(), 2 + len(cell.inputs), str(output))
-    except OSError as error:
-        raise BenchError(f"cannot read simulator output {output}: {error}") from error
-    except NgspiceError as error:
-        raise BenchError(str(error)) from error
-    check_window(table, stop, str(output))
+    table = runs.run_table(text, run.folder / sweep.name, f"{sweep.name}.txt", 2 + len(cell.inputs), stop, ngspice)
     return sweep_thresholds(table, cell, ramps, run.setup.vdd, times.settle)
 
 

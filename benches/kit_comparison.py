@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.runs import BenchError, check_window
 from char.step_probe import crossings, format_time
 from nelvet.cells import NetlistError, read_cell_table, read_schematic, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
@@ -50,10 +51,6 @@ STATES = ("low", "high")
 DECK = "deck.spice"
 PICO = 1e12
 FEMTO = 1e15
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -426,8 +423,7 @@ def read_waveform(path: Path, stop: float) -> np.ndarray:
         raise BenchError(f"cannot read simulator output {path}: {error}") from error
     except NgspiceError as error:
         raise BenchError(str(error)) from error
-    if abs(table[0, 0]) > 1e-15 or abs(table[-1, 0] - stop) > 1e-6 * stop:
-        raise BenchError(f"{path}: the run covers {table[0, 0]:g} to {table[-1, 0]:g} s, expected 0 to {stop:g} s")
+    check_window(table, stop, str(path))
     return table
 
 

@@ -183,24 +183,35 @@ def step_deck(cell: BenchCell, run: Run, load: float, stop: float = STEP_STOP) -
     return "\n".join(lines)
 
 
+def check_window(table: np.ndarray, stop: float, source: str) -> None:
+    if abs(table[0, 0]) > 1e-15 or abs(table[-1, 0] - stop) > 1e-6 * stop:
+        raise BenchError(f"{source}: the run covers {table[0, 0]:g} to {table[-1, 0]:g} s, expected 0 to {stop:g} s")
+
+
+def run_table(text: str, folder: Path, output: str, columns: int, stop: float, ngspice: str = "ngspice") -> np.ndarray:
+    """Runs a deck whose wrdata writes one table, and reads the table back; it must cover 0 to stop."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / output
+    path.unlink(missing_ok=True)
+    deck = folder / "deck.spice"
+    deck.write_text(text)
+    run_ngspice(deck, folder, ngspice)
+    try:
+        table = parse_table(path.read_text(), columns, str(path))
+    except OSError as error:
+        raise BenchError(f"cannot read simulator output {path}: {error}") from error
+    except NgspiceError as error:
+        raise BenchError(str(error)) from error
+    check_window(table, stop, str(path))
+    return table
+
+
 def step_response(cell: BenchCell, run: Run, load: float, ngspice: str = "ngspice",
                   stop: float = STEP_STOP) -> list[step_probe.Figures]:
     """Delay and 10-90 % transition of the output after each input step, all inputs tied."""
     folder = run.folder / "step"
-    folder.mkdir(parents=True, exist_ok=True)
     output = folder / STEP_OUTPUT
-    output.unlink(missing_ok=True)
-    path = folder / "deck.spice"
-    path.write_text(step_deck(cell, run, load, stop))
-    run_ngspice(path, folder, ngspice)
-    try:
-        table = parse_table(output.read_text(), 5, str(output))
-    except OSError as error:
-        raise BenchError(f"cannot read simulator output {output}: {error}") from error
-    except NgspiceError as error:
-        raise BenchError(str(error)) from error
-    if abs(table[0, 0]) > 1e-15 or abs(table[-1, 0] - stop) > 1e-6 * stop:
-        raise BenchError(f"{output}: the run covers {table[0, 0]:g} to {table[-1, 0]:g} s, expected 0 to {stop:g} s")
+    table = run_table(step_deck(cell, run, load, stop), folder, STEP_OUTPUT, 5, stop, ngspice)
     try:
         return [step_probe.edge_figures(table[:, 0], table[:, column], table[:, column + 1], run.setup.vdd)
                 for column in (1, 3)]

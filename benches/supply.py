@@ -11,7 +11,7 @@ import numpy as np
 from benches import runs
 from benches.runs import BenchCell, BenchError, Run
 from char import step_probe
-from nelvet.ngspice import NgspiceError, parse_table, run_ngspice
+from nelvet.ngspice import NgspiceError
 
 LOAD = 1e-12
 # The first triangle period, in slowest step delays at 1 pF, and how often it may double
@@ -157,11 +157,6 @@ def deck(cell: BenchCell, run: Run, period: float, max_step: float) -> tuple[str
     return "\n".join(lines), halves, stop
 
 
-def check_window(table: np.ndarray, stop: float, source: str) -> None:
-    if abs(table[0, 0]) > 1e-15 or abs(table[-1, 0] - stop) > 1e-6 * stop:
-        raise BenchError(f"{source}: the run covers {table[0, 0]:g} to {table[-1, 0]:g} s, expected 0 to {stop:g} s")
-
-
 def edges(table: np.ndarray, cell: BenchCell, halves: dict, vdd: float) -> tuple[Edge | None, Edge | None]:
     """The rising and falling output edge; the logic says which input half makes which."""
     logic = cell.logic
@@ -177,21 +172,8 @@ def edges(table: np.ndarray, cell: BenchCell, halves: dict, vdd: float) -> tuple
 
 
 def simulate(cell: BenchCell, run: Run, period: float, max_step: float, ngspice: str = "ngspice") -> Trial:
-    folder = run.folder / f"period_{period:.6g}"
-    folder.mkdir(parents=True, exist_ok=True)
-    output = folder / OUTPUT
-    output.unlink(missing_ok=True)
     text, halves, stop = deck(cell, run, period, max_step)
-    path = folder / "deck.spice"
-    path.write_text(text)
-    run_ngspice(path, folder, ngspice)
-    try:
-        table = parse_table(output.read_text(), len(COLUMNS), str(output))
-    except OSError as error:
-        raise BenchError(f"cannot read simulator output {output}: {error}") from error
-    except NgspiceError as error:
-        raise BenchError(str(error)) from error
-    check_window(table, stop, str(output))
+    table = runs.run_table(text, run.folder / f"period_{period:.6g}", OUTPUT, len(COLUMNS), stop, ngspice)
     rise, fall = edges(table, cell, halves, run.setup.vdd)
     return Trial(period, rise, fall)
 

@@ -11,7 +11,7 @@ import numpy as np
 from benches import runs
 from benches.runs import BenchCell, BenchError, Run
 from char.logic import State
-from nelvet.ngspice import NgspiceError, parse_table, run_ngspice
+from nelvet.ngspice import NgspiceError
 
 # Time axis, in multiples of the slower output edge of the step response at the corner
 SETTLE_EDGES = 20
@@ -120,11 +120,6 @@ def figures(found: list[Level], vdd: float) -> dict[str, float | None]:
     return {"low_pct": greatest(low), "high_pct": greatest(high)}
 
 
-def check_window(table: np.ndarray, stop: float, source: str) -> None:
-    if abs(table[0, 0]) > 1e-15 or abs(table[-1, 0] - stop) > 1e-6 * stop:
-        raise BenchError(f"{source}: the run covers {table[0, 0]:g} to {table[-1, 0]:g} s, expected 0 to {stop:g} s")
-
-
 def measure(cell: BenchCell, run: Run, ngspice: str = "ngspice") -> tuple[dict[str, float | None], list[Level]]:
     run.folder.mkdir(parents=True, exist_ok=True)
     delays = [edge.delay for edge in runs.step_response(cell, run, 0.0, ngspice)]
@@ -132,21 +127,8 @@ def measure(cell: BenchCell, run: Run, ngspice: str = "ngspice") -> tuple[dict[s
         return {"low_pct": None, "high_pct": None}, []
     edge = max(delays)
 
-    folder = run.folder / "swing"
-    folder.mkdir(parents=True, exist_ok=True)
-    output = folder / OUTPUT
-    output.unlink(missing_ok=True)
     text, visits, stop = deck(cell, run, walk(cell), edge)
-    path = folder / "deck.spice"
-    path.write_text(text)
-    run_ngspice(path, folder, ngspice)
-    try:
-        table = parse_table(output.read_text(), 2, str(output))
-    except OSError as error:
-        raise BenchError(f"cannot read simulator output {output}: {error}") from error
-    except NgspiceError as error:
-        raise BenchError(str(error)) from error
-    check_window(table, stop, str(output))
+    table = runs.run_table(text, run.folder / "swing", OUTPUT, 2, stop, ngspice)
     found = levels(table, visits, SETTLE_EDGES * edge, run.setup.vdd)
     return figures(found, run.setup.vdd), found
 

@@ -136,8 +136,9 @@ delay of the cell at the corner, so the input moves by 0.03 mV while the output
 completes an edge. ``benches/swing.py`` walks through every static state and gives
 the greatest distance of Y from its rail. The limits are at least 50 mV of
 hysteresis, both thresholds inside 50 mV to 450 mV, and the swing within 2% of
-each rail. Both benches ran on the extracted netlist in the CI run of
-``signoff run signoff/nelvet.toml`` (``build/signoff/nelvet/spec/values.csv``).
+each rail. Both benches ran on the extracted netlist under
+``signoff run signoff/nelvet.toml`` in ``.ci/run`` on a clean clone of commit ab90626
+(``build/signoff/nelvet/spec/values.csv``).
 
 .. list-table:: INV_1 thresholds and swing at 0.50 V, extracted
    :header-rows: 1
@@ -173,11 +174,11 @@ each rail. Both benches ran on the extracted netlist in the CI run of
      - 0.0321
      - 0.0634
 
-Each row comes from one corner of the run, and a single corner can be run by hand,
-for example ``python -m benches.hysteresis --cell nelvet__inv_1 --run-dir build/hysteresis --corner sf_n40``.
-At tt the thresholds lie within 0.7 mV of a second ramp thirteen times slower, whose
-crossings ngspice's own measure takes, and halving
-the ramp rate moves them by 0.35 mV or less at tt and ss (``tests/test_hysteresis.py``).
+Each row comes from one corner of the run, and a single corner can also be run on its
+own, for example ``python -m benches.hysteresis --cell nelvet__inv_1 --run-dir build/hysteresis --corner sf_n40``.
+At tt the thresholds lie within 0.7 mV of a second ramp, thirteen times slower, whose
+crossings ngspice's own measure takes. Halving the ramp rate moves them by 0.35 mV or
+less at tt and ss (``tests/test_hysteresis.py``).
 
 Mismatch
 ~~~~~~~~
@@ -418,8 +419,9 @@ V_up, which grows with the period.
 These are from the same CI run. At ss the two charge rows fail. Over the 800 s
 windows of the 44,900 s triangle, the simulator's gmin across the drain junctions
 (1e-15 S, about 0.5 fA each) carries more than C dV through VPB and VNB, which the
-bench prints as ``rise_well_charge_ratio`` (1.12 rising and 1.04 falling). The cell itself is not at fault, and the
-rows stay on ``signoff/pending`` (``doc/design_review.rst``, L7).
+bench prints as ``rise_well_charge_ratio`` and ``fall_well_charge_ratio`` (1.12 and
+1.04). The cell itself is not at fault, and the rows stay on ``signoff/pending``
+(``doc/design_review.rst``, L7).
 
 Comparison with the kit
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -487,11 +489,11 @@ Build
 -----
 
 ``make check`` prints the time of each stage. The times below are from ``.ci/run`` on
-a clean clone of the commit that added the characteriser's one-thread start-up file,
-held to two cores with ``taskset -c 0,1``. The characterisation stage probes and
-characterises INV_1 at tt and ss, two ngspice processes at once, in 87 s of wall time.
-Run alone the same way, ``python -m char.characterise --corners tt ss`` took 70 s of wall time and
-109 s of CPU.
+a clean clone of commit ab90626, held to two cores with ``taskset -c 0,1``. The
+characterisation stage probes and characterises INV_1 at tt and ss, two ngspice
+processes at once. Most of the sign-off stage is the specification rows (158 s), and
+most of that the 120 mismatch runs of the hysteresis bench (2.3 to 2.7 s of CPU each,
+timed outside signoff on twelve of them).
 
 .. list-table::
    :header-rows: 1
@@ -500,23 +502,23 @@ Run alone the same way, ``python -m char.characterise --corners tt ss`` took 70 
      - time (s)
      - budget (s)
    * - environment
-     - 32
+     - 30
      - 120
    * - layout, LEF
-     - 23
+     - 24
      - 180 (with extraction)
    * - extraction
-     - 3
+     - 2
      -
    * - characterisation
-     - 87
+     - 13
      - 600
    * - pytest
-     - 121
+     - 63
      - 240
    * - signoff run
-     - 20
+     - 160
      - 1,320
    * - whole run
-     - 286
+     - 293
      - 2,700

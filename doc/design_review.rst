@@ -239,10 +239,11 @@ Later findings
      - blocks a requirement
      - Sampled rows take their figures from one sweep per cell (tied inputs for a
        threshold gate), and per-input sweeps run in the unsampled run at each corner.
-     - ``benches/hysteresis.py`` skips the per-input sweeps when ``SIGNOFF_SEED`` is
-       set (``tests/test_hysteresis.py``). Each run takes one step response and one
-       sweep, 2.3 to 2.7 s of CPU for INV_1 (twelve sampled runs timed by hand, three
-       at each corner), so the 120 sampled runs cost about 5 minutes of CPU.
+     - ``benches/hysteresis.py`` runs the per-input sweeps only where ``SIGNOFF_SEED``
+       is empty (``tests/test_hysteresis.py``). Each run takes one step response and
+       one sweep, 2.3 to 2.7 s of CPU for INV_1 (twelve sampled runs timed outside
+       signoff, three at each corner), so the 120 sampled runs cost about 5 minutes of
+       CPU.
    * - L4
      - A row with samples and no ``corners`` key runs at tt alone, where INV_1 passes,
        so the failures at sf -40 C and fs -40 C would not show.
@@ -271,7 +272,7 @@ Later findings
        (1e-15 S each, about 0.5 fA at 0.5 V) carries 1.12 C dV_out through VPB and VNB
        instead of VPWR and VGND, so Q_VPWR - Q_VGND comes out at -0.08 C dV_out on
        both edges. The cell is not at fault. The deck that the bench wrote for the next
-       period (90,700 s), run once more by hand with gmin at 1e-17, gives 0.977. With
+       period (90,700 s), run once more outside the bench with gmin at 1e-17, gives 0.977. With
        gmin at 1e-15, adding each well tie to its rail gives 1.09, the rest being the
        simulator's residual in the summed currents (about 25 aA, over 1,500 s).
      - fails a check

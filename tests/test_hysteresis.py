@@ -97,7 +97,7 @@ def test_gate_tied_sweep_sets_and_resets(name):
     assert moves == []
 
 
-# Side states by hand: a rise sets the gate, a fall resets it
+# Expected side states: a rise sets the gate, a fall resets it
 TH22_RISES = {"A": {(("B", 1),)}, "B": {(("A", 1),)}}
 TH22_FALLS = {"A": {(("B", 0),)}, "B": {(("A", 0),)}}
 TH23W2_RISES = {
@@ -387,13 +387,13 @@ def test_sweep_without_one_ramp_each_way_fails():
 # Simulator output
 
 def test_full_run_passes_the_window_check():
-    hy.check_window(_table([0.0, 0.5, 1.0], [0, 0, 0], [0, 0, 0]), 1.0, "tied.txt")
+    runs.check_window(_table([0.0, 0.5, 1.0], [0, 0, 0], [0, 0, 0]), 1.0, "tied.txt")
 
 
 @pytest.mark.parametrize("times", [[0.0, 0.5, 0.999998], [1e-12, 0.5, 1.0]])
 def test_run_that_stops_short_fails(times):
     with pytest.raises(BenchError, match="expected 0 to 1 s"):
-        hy.check_window(_table(times, [0, 0, 0], [0, 0, 0]), 1.0, "tied.txt")
+        runs.check_window(_table(times, [0, 0, 0], [0, 0, 0]), 1.0, "tied.txt")
 
 
 def _fake(folder, script):

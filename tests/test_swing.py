@@ -129,7 +129,7 @@ def test_level_past_its_rail_is_a_distance():
 @pytest.mark.parametrize("times", [[0.0, 0.5, 0.999998], [1e-12, 0.5, 1.0]])
 def test_run_that_stops_short_fails(times):
     with pytest.raises(BenchError, match="expected 0 to 1 s"):
-        sw.check_window(np.column_stack([times, [0.0, 0.0, 0.0]]), 1.0, "swing.txt")
+        runs.check_window(np.column_stack([times, [0.0, 0.0, 0.0]]), 1.0, "swing.txt")
 
 
 def _fake(folder, script):
@@ -250,6 +250,6 @@ def test_settled_levels_agree_with_an_operating_point(tmp_path):
         op = printed_values(log, ["v(y)"], str(folder / "ngspice.log"))["v(y)"]
         assert abs(level - op) <= 1e-4 * VDD, (state, level, op)
 
-    # the figures from those levels by hand
+    # the figures worked out from those levels
     assert result["low_pct"] == pytest.approx(levels[State((1,), 0)] / VDD * 100)
     assert result["high_pct"] == pytest.approx((VDD - levels[State((0,), 1)]) / VDD * 100)
