@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.runs import BenchError, check_window
+from benches.runs import BenchError, read_run
 from char.step_probe import crossings, format_time
 from nelvet.cells import NetlistError, read_cell_table, read_schematic, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
-from nelvet.ngspice import PDK_LIBRARY, NgspiceError, corner_setup, parse_table, printed_values, run_ngspice
+from nelvet.ngspice import PDK_LIBRARY, NgspiceError, corner_setup, printed_values, run_ngspice
 
 # Cells
 CELL = "nelvet__inv_1"
@@ -417,14 +417,7 @@ def read_static(log: str, cells: list[Cell], vdd: float, source: str) -> dict[st
 
 
 def read_waveform(path: Path, stop: float) -> np.ndarray:
-    try:
-        table = parse_table(Path(path).read_text(), 4, str(path))
-    except OSError as error:
-        raise BenchError(f"cannot read simulator output {path}: {error}") from error
-    except NgspiceError as error:
-        raise BenchError(str(error)) from error
-    check_window(table, stop, str(path))
-    return table
+    return read_run(path, 4, stop)
 
 
 def cycle_figures(table: np.ndarray, vdd: float, static: Static, source: str

@@ -196,8 +196,13 @@ def run_table(text: str, folder: Path, output: str, columns: int, stop: float, n
     deck = folder / "deck.spice"
     deck.write_text(text)
     run_ngspice(deck, folder, ngspice)
+    return read_run(path, columns, stop)
+
+
+def read_run(path: Path, columns: int, stop: float) -> np.ndarray:
+    """The table that a transient's wrdata wrote; it must cover 0 to stop."""
     try:
-        table = parse_table(path.read_text(), columns, str(path))
+        table = parse_table(Path(path).read_text(), columns, str(path))
     except OSError as error:
         raise BenchError(f"cannot read simulator output {path}: {error}") from error
     except NgspiceError as error:

@@ -10,6 +10,7 @@ from char import step_probe
 from char.logic import Logic, State
 from nelvet.config import read_corners, spice_options
 from nelvet.ngspice import NgspiceError, Setup, corner_setup, printed_values, run_ngspice
+from tests.fakes import fake_run, fake_simulator
 from tests.paths import CASES, ROOT
 
 VDD = 0.5
@@ -396,45 +397,36 @@ def test_run_that_stops_short_fails(times):
         runs.check_window(_table(times, [0, 0, 0], [0, 0, 0]), 1.0, "tied.txt")
 
 
-def _fake(folder, script):
-    path = folder / "fake_ngspice"
-    path.write_text(f"#!/bin/sh\n{script}\n")
-    path.chmod(0o755)
-    return str(path)
-
-
-def _fake_run(tmp_path):
-    return Run(Setup("tt", VDD, ("* no models",)), NETLIST, tmp_path / "run")
 
 
 def test_garbled_simulator_output_fails(tmp_path):
     cell = _cell("nelvet__inv_1")
-    fake = _fake(tmp_path, f"cp {CASES / 'hysteresis_garbled.txt'} tied.txt")
+    fake = fake_simulator(tmp_path, f"cp {CASES / 'hysteresis_garbled.txt'} tied.txt")
     with pytest.raises(BenchError, match="tied.txt:3: cannot parse"):
-        hy.run_sweep(cell, hy.tied_sweep(cell), _fake_run(tmp_path), hy.timing(1e-5), fake)
+        hy.run_sweep(cell, hy.tied_sweep(cell), fake_run(tmp_path), hy.timing(1e-5), fake)
 
 
 def test_short_simulator_output_fails(tmp_path):
     cell = _cell("nelvet__inv_1")
-    fake = _fake(tmp_path, "printf '0 0 0.5\\n1e-4 0 0.5\\n' > tied.txt")
+    fake = fake_simulator(tmp_path, "printf '0 0 0.5\\n1e-4 0 0.5\\n' > tied.txt")
     with pytest.raises(BenchError, match="the run covers 0 to 0.0001 s"):
-        hy.run_sweep(cell, hy.tied_sweep(cell), _fake_run(tmp_path), hy.timing(1e-5), fake)
+        hy.run_sweep(cell, hy.tied_sweep(cell), fake_run(tmp_path), hy.timing(1e-5), fake)
 
 
 def test_stale_simulator_output_is_not_read(tmp_path):
     cell = _cell("nelvet__inv_1")
-    run = _fake_run(tmp_path)
+    run = fake_run(tmp_path)
     (run.folder / "tied").mkdir(parents=True)
     (run.folder / "tied" / "tied.txt").write_text((CASES / "hysteresis_garbled.txt").read_text())
     with pytest.raises(BenchError, match="cannot read simulator output"):
-        hy.run_sweep(cell, hy.tied_sweep(cell), run, hy.timing(1e-5), _fake(tmp_path, "exit 0"))
+        hy.run_sweep(cell, hy.tied_sweep(cell), run, hy.timing(1e-5), fake_simulator(tmp_path, "exit 0"))
 
 
 def test_simulator_error_fails(tmp_path):
     cell = _cell("nelvet__inv_1")
-    fake = _fake(tmp_path, "echo 'Error: no such vector v(y)'")
+    fake = fake_simulator(tmp_path, "echo 'Error: no such vector v(y)'")
     with pytest.raises(NgspiceError, match="no such vector"):
-        hy.run_sweep(cell, hy.tied_sweep(cell), _fake_run(tmp_path), hy.timing(1e-5), fake)
+        hy.run_sweep(cell, hy.tied_sweep(cell), fake_run(tmp_path), hy.timing(1e-5), fake)
 
 
 # Runs, with the probe and the sweeps stood in for
@@ -462,7 +454,7 @@ def stand_ins(monkeypatch):
 
 
 def test_gate_runs_tied_and_each_input(stand_ins, tmp_path):
-    figures = hy.measure(_cell("th22"), _fake_run(tmp_path))
+    figures = hy.measure(_cell("th22"), fake_run(tmp_path))
     assert stand_ins["sweeps"] == ["tied", "a_0", "b_0"]
     assert set(figures) == {"v_up_mv", "v_down_mv", "hysteresis_mv", "input_hysteresis_mv",
                             "input_threshold_low_mv", "input_threshold_high_mv"}
@@ -479,7 +471,7 @@ def test_mismatch_sample_runs_only_the_tied_sweep(stand_ins, tmp_path):
 @pytest.mark.parametrize("order", [1, -1])
 def test_ramps_are_timed_from_the_slower_edge(stand_ins, tmp_path, order):
     stand_ins["edges"] = stand_ins["edges"][::order]
-    hy.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path), rate_scale=0.5)
+    hy.measure(_cell("nelvet__inv_1"), fake_run(tmp_path), rate_scale=0.5)
     (times,) = stand_ins["times"]
     assert times.ramp == pytest.approx(2 * hy.RAMP_EDGES * 9.6e-6, rel=1e-9, abs=0)
     assert times.settle == pytest.approx(hy.SETTLE_EDGES * 9.6e-6, rel=1e-9, abs=0)
@@ -487,13 +479,13 @@ def test_ramps_are_timed_from_the_slower_edge(stand_ins, tmp_path, order):
 
 def test_one_edge_without_a_delay_times_from_the_other(stand_ins, tmp_path):
     stand_ins["edges"] = [_edge(None, "fall"), _edge(2.6e-6, "rise")]
-    hy.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path))
+    hy.measure(_cell("nelvet__inv_1"), fake_run(tmp_path))
     assert stand_ins["times"][0].ramp == pytest.approx(hy.RAMP_EDGES * 2.6e-6, rel=1e-9, abs=0)
 
 
 def test_no_step_response_gives_no_numbers(stand_ins, tmp_path):
     stand_ins["edges"] = [_edge(None, "fall"), _edge(None, "rise")]
-    figures = hy.measure(_cell("th22"), _fake_run(tmp_path))
+    figures = hy.measure(_cell("th22"), fake_run(tmp_path))
     assert stand_ins["sweeps"] == []
     assert len(figures) == 6 and set(figures.values()) == {None}
 
@@ -521,9 +513,9 @@ def test_rate_scale_that_is_not_above_0_exits_1(capsys, tmp_path, scale):
 
 @pytest.mark.ngspice
 def test_every_run_of_measure_uses_the_given_simulator(tmp_path):
-    fake = _fake(tmp_path, "echo 'Error: fake simulator'")
+    fake = fake_simulator(tmp_path, "echo 'Error: fake simulator'")
     with pytest.raises((BenchError, NgspiceError), match="fake simulator"):
-        hy.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path), ngspice=fake)
+        hy.measure(_cell("nelvet__inv_1"), fake_run(tmp_path), ngspice=fake)
 
 
 @pytest.fixture(scope="module")

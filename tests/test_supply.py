@@ -8,6 +8,7 @@ from benches import supply as su
 from benches.runs import BenchError, Run
 from char import step_probe
 from nelvet.ngspice import NgspiceError, Setup, parse_table
+from tests.fakes import fake_run, fake_simulator
 from tests.paths import CASES, ROOT
 
 VDD = 0.5
@@ -263,9 +264,6 @@ def _step(delay, direction):
     return step_probe.Figures(direction, delay, delay, delay is not None)
 
 
-def _fake_run(tmp_path):
-    return Run(Setup("tt", VDD, ("* no models",)), NETLIST, tmp_path / "run")
-
 
 @pytest.fixture
 def stand_ins(monkeypatch):
@@ -298,7 +296,7 @@ def test_period_doubles_until_both_peaks_hold(stand_ins, tmp_path, doublings, mo
     stand_ins["edges"] = stand_ins["edges"][::order]
     peaks = _settling(doublings)
     stand_ins["peaks"] = [(peak, 0.1e-9) if moving == "rise" else (0.5e-9, peak) for peak in peaks]
-    figures = su.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path))
+    figures = su.measure(_cell("nelvet__inv_1"), fake_run(tmp_path))
 
     # 50 delays of the slower edge, 9.6 us
     first = 50 * 9.6e-6
@@ -318,7 +316,7 @@ def test_period_doubles_until_both_peaks_hold(stand_ins, tmp_path, doublings, mo
 def test_peaks_that_hold_only_after_the_last_doubling_give_no_numbers(stand_ins, tmp_path, moving):
     peaks = _settling(su.MAX_DOUBLINGS + 1)
     stand_ins["peaks"] = [(peak, 0.1e-9) if moving == "rise" else (0.5e-9, peak) for peak in peaks]
-    figures = su.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path))
+    figures = su.measure(_cell("nelvet__inv_1"), fake_run(tmp_path))
     assert len(stand_ins["runs"]) == su.MAX_DOUBLINGS + 1
     assert figures.pop("doublings") == su.MAX_DOUBLINGS
     assert set(figures.values()) == {None}
@@ -326,7 +324,7 @@ def test_peaks_that_hold_only_after_the_last_doubling_give_no_numbers(stand_ins,
 
 def test_edge_missing_from_every_run_gives_no_numbers(stand_ins, tmp_path):
     stand_ins["peaks"] = [(PEAK, None)] * (su.MAX_DOUBLINGS + 1)
-    figures = su.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path))
+    figures = su.measure(_cell("nelvet__inv_1"), fake_run(tmp_path))
     assert len(stand_ins["runs"]) == su.MAX_DOUBLINGS + 1
     assert figures.pop("doublings") == su.MAX_DOUBLINGS
     assert set(figures.values()) == {None}
@@ -334,7 +332,7 @@ def test_edge_missing_from_every_run_gives_no_numbers(stand_ins, tmp_path):
 
 def test_steps_set_the_largest_time_step_and_the_simulator_is_passed_on(stand_ins, tmp_path):
     stand_ins["peaks"] = [(PEAK, PEAK)] * 2
-    su.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path), steps=8000, ngspice="other_ngspice")
+    su.measure(_cell("nelvet__inv_1"), fake_run(tmp_path), steps=8000, ngspice="other_ngspice")
     assert stand_ins["probe"] == [(1e-12, "other_ngspice")]
     assert [(period / step, ngspice) for period, step, ngspice in stand_ins["runs"]] == [
         (pytest.approx(8000, rel=1e-12, abs=0), "other_ngspice")] * 2
@@ -343,7 +341,7 @@ def test_steps_set_the_largest_time_step_and_the_simulator_is_passed_on(stand_in
 @pytest.mark.parametrize("order", [1, -1])
 def test_step_response_without_a_delay_gives_no_numbers(stand_ins, tmp_path, order):
     stand_ins["edges"] = [_step(None, "fall"), _step(2.6e-6, "rise")][::order]
-    figures = su.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path))
+    figures = su.measure(_cell("nelvet__inv_1"), fake_run(tmp_path))
     assert stand_ins["runs"] == []
     assert figures.pop("doublings") == 0
     assert set(figures.values()) == {None}
@@ -352,7 +350,7 @@ def test_step_response_without_a_delay_gives_no_numbers(stand_ins, tmp_path, ord
 # Deck
 
 def test_deck_runs_the_triangle_with_the_load_on_ground(tmp_path):
-    text, halves, stop = su.deck(_cell("nelvet__inv_1"), _fake_run(tmp_path), PERIOD, 1e-3)
+    text, halves, stop = su.deck(_cell("nelvet__inv_1"), fake_run(tmp_path), PERIOD, 1e-3)
     lines = text.splitlines()
     assert stop == 5.0
     assert halves == {"up": (1.0, 3.0), "down": (3.0, 5.0)}
@@ -369,7 +367,7 @@ def test_deck_runs_the_triangle_with_the_load_on_ground(tmp_path):
 def test_deck_times_of_an_uneven_period(tmp_path):
     # the first period at tt, 50 delays of 1.402334 ms
     period = 0.0701167
-    text, _, stop = su.deck(_cell("nelvet__inv_1"), _fake_run(tmp_path), period, period / 4000)
+    text, _, stop = su.deck(_cell("nelvet__inv_1"), fake_run(tmp_path), period, period / 4000)
     (line,) = [line for line in text.splitlines() if line.startswith("vin ")]
     words = line[line.index("(") + 1:line.index(")")].split()
     times = [float(word) for word in words[::2]]
@@ -382,18 +380,12 @@ def test_deck_times_of_an_uneven_period(tmp_path):
 
 # Simulator output
 
-def _fake(folder, script):
-    path = folder / "fake_ngspice"
-    path.write_text(f"#!/bin/sh\n{script}\n")
-    path.chmod(0o755)
-    return str(path)
-
 
 def _simulated(tmp_path, name, table):
     made = tmp_path / "made_up.txt"
     np.savetxt(made, table, fmt="%.9e")
-    fake = _fake(tmp_path, f"cp {made} {su.OUTPUT}")
-    return su.simulate(_cell(name), _fake_run(tmp_path), PERIOD, PERIOD / su.STEPS_PER_PERIOD, fake)
+    fake = fake_simulator(tmp_path, f"cp {made} {su.OUTPUT}")
+    return su.simulate(_cell(name), fake_run(tmp_path), PERIOD, PERIOD / su.STEPS_PER_PERIOD, fake)
 
 
 def test_written_run_is_read_column_by_column(tmp_path):
@@ -418,52 +410,52 @@ def test_output_that_stops_short_of_its_rail_is_no_edge(tmp_path, top, bottom, c
 
 
 def test_garbled_simulator_output_fails(tmp_path):
-    fake = _fake(tmp_path, f"cp {CASES / 'supply_garbled.txt'} {su.OUTPUT}")
+    fake = fake_simulator(tmp_path, f"cp {CASES / 'supply_garbled.txt'} {su.OUTPUT}")
     with pytest.raises(BenchError, match="supply.txt:3: cannot parse"):
-        su.simulate(_cell("nelvet__inv_1"), _fake_run(tmp_path), PERIOD, 1e-3, fake)
+        su.simulate(_cell("nelvet__inv_1"), fake_run(tmp_path), PERIOD, 1e-3, fake)
 
 
 def test_simulator_output_with_too_few_columns_fails(tmp_path):
-    fake = _fake(tmp_path, f"printf '0 0 0.5\\n5 0 0.5\\n' > {su.OUTPUT}")
+    fake = fake_simulator(tmp_path, f"printf '0 0 0.5\\n5 0 0.5\\n' > {su.OUTPUT}")
     with pytest.raises(BenchError, match="supply.txt:1: expected 7 numbers"):
-        su.simulate(_cell("nelvet__inv_1"), _fake_run(tmp_path), PERIOD, 1e-3, fake)
+        su.simulate(_cell("nelvet__inv_1"), fake_run(tmp_path), PERIOD, 1e-3, fake)
 
 
 def test_short_simulator_output_fails(tmp_path):
-    fake = _fake(tmp_path, f"printf '0 0 0.5 0 0 0 0\\n1e-4 0 0.5 0 0 0 0\\n' > {su.OUTPUT}")
+    fake = fake_simulator(tmp_path, f"printf '0 0 0.5 0 0 0 0\\n1e-4 0 0.5 0 0 0 0\\n' > {su.OUTPUT}")
     with pytest.raises(BenchError, match="the run covers 0 to 0.0001 s, expected 0 to 5 s"):
-        su.simulate(_cell("nelvet__inv_1"), _fake_run(tmp_path), PERIOD, 1e-3, fake)
+        su.simulate(_cell("nelvet__inv_1"), fake_run(tmp_path), PERIOD, 1e-3, fake)
 
 
 def test_stale_simulator_output_is_not_read(tmp_path):
-    run = _fake_run(tmp_path)
+    run = fake_run(tmp_path)
     folder = run.folder / "period_4"
     folder.mkdir(parents=True)
     np.savetxt(folder / su.OUTPUT, _triangle_table(up_rises=False), fmt="%.9e")
     with pytest.raises(BenchError, match="cannot read simulator output"):
-        su.simulate(_cell("nelvet__inv_1"), run, PERIOD, 1e-3, _fake(tmp_path, "exit 0"))
+        su.simulate(_cell("nelvet__inv_1"), run, PERIOD, 1e-3, fake_simulator(tmp_path, "exit 0"))
 
 
 def test_simulator_error_fails(tmp_path):
-    fake = _fake(tmp_path, "echo 'Error: no such vector i(vvpwr)'")
+    fake = fake_simulator(tmp_path, "echo 'Error: no such vector i(vvpwr)'")
     with pytest.raises(NgspiceError, match="no such vector"):
-        su.simulate(_cell("nelvet__inv_1"), _fake_run(tmp_path), PERIOD, 1e-3, fake)
+        su.simulate(_cell("nelvet__inv_1"), fake_run(tmp_path), PERIOD, 1e-3, fake)
 
 
 def test_every_run_of_measure_uses_the_given_simulator(monkeypatch, tmp_path):
-    fake = _fake(tmp_path, "echo 'Error: fake simulator'")
+    fake = fake_simulator(tmp_path, "echo 'Error: fake simulator'")
     with pytest.raises(NgspiceError, match="fake simulator"):
-        su.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path), ngspice=fake)
+        su.measure(_cell("nelvet__inv_1"), fake_run(tmp_path), ngspice=fake)
 
     # past the step response too
     monkeypatch.setattr(runs, "step_response", lambda cell, run, load, ngspice="ngspice": [_step(1e-3, "rise")])
     with pytest.raises(NgspiceError, match="fake simulator"):
-        su.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path), ngspice=fake)
+        su.measure(_cell("nelvet__inv_1"), fake_run(tmp_path), ngspice=fake)
 
 
 def test_tied_inputs_that_do_not_switch_the_output_fail(monkeypatch, tmp_path):
     # A flat output over the whole run of each deck
-    fake = _fake(tmp_path, f"awk '$1 == \"tran\" {{print \"0 0 0 0 0 0 0\"; print $3 \" 0 0 0 0 0 0\"}}' \"$2\" "
+    fake = fake_simulator(tmp_path, f"awk '$1 == \"tran\" {{print \"0 0 0 0 0 0 0\"; print $3 \" 0 0 0 0 0 0\"}}' \"$2\" "
                            f"> {su.OUTPUT}")
     monkeypatch.setattr(runs, "step_response", lambda cell, run, load, ngspice="ngspice": [_step(1e-3, "rise")])
     run = Run(Setup("tt", VDD, ("* no models",)), GATES, tmp_path / "run")

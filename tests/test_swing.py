@@ -7,6 +7,7 @@ from benches.runs import BenchError, Run
 from char import step_probe
 from char.logic import State
 from nelvet.ngspice import NgspiceError, Setup, printed_values, run_ngspice
+from tests.fakes import fake_run, fake_simulator
 from tests.paths import CASES, ROOT
 
 VDD = 0.5
@@ -132,15 +133,6 @@ def test_run_that_stops_short_fails(times):
         runs.check_window(np.column_stack([times, [0.0, 0.0, 0.0]]), 1.0, "swing.txt")
 
 
-def _fake(folder, script):
-    path = folder / "fake_ngspice"
-    path.write_text(f"#!/bin/sh\n{script}\n")
-    path.chmod(0o755)
-    return str(path)
-
-
-def _fake_run(tmp_path):
-    return Run(Setup("tt", VDD, ("* no models",)), NETLIST, tmp_path / "run")
 
 
 def _edge(delay, direction):
@@ -155,36 +147,36 @@ def probe_stand_in(monkeypatch):
 
 
 def test_garbled_simulator_output_fails(probe_stand_in, tmp_path):
-    fake = _fake(tmp_path, f"cp {CASES / 'swing_garbled.txt'} {sw.OUTPUT}")
+    fake = fake_simulator(tmp_path, f"cp {CASES / 'swing_garbled.txt'} {sw.OUTPUT}")
     with pytest.raises(BenchError, match="swing.txt:3: cannot parse"):
-        sw.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path), ngspice=fake)
+        sw.measure(_cell("nelvet__inv_1"), fake_run(tmp_path), ngspice=fake)
 
 
 def test_short_simulator_output_fails(probe_stand_in, tmp_path):
-    fake = _fake(tmp_path, f"printf '0 0.5\\n1e-4 0.5\\n' > {sw.OUTPUT}")
+    fake = fake_simulator(tmp_path, f"printf '0 0.5\\n1e-4 0.5\\n' > {sw.OUTPUT}")
     with pytest.raises(BenchError, match="the run covers 0 to 0.0001 s"):
-        sw.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path), ngspice=fake)
+        sw.measure(_cell("nelvet__inv_1"), fake_run(tmp_path), ngspice=fake)
 
 
 def test_stale_simulator_output_is_not_read(probe_stand_in, tmp_path):
-    run = _fake_run(tmp_path)
+    run = fake_run(tmp_path)
     (run.folder / "swing").mkdir(parents=True)
     (run.folder / "swing" / sw.OUTPUT).write_text("0 0.5\n1 0.5\n")
     with pytest.raises(BenchError, match="cannot read simulator output"):
-        sw.measure(_cell("nelvet__inv_1"), run, ngspice=_fake(tmp_path, "exit 0"))
+        sw.measure(_cell("nelvet__inv_1"), run, ngspice=fake_simulator(tmp_path, "exit 0"))
 
 
 def test_simulator_error_fails(probe_stand_in, tmp_path):
-    fake = _fake(tmp_path, "echo 'Error: no such vector v(y)'")
+    fake = fake_simulator(tmp_path, "echo 'Error: no such vector v(y)'")
     with pytest.raises(NgspiceError, match="no such vector"):
-        sw.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path), ngspice=fake)
+        sw.measure(_cell("nelvet__inv_1"), fake_run(tmp_path), ngspice=fake)
 
 
 def test_deck_runs_the_walk_at_the_slower_edge(probe_stand_in, tmp_path):
     # 50 steps an edge of 9.6 us; two states of 20 edges and one move of 0.05
-    run = _fake_run(tmp_path)
+    run = fake_run(tmp_path)
     with pytest.raises(BenchError):
-        sw.measure(_cell("nelvet__inv_1"), run, ngspice=_fake(tmp_path, "exit 0"))
+        sw.measure(_cell("nelvet__inv_1"), run, ngspice=fake_simulator(tmp_path, "exit 0"))
     lines = (run.folder / "swing" / "deck.spice").read_text().splitlines()
     assert "tran 1.92e-07 0.00038448 0 1.92e-07" in lines
     assert "vin_a a 0 pwl(0 0 0.000192 0 0.00019248 0.5)" in lines
@@ -193,7 +185,7 @@ def test_deck_runs_the_walk_at_the_slower_edge(probe_stand_in, tmp_path):
 
 def test_edge_without_a_delay_gives_no_numbers(probe_stand_in, tmp_path):
     probe_stand_in[1] = _edge(None, "rise")
-    result, found = sw.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path), ngspice=_fake(tmp_path, "exit 1"))
+    result, found = sw.measure(_cell("nelvet__inv_1"), fake_run(tmp_path), ngspice=fake_simulator(tmp_path, "exit 1"))
     assert result == {"low_pct": None, "high_pct": None}
     assert found == []
 
@@ -211,9 +203,9 @@ def test_missing_netlist_exits_1(capsys, tmp_path):
 
 @pytest.mark.ngspice
 def test_every_run_of_measure_uses_the_given_simulator(tmp_path):
-    fake = _fake(tmp_path, "echo 'Error: fake simulator'")
+    fake = fake_simulator(tmp_path, "echo 'Error: fake simulator'")
     with pytest.raises((BenchError, NgspiceError), match="fake simulator"):
-        sw.measure(_cell("nelvet__inv_1"), _fake_run(tmp_path), ngspice=fake)
+        sw.measure(_cell("nelvet__inv_1"), fake_run(tmp_path), ngspice=fake)
 
 
 @pytest.mark.ngspice
