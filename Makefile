@@ -9,11 +9,11 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/nelvet.toml
 CELLINFO = $(PYTHON) -m layout.cellinfo
 
-CELLS := nelvet__inv_1 nelvet__tap_1
+CELLS := nelvet__inv_1 nelvet__stinv_1 nelvet__tap_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/nelvet__site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-LOGIC_CELLS := nelvet__inv_1
+LOGIC_CELLS := nelvet__inv_1 nelvet__stinv_1
 VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 TT_LIB := build/lib/nelvet__tt_025C_0v50.lib
 LIBS := $(TT_LIB) build/lib/nelvet__ss_n40C_0v50.lib
@@ -21,7 +21,7 @@ CORES ?= 2
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout lef verilog extract lib views test signoff check clean
+.PHONY: all venv layout lef verilog extract cell-layout cell lib views test signoff check clean
 .DELETE_ON_ERROR:
 
 all: layout lef extract lib verilog
@@ -69,6 +69,18 @@ extract: $(EXTRACTED)
 
 $(EXTRACTED) &: $(GDS) $(wildcard cells/*.spice) $(CONFIG)
 	signoff extract $(CONFIG)
+
+# One cell made afresh, for a fault that patches one generator or schematic:
+# make cell CELL=nelvet__stinv_1. cell-layout stops before the extraction, which refuses a
+# layout that does not match its schematic; it deletes the old netlist instead, so that
+# nothing simulates the cell as it was.
+cell-layout:
+	@test -n "$(CELL)" || { echo "make $@ needs CELL=<cell name>"; exit 1; }
+	rm -f build/gds/$(CELL).gds build/lef/$(CELL).lef build/extracted/$(CELL).spice
+	$(MAKE) --no-print-directory build/gds/$(CELL).gds build/lef/$(CELL).lef
+
+cell: cell-layout
+	signoff extract $(CONFIG) $(CELL)
 
 # One ngspice process per cell and corner, CORES of them at once
 lib: $(LIBS)

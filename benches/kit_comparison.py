@@ -1,4 +1,4 @@
-"""INV_1 against the kit's sky130_fd_sc_hd__inv_1 and a plain inverter of INV_1's M1 and M2, at each corner."""
+"""A library inverter against the kit's sky130_fd_sc_hd__inv_1 and a plain inverter of its M1 and M2, at each corner."""
 
 from __future__ import annotations
 
@@ -18,13 +18,14 @@ from nelvet.ngspice import PDK_LIBRARY, NgspiceError, corner_setup, printed_valu
 
 # Cells
 CELL = "nelvet__inv_1"
+PREFIX = "nelvet__"
+FUNCTION = "!A"
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
-PLAIN_CELL = "plain_inv_1"
 PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
 PLAIN_DEVICES = {"XM1": "p", "XM2": "n"}
 CELL_TABLE = ROOT / "cells" / "cells.toml"
-SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
-EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
+SCHEMATICS = ROOT / "cells"
+EXTRACTED = ROOT / "build" / "extracted"
 SITE_LEF = ROOT / "lef" / "nelvet__site.lef"
 SITE = "nelvet7t"
 KIT_LIBRARY = PDK_LIBRARY.parents[2] / "libs.ref" / "sky130_fd_sc_hd"
@@ -94,6 +95,33 @@ class CornerResult:
 
 # Cells and their netlists
 
+def short_name(cell: str) -> str:
+    return cell.removeprefix(PREFIX)
+
+
+def plain_name(cell: str) -> str:
+    return f"plain_{short_name(cell)}"
+
+
+def table_entry(cell: str, table: Path = CELL_TABLE) -> dict:
+    try:
+        entry = read_cell_table(table).get(cell)
+    except NetlistError as error:
+        raise BenchError(str(error)) from error
+    if entry is None:
+        raise BenchError(f"{table} has no cell {cell}")
+    return entry
+
+
+def check_inverter(cell: str, table: Path = CELL_TABLE) -> None:
+    """The cell must be in the table as a one-input inverter from A to Y."""
+    entry = table_entry(cell, table)
+    function = "".join(entry["function"].split())
+    if function != FUNCTION or entry["inputs"] != ["A"] or entry.get("outputs") != ["Y"]:
+        raise BenchError(f"{cell} has the function {entry['function']!r} from {entry['inputs']} to "
+                         f"{entry.get('outputs')}; the bench takes one-input inverters, Y = {FUNCTION}")
+
+
 def check_ports(ports, cell: str, source) -> tuple[str, ...]:
     ports = tuple(ports)
     if sorted(port.upper() for port in ports) != sorted(PORTS) or len(ports) != len(PORTS):
@@ -151,30 +179,34 @@ def write_kit_subckt(source: Path, folder: Path, area: float | None, cell: str =
     return Cell("kit", cell, cell, ports, netlist.resolve(), area)
 
 
-def plain_netlist(schematic: Path = SCHEMATIC) -> str:
-    """M1 and M2 of INV_1, sized as in its schematic, between the rails as an ordinary inverter."""
+def plain_netlist(schematic: Path | None = None, cell: str = CELL) -> str:
+    """M1 and M2 of the cell, sized and fingered as in its schematic, between the rails as an ordinary inverter."""
+    schematic = SCHEMATICS / f"{cell}.spice" if schematic is None else schematic
+    plain = plain_name(cell)
     try:
-        circuit = read_schematic(schematic, CELL)
+        circuit = read_schematic(schematic, cell)
     except NetlistError as error:
         raise BenchError(str(error)) from error
-    lines = [f"* {PLAIN_CELL}: M1 and M2 of {CELL} as a two-device inverter", f".subckt {PLAIN_CELL} {' '.join(PORTS)}"]
+    lines = [f"* {plain}: M1 and M2 of {cell} as a two-device inverter", f".subckt {plain} {' '.join(PORTS)}"]
     for name, kind in PLAIN_DEVICES.items():
         device = circuit.devices.get(name)
         if device is None:
-            raise BenchError(f"{schematic}: {CELL} has no {name}")
+            raise BenchError(f"{schematic}: {cell} has no {name}")
         if device.kind != kind or device.gate != "A" or "Y" not in (device.drain, device.source):
             raise BenchError(f"{schematic}: {name} is not the {kind} device from Y with its gate on A")
         rail, well = ("VPWR", "VPB") if kind == "p" else ("VGND", "VNB")
-        lines.append(f"{name} Y A {rail} {well} {device.model} w={device.width:g} l={device.length:g}")
+        fingers = f" m={device.fingers}" if device.fingers > 1 else ""
+        lines.append(f"{name} Y A {rail} {well} {device.model} w={device.width:g} l={device.length:g}{fingers}")
     return "\n".join(lines + [".ends", ""])
 
 
-def write_plain(folder: Path, schematic: Path = SCHEMATIC) -> Cell:
-    text = plain_netlist(schematic)
+def write_plain(folder: Path, schematic: Path | None = None, cell: str = CELL) -> Cell:
+    text = plain_netlist(schematic, cell)
+    plain = plain_name(cell)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"{PLAIN_CELL}.spice"
+    netlist = folder / f"{plain}.spice"
     netlist.write_text(text)
-    return Cell("plain", f"{PLAIN_CELL} (M1, M2 only)", PLAIN_CELL, PORTS, netlist.resolve(), None)
+    return Cell("plain", f"{plain} (M1, M2 only)", plain, PORTS, netlist.resolve(), None)
 
 
 # Areas
@@ -214,13 +246,7 @@ def lef_size(path: Path, kind: str, name: str) -> tuple[float, float]:
 
 
 def cell_area(cell: str = CELL, table: Path = CELL_TABLE, site_lef: Path = SITE_LEF) -> float:
-    try:
-        entry = read_cell_table(table).get(cell)
-    except NetlistError as error:
-        raise BenchError(str(error)) from error
-    if entry is None:
-        raise BenchError(f"{table} has no cell {cell}")
-    sites = entry.get("sites")
+    sites = table_entry(cell, table).get("sites")
     if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
         raise BenchError(f"{table}: {cell} needs sites as a positive whole number, not {sites!r}")
     width, height = lef_size(site_lef, "SITE", SITE)
@@ -357,7 +383,9 @@ def deck_text(corner: Corner, header, cells: list[Cell], runs: dict[tuple[str, i
               operating_points: bool) -> str:
     vdd = corner.vdd
     by_key = {cell.key: cell for cell in cells}
-    lines = [f"* INV_1 kit comparison, {corner.name} ({corner.process}, {corner.temperature:g} C, {vdd:g} V)", *header]
+    names = ", ".join(cell.subckt for cell in cells)
+    lines = [f"* kit comparison of {names}, {corner.name} ({corner.process}, {corner.temperature:g} C, {vdd:g} V)",
+             *header]
     lines += [f".include {cell.netlist}" for cell in cells]
     lines += ["vvgnd vgnd 0 0", "vvnb vnb 0 0", f"vvpb vpb 0 {vdd:g}"]
     for cell in cells:
@@ -523,7 +551,7 @@ HEADINGS = ("corner", "cell", "load", "Y fall delay", "Y rise delay", "charge (f
             "leakage, A low (pW)", "leakage, A high (pW)", "area (um2)")
 
 
-def format_table(results: list[CornerResult], cells: list[Cell], command: str) -> str:
+def format_table(results: list[CornerResult], cells: list[Cell], command: str, cell: str = CELL) -> str:
     rows = [HEADINGS] + table_rows(results, cells)
     widths = [max(len(row[column]) for row in rows) for column in range(len(HEADINGS))]
     border = "   " + "  ".join("=" * width for width in widths)
@@ -532,7 +560,7 @@ def format_table(results: list[CornerResult], cells: list[Cell], command: str) -
         return ("   " + "  ".join(text.ljust(width) for text, width in zip(row, widths))).rstrip()
 
     vdd = ", ".join(sorted({f"{result.corner.vdd:.2f} V" for result in results}))
-    caption = (f".. table:: INV_1, {KIT_CELL} and {PLAIN_CELL} at {vdd}, 1 ns input edges "
+    caption = (f".. table:: {short_name(cell).upper()}, {KIT_CELL} and {plain_name(cell)} at {vdd}, 1 ns input edges "
                f"(``{command}``)")
     notes = ("Delays run from A's 50% point to Y's. The charge is drawn from VPWR over one cycle of A (one rise "
              "and one fall), less the leakage over the same time. Leakage is the power from VPWR at the "
@@ -544,30 +572,36 @@ def format_table(results: list[CornerResult], cells: list[Cell], command: str) -
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(
-        description=f"Delays, charge per cycle, leakage and area of {CELL} (extracted), the kit's {KIT_CELL} and a "
-                    "plain inverter of INV_1's M1 and M2, with 2 fF and 1 pF on Y. Exit status 1 on an error.")
+        description="Delays, charge per cycle, leakage and area of a library inverter (extracted), the kit's "
+                    f"{KIT_CELL} and a plain inverter of the cell's M1 and M2, with 2 fF and 1 pF on Y. "
+                    "Exit status 1 on an error.")
+    parser.add_argument("--cell", default=CELL, help=f"a one-input inverter of the cell table, Y = {FUNCTION}")
     parser.add_argument("--run-dir", type=Path, required=True, help="folder for decks and simulator output")
     parser.add_argument("--corners", nargs="+", default=["tt", "ss"], help="corner names from the [[corner]] tables")
-    parser.add_argument("--netlist", type=Path, default=EXTRACTED, help=f"extracted netlist of {CELL}")
+    parser.add_argument("--netlist", type=Path,
+                        help="extracted netlist of the cell (default build/extracted/<cell>.spice)")
     parser.add_argument("--config", type=Path, default=SIGNOFF_CONFIG, help="sign-off configuration")
     args = parser.parse_args(argv)
 
     try:
+        check_inverter(args.cell)
         known = read_corners(args.config)
         unknown = [name for name in args.corners if name not in known]
         if unknown:
             raise BenchError(f"unknown corner {', '.join(unknown)}; {args.config} has {', '.join(known)}")
         options = spice_options(args.config)
         run_dir = args.run_dir.resolve()
-        inv_1 = Cell("inv_1", f"{CELL} (extracted)", CELL, netlist_ports(args.netlist, CELL),
-                     args.netlist.resolve(), cell_area())
-        cells = [inv_1, write_kit_subckt(KIT_SPICE, run_dir, kit_area()), write_plain(run_dir)]
+        netlist = EXTRACTED / f"{args.cell}.spice" if args.netlist is None else args.netlist
+        extracted = Cell(short_name(args.cell), f"{args.cell} (extracted)", args.cell,
+                         netlist_ports(netlist, args.cell), netlist.resolve(), cell_area(args.cell))
+        cells = [extracted, write_kit_subckt(KIT_SPICE, run_dir, kit_area()), write_plain(run_dir, cell=args.cell)]
         results = [measure_corner(cells, known[name], options, run_dir / name) for name in args.corners]
     except (BenchError, ConfigError, NgspiceError) as error:
         print(f"kit_comparison: error: {_first_line(error)}", file=sys.stderr)
         return 1
 
-    print(format_table(results, cells, shlex.join(["python", "-m", "benches.kit_comparison", *argv])))
+    command = shlex.join(["python", "-m", "benches.kit_comparison", *argv])
+    print(format_table(results, cells, command, args.cell))
     return 0
 
 

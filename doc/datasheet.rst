@@ -47,6 +47,60 @@ included directly), the kit's ngspice start-up settings in ``libs.tech/ngspice/s
 which also decide how each mismatch sample is drawn, and the options of ``[spice]`` in
 ``signoff/nelvet.toml`` (gmin 1e-15 and gear integration with tight charge control).
 
+Device choice
+~~~~~~~~~~~~~
+
+The high-threshold pfet_01v8_hvt leaks less than pfet_01v8, but it is too weak for the
+core at 0.50 V. ``benches/device_choice.py`` runs INV_1's schematic core three ways at
+tt and ss: as drawn, with every pfet_01v8 replaced by pfet_01v8_hvt at the same widths,
+and with hvt devices given 18 times the fingers, which restores the p on-current at tt.
+The figures below are from
+``python -m benches.device_choice --run-dir build/device_choice`` (14 s).
+
+.. table:: On-current of one p device, W 0.42 um, L 0.15 um, with \|VGS\| and \|VDS\| at Vdd (0.50 V)
+
+   =========  ==============  ==================  =====
+   corner     pfet_01v8 (nA)  pfet_01v8_hvt (nA)  ratio
+   =========  ==============  ==================  =====
+   tt, 25 C   19.8            1.102               17.96
+   ss, -40 C  0.1641          0.0003292           498.4
+   =========  ==============  ==================  =====
+
+.. table:: nelvet__inv_1 schematic core with each p device model at 0.50 V, 2 fF on Y for the delays (``python -m benches.device_choice --run-dir build/device_choice``)
+
+   =========  ===================================  =========  ===========  ===============  ============  ============  ====================  ===================  ==================  =========
+   corner     p devices                            V_up (mV)  V_down (mV)  hysteresis (mV)  Y rise delay  Y fall delay  leakage, Y high (pW)  leakage, Y low (pW)  V_M of M1, M2 (mV)  V_M / Vdd
+   =========  ===================================  =========  ===========  ===============  ============  ============  ====================  ===================  ==================  =========
+   tt, 25 C   pfet_01v8 (ours)                     412.2      220.5        191.7            2.57 us       9.03 us       1.25                  1.28                 293.1               0.586
+   tt, 25 C   pfet_01v8_hvt, same widths           243.6      62.0         181.6            368 us        18.6 us       0.0685                0.0755               181.5               0.363
+   tt, 25 C   pfet_01v8_hvt, 18 times the fingers  312.8      119.3        193.5            113 us        66.9 us       0.0495                0.00315              232.4               0.465
+   ss, -40 C  pfet_01v8 (ours)                     357.9      203.5        154.5            4.04 ms       8.2 ms        0.00532               < 0.00025            278.9               0.558
+   ss, -40 C  pfet_01v8_hvt, same widths           136.6      133.9        2.6              28 ms         12.6 ms       0.00416               < 0.00025            137.5               0.275
+   ss, -40 C  pfet_01v8_hvt, 18 times the fingers  436.1      254.9        181.2            3.75 ms       5.94 ms       < 0.00025             < 0.00025            254.6               0.509
+   =========  ===================================  =========  ===========  ===============  ============  ============  ====================  ===================  ==================  =========
+
+Three figures decide for pfet_01v8:
+
+- Speed of the pull-up. One hvt device carries 18 times less current than pfet_01v8
+  at tt and 498 times less at ss. At the same widths the rising edge at 2 fF takes 368
+  us instead of 2.57 us at tt, 143 times longer. Even with 18 times the fingers it
+  takes 113 us, 44 times longer, because the large p devices load Y and vmp.
+- Switching point. The hvt pull-up moves the switching point of M1 and M2 alone from
+  0.59 Vdd to 0.36 Vdd at tt, and from 0.56 Vdd to 0.275 Vdd at ss. In the core this
+  puts V_down at 62 mV at tt, 12 mV above its limit, before any skewed corner.
+- Hysteresis at ss. At the same widths the hvt core keeps 2.6 mV of hysteresis at ss,
+  against 154.5 mV for ours, so it no longer has the Schmitt action that every cell
+  relies on. The 18-finger version gets it back, but its V_up at ss is 436 mV, 14 mV
+  under its limit, and its p devices take 18 times the area.
+
+The hvt core leaks 18 times less at tt (0.069 pW against 1.25 pW with Y high). At ss
+both leak less than 0.01 pW, and the table prints a bound where the leakage is below
+what the simulator's gmin carries across one junction. These are schematic runs. At
+ss the extracted INV_1 has thresholds 27 mV higher (V_up) and 19 mV lower (V_down)
+than its schematic, because the drain junctions that the layout adds leak as much as
+the core's subthreshold currents near its thresholds (``doc/design_review.rst``, L9).
+All three versions are run the same way, without junction areas.
+
 INV_1
 -----
 
@@ -433,7 +487,7 @@ deck for each corner, with 1 ns input edges. The charge is that drawn from VPWR 
 one cycle of A, less the leakage over the same time, and the leakage is the power from
 VPWR at the operating point with A at each rail.
 
-.. table:: INV_1, sky130_fd_sc_hd__inv_1 and plain_inv_1 at 0.50 V, 1 ns input edges (``python -m benches.kit_comparison --run-dir build/kit_comparison``)
+.. table:: INV_1, sky130_fd_sc_hd__inv_1 and plain_inv_1 at 0.50 V, 1 ns input edges (``python -m benches.kit_comparison --cell nelvet__inv_1 --run-dir build/kit_comparison``)
 
    =========  =========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
    corner     cell                       load  Y fall delay  Y rise delay  charge (fC)  charge / C Vdd  leakage, A low (pW)  leakage, A high (pW)  area (um2)
@@ -452,7 +506,7 @@ VPWR at the operating point with A at each rail.
    ss, -40 C  plain_inv_1 (M1, M2 only)  1 pF  378 us        848 us        501          1.001           0.00528              0.000276              not drawn
    =========  =========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
 
-The table comes from ``python -m benches.kit_comparison --run-dir build/kit_comparison``
+The table comes from ``python -m benches.kit_comparison --cell nelvet__inv_1 --run-dir build/kit_comparison``
 (about 20 s). The core costs INV_1 a factor of about 1,000 on the falling edge and 180
 on the rising edge against the plain inverter with the same input devices, at tt and
 2 fF, and about 20,000 and 3,900 at ss. That is the price of the hysteresis, because
@@ -472,6 +526,311 @@ the kit's sky130_fd_sc_hd__inv_1. The extra area holds four more devices and a
 diffusion break. M3 and M4 sit on their own strip, and the two vm nodes are joined on
 met1 tracks 1 and 5, so tracks 2 to 4 stay free over the cell. A is on li1 at column 4,
 track 3, and Y at column 2, track 4.
+
+STINV_1
+-------
+
+``nelvet__stinv_1`` is the same Y = !A core as INV_1, with wide feedback. M3, M5 and
+M6 are several times wider than the input devices, so that M5 and M6 act as diodes
+and M3 as a switch, which are the assumptions behind eqs. (7), (8), (11) and (12) of
+the reference. It is the cell that the model tool will be compared with, and the
+library's input for slow sensor signals, because it is the one cell whose thresholds
+keep their limits in every mismatch sample. Its ports are those of INV_1.
+
+.. list-table:: STINV_1 device sizes (``cells/nelvet__stinv_1.spice``), every L 0.15 um
+   :header-rows: 1
+
+   * - device
+     - type
+     - between
+     - gate
+     - fingers x W (um)
+     - total W (um)
+   * - M1
+     - p
+     - vmp, Y
+     - A
+     - 3 x 0.78
+     - 2.34
+   * - M2
+     - n
+     - Y, vmn
+     - A
+     - 2 x 0.53
+     - 1.06
+   * - M3
+     - p
+     - vmp, g
+     - Y
+     - 10 x 0.78
+     - 7.80
+   * - M4
+     - n
+     - g, vmn
+     - Y
+     - 2 x 0.42
+     - 0.84
+   * - M5
+     - p
+     - VPWR, vmp
+     - g
+     - 16 x 0.78
+     - 12.48
+   * - M6
+     - n
+     - vmn, VGND
+     - g
+     - 16 x 0.53
+     - 8.48
+
+Sizing
+~~~~~~
+
+The limits bind at the skewed cold corners: V_up at fs -40 C, V_down at sf -40 C and
+the hysteresis at fs -40 C. Doubling one device of a schematic with two fingers of
+0.78 um (p) or 0.53 um (n) on every device moves V_up at fs -40 C by +11.6 mV (M1),
+-11.5 mV (M2), -9.6 mV (M3), +10.2 mV (M4), +0.1 mV (M5) and -2.2 mV (M6). With M3
+and M4 in equal fingers and one finger width for every n device and one for every p
+device, no drawable sizing kept V_up at fs under 450 mV (82 sizings, the best
+452.8 mV at 15 sites, and 448.6 mV at 29 sites with 24 fingers of M5 and M6). M4
+therefore has two fingers of 0.42 um under ten of M3, and the generator lets a device
+have fewer fingers than its partner on the same gate columns. Every other finger is
+as wide as the template allows, because the kit's models give a narrow finger a
+larger corner shift, and at fs and sf that moves both thresholds towards their
+limits (a sweep of the finger widths from 0.42 um to 0.78 um moved each threshold
+monotonically, and the widest was best at both corners).
+
+The sizes were then chosen on extracted layouts under mismatch. Each candidate below
+was drawn by the generator, extracted with ``signoff extract`` and run through the
+hysteresis bench at fs_n40 and sf_n40 with seeds 1 to 30
+(``python -m benches.hysteresis --cell nelvet__stinv_1 --netlist <extracted candidate> --corner fs_n40 --seed N``).
+Least spare is the smallest distance to any limit over the 60 samples.
+
+.. list-table:: STINV_1 sizings under mismatch, fingers of M1/M2/M3/M4/M5/M6 (M4 0.42 um), extracted
+   :header-rows: 1
+
+   * - fingers
+     - sites
+     - least spare (mV)
+   * - 1/1/4/1/8/8
+     - 18
+     - -22.3 (V_down 27.7 mV at sf)
+   * - 1/1/4/2/12/12
+     - 22
+     - -27.2
+   * - 2/1/6/1/12/12
+     - 25
+     - -20.9
+   * - 2/2/8/2/16/16
+     - 31
+     - -8.5
+   * - 4/2/8/2/16/16
+     - 33
+     - -5.5
+   * - 3/2/10/2/16/16 (chosen)
+     - 34
+     - +4.2 (V_up 445.8 mV at fs)
+   * - 4/2/12/2/16/16
+     - 37
+     - -0.5
+
+The chosen sizing keeps 46.4 mV of spare at tt and 72.4 mV at ss over the same seeds.
+Its 4.2 mV at fs -40 C is less than half a sigma of the spread there (9.5 mV over
+the 30 samples), so the 30 fixed samples pass but another draw may not.
+
+Widening M3 to M6 together does not bring the full core closer to the simplified
+circuits of Section III.C of the reference, in which M5 (for V_HL) or M6 (for V_LH)
+is always a diode and the second inverter is left out. With two fingers of M1 and M2
+and F fingers of each feedback device, V_up lay 22.3 mV below its simplified circuit at
+tt for F = 2 and 0.1 mV above it for F = 12, but at ss it went from 7.9 mV below to
+19.9 mV above, and V_down went from 3.9 mV above to 13.4 mV below at tt. In weak
+inversion only the width ratios count: four, four and eight fingers gave the same
+thresholds as two, two and four. These were schematic runs. The study of the model's
+error against the feedback width waits for the model tool (``signoff/pending``,
+plan:study:stinv_feedback).
+
+Thresholds and swing
+~~~~~~~~~~~~~~~~~~~~
+
+The figures come from the same benches as INV_1's, on the extracted layout, under
+``signoff run signoff/nelvet.toml`` at commit RUNCOMMIT (``build/signoff/nelvet/spec/values.csv``).
+
+.. list-table:: STINV_1 thresholds and swing at 0.50 V, extracted
+   :header-rows: 1
+
+   * - corner
+     - V_up (mV)
+     - V_down (mV)
+     - V_up - V_down (mV)
+     - Y from VGND (% of Vdd)
+     - Y from VPWR (% of Vdd)
+   * - tt, 25 C
+     - 388.5
+     - 252.3
+     - 136.2
+     - 0.0019
+     - 0.0063
+   * - ss, -40 C
+     - 360.9
+     - 210.1
+     - 150.8
+     - 0.000026
+     - 0.000044
+   * - sf, -40 C
+     - 218.9
+     - 66.5
+     - 152.4
+     - 0.000015
+     - 0.0012
+   * - fs, -40 C
+     - 427.5
+     - 350.2
+     - 77.4
+     - 0.0103
+     - 0.0089
+
+.. list-table:: STINV_1 over 30 mismatch samples at 0.50 V, extracted
+   :header-rows: 1
+
+   * - corner
+     - V_up (mV)
+     - V_down (mV)
+     - V_up - V_down (mV)
+   * - tt, 25 C
+     - 376.8 to 403.6
+     - 239.5 to 271.5
+     - 127.9 to 144.1
+   * - ss, -40 C
+     - 349.6 to 377.6
+     - 197.3 to 229.9
+     - 142.9 to 157.2
+   * - sf, -40 C
+     - 207.1 to 235.0
+     - 55.1 to 85.3
+     - 145.5 to 155.1
+   * - fs, -40 C
+     - 414.6 to 445.8
+     - 336.4 to 372.3
+     - 63.5 to 91.3
+
+Every sample keeps every limit, so the three STINV_1 mismatch rows pass.
+
+Speed and timing
+~~~~~~~~~~~~~~~~
+
+.. list-table:: STINV_1 step response, unloaded, extracted
+   :header-rows: 1
+
+   * - corner
+     - Y rise delay
+     - Y rise transition
+     - Y fall delay
+     - Y fall transition
+   * - tt
+     - 185 ns
+     - 2.62 us
+     - 6.37 us
+     - 5.56 us
+   * - ss
+     - 66.2 us
+     - 3.19 ms
+     - 6.89 ms
+     - 7.1 ms
+   * - sf_n40
+     - 2.89 ms
+     - 2.6 ms
+     - 39.3 us
+     - 301 us
+   * - fs_n40
+     - 1.7 us
+     - 168 us
+     - 886 us
+     - 231 us
+
+These come from
+``python -m char.step_probe nelvet__stinv_1 --corners tt ss sf_n40 fs_n40 --run-dir build/probe/stinv_1``.
+Y rising at sf_n40 sets the ``step_ns`` of STINV_1 to 30 ms. At tt and ss the rising
+edge reaches mid-rail long before it completes its 10% to 90% transition. In the Liberty tables at the fastest slew and 5 fF, Y rises in 532 ns and falls
+in 7.78 us at tt, and rises in 464 us and falls in 9.47 ms at ss. The input
+capacitance of A is 3.78 fF at tt and 3.53 fF at ss. Leakage is 28.7 pW with A low and
+8.18 pW with A high at tt, 23 and 6 times INV_1's, and 4.3 fW and 2.4 fW at ss.
+
+.. table:: STINV_1, sky130_fd_sc_hd__inv_1 and plain_stinv_1 at 0.50 V, 1 ns input edges (``python -m benches.kit_comparison --cell nelvet__stinv_1 --run-dir build/kit_comparison_stinv``)
+
+   =========  ===========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+   corner     cell                         load  Y fall delay  Y rise delay  charge (fC)  charge / C Vdd  leakage, A low (pW)  leakage, A high (pW)  area (um2)
+   =========  ===========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+   tt, 25 C   nelvet__stinv_1 (extracted)  2 fF  7 us          982 ns        13.4                         28.7                 8.17                  37.22
+   tt, 25 C   nelvet__stinv_1 (extracted)  1 pF  140 us        83.3 us       521          1.041           28.7                 8.17                  37.22
+   tt, 25 C   sky130_fd_sc_hd__inv_1       2 fF  63.1 ns       502 ns        1.44                         0.0175               0.000569              3.75
+   tt, 25 C   sky130_fd_sc_hd__inv_1       1 pF  20.7 us       166 us        501          1.001           0.0175               0.000569              3.75
+   tt, 25 C   plain_stinv_1 (M1, M2 only)  2 fF  9.47 ns       10.1 ns       1.84                         0.295                12.1                  not drawn
+   tt, 25 C   plain_stinv_1 (M1, M2 only)  1 pF  2.26 us       2.5 us        501          1.002           0.295                12.1                  not drawn
+   ss, -40 C  nelvet__stinv_1 (extracted)  2 fF  8.04 ms       1.87 ms       13                           0.00242              0.000657              37.22
+   ss, -40 C  nelvet__stinv_1 (extracted)  1 pF  173 ms        85.8 ms       509          1.018           0.00242              0.000657              37.22
+   ss, -40 C  sky130_fd_sc_hd__inv_1       2 fF  2.65 us       1.6 ms        1.38                         0.00509              0                     3.75
+   ss, -40 C  sky130_fd_sc_hd__inv_1       1 pF  889 us        534 ms        486          0.973           0.00509              0                     3.75
+   ss, -40 C  plain_stinv_1 (M1, M2 only)  2 fF  630 ns        993 ns        1.77                         0.0106               0.000721              not drawn
+   ss, -40 C  plain_stinv_1 (M1, M2 only)  1 pF  167 us        265 us        501          1.002           0.0106               0.000721              not drawn
+   =========  ===========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+
+The table comes from ``python -m benches.kit_comparison --cell nelvet__stinv_1 --run-dir build/kit_comparison_stinv``
+(43 s). Against INV_1 the wide feedback makes the rising edge four times faster at 2 fF
+and tt, and the falling edge two times faster, at about five times the charge per
+cycle.
+
+Supply current
+~~~~~~~~~~~~~~
+
+.. list-table:: STINV_1 supply edges with 1 pF at 0.50 V, extracted
+   :header-rows: 1
+
+   * - corner
+     - period
+     - VPWR peak, Y rising
+     - VPWR peak, Y falling
+     - charge / C dV, Y rising
+     - charge / C dV, Y falling
+     - peak / C max dV/dt, Y rising
+   * - tt, 25 C
+     - 1.80 s (8 doublings)
+     - 2.22 nA
+     - 0.896 nA
+     - 1.000
+     - 0.999
+     - 1.547
+   * - ss, -40 C
+     - 8,786 s (10 doublings)
+     - 6.13 pA
+     - 0.685 pA
+     - -0.694
+     - 0.836
+     - 1.070
+
+The charges balance at tt, but the rising VPWR peak is 0.78 nA above what 1 pF takes,
+because VPWR also feeds current that passes through the cell to VGND while Y rises.
+The ratio of 1.547 fails its row at tt and at ss. At ss the charge rows fail as
+INV_1's do (design review L7): the well ties carry 1.84 C dV on the rising edge and
+0.07 C dV on the falling edge, and the other 0.09 C dV of the falling edge has not
+been traced. The three rows stay on ``signoff/pending``.
+
+Layout
+~~~~~~
+
+STINV_1 is 34 sites wide, 15.64 um by 2.38 um, or 37.22 um2. Its gate columns form
+three groups: Y (M3 over M4) and g (M5 over M6) share a vm column, and A (M1 over M2)
+follows after a gap of one column, so that the vm columns of M1 and M2 carry nothing
+else. M4 sits under the first two of M3's ten gates, and the other eight gates stop
+at the poly bar between the rows. Each group's gates are joined by a poly bar between
+the n and p rows, with one contact pad on a vm or rail column. vmn and vmp run on met1
+tracks 1 and 5, g on track 2 over the Y and g groups, and Y on track 3 from its pad to
+the output columns, so track 4 stays free over the whole cell. A is on li1 at column
+32, track 3, and Y at column 29, track 3.
+
+The planted fault ``tests/faults/stinv_vmn_cut.patch`` stops the vmn track before the
+A group in a copy of the generator, which leaves the sources of M2 floating. In CI
+signoff catches it twice: LVS finds the extra net, and the hysteresis bench prints no
+number for V_up at all four corners, which fails ``stinv_1_v_up``.
 
 TAP
 ---

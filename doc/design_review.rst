@@ -95,7 +95,10 @@ First review
        over 1 pF times the steepest slope of Y. In CI, ``inv_1_rise_peak`` passes at
        tt and ss (1.027 at both), and the charge rows pass at tt (0.997 rising, 0.994
        falling) and fail at ss (L7). ``tests/test_supply.py`` holds one charge and one
-       peak to hand values and catches a swapped or doubled current.
+       peak to hand values and catches a swapped or doubled current. STINV_1's charge
+       rows pass at tt (1.000 and 0.999) and fail at ss (L7), and its rising peak comes
+       out at 1.547 at tt, because VPWR also feeds current through the wide core to VGND
+       while Y rises. Those rows stay on ``signoff/pending``.
    * - R8
      - With the Vm,n cut at tt the output never crosses mid-rail. A bench that exits
        with an error there is counted as broken, so the fault is not caught.
@@ -105,15 +108,25 @@ First review
      - ``benches/hysteresis.py`` prints ``v_up_mv = no number`` where Y never crosses
        0.25 V, and signoff reports such a row as not measured. A ``tests/cases`` copy
        of the extracted INV_1 with M2's source cut off from vmn prints no number for
-       V_up at tt and exits 0 (``tests/test_hysteresis.py``). The ``stinv_vmn_cut``
-       fault is not built yet.
+       V_up at tt and exits 0 (``tests/test_hysteresis.py``). In CI the
+       ``stinv_vmn_cut_v_up`` fault, which leaves the sources of STINV_1's M2 floating,
+       prints no number for V_up at all four corners, ss included, and is caught by
+       ``stinv_1_v_up``. STINV_1 was sized against its limits alone and was not
+       weakened for the fault.
    * - R9
      - The case against pfet_01v8_hvt used a current that was mostly gmin leak. At
        gmin 1e-15 an hvt inverter does switch at ss.
      - blocks a requirement
      - The datasheet argues from speed, switching point and hysteresis, each from a
        bench of ours at gmin 1e-15.
-     - Not built yet (device-choice bench).
+     - ``benches/device_choice.py`` runs INV_1's schematic core with pfet_01v8, with
+       pfet_01v8_hvt at the same widths and with 18 times the hvt fingers, at tt and
+       ss. At gmin 1e-15 the hvt device carries 498 times less current than pfet_01v8
+       at ss, the hvt core's rising edge is 143 times slower at tt, its M1/M2
+       switching point falls to 0.275 Vdd at ss, and its hysteresis at ss falls to
+       2.6 mV (datasheet, Device choice). ``tests/test_device_choice.py`` holds the
+       on-current ratio to a direct operating point and the switching point to a
+       bisection of operating points.
    * - R10
      - Timing-driven placement deletes BUF_2 and puts a buffer in front of STINV_1.
      - degrades a figure
@@ -258,7 +271,14 @@ Later findings
        LVS passes and the Vm,n cut is not caught.
      - fails a check
      - Each layout fault builds the patched cell alone through a per-cell make target.
-     - Not built yet (``stinv_vmn_cut``).
+     - ``make cell-layout CELL=...`` deletes the cell's GDS, LEF and extracted netlist and
+       remakes the GDS and LEF. It stops before ``signoff extract``, which refuses a
+       layout that does not match its schematic, so a cut cell would fail its build
+       and be no catch; signoff extracts the patched GDS itself (``make cell`` adds the
+       extraction for normal use). The two ``stinv_vmn_cut`` entries of
+       ``signoff/nelvet.toml`` build with it, and in CI the cut is caught by
+       ``lvs:nelvet__stinv_1`` (an extra net on M2's sources) and by
+       ``spec:stinv_1_v_up``.
    * - L6
      - The ncl bench over every order of TH34W2_1's inputs at a fixed step of ten
        delays would take about 24 minutes of two cores.
@@ -299,3 +319,17 @@ Later findings
        The DC agreement test of ``benches/core_sweep.py`` is now a listed miss
        (strict xfail), and the hysteresis bench's second estimate is a slower
        transient ramp measured by ngspice.
+   * - L9
+     - At ss -40 C the currents of the core near its thresholds are a few fA, as small
+       as the leakage of the drain junctions. The extracted INV_1 has V_up 384.6 mV and
+       V_down 184.7 mV at ss, its schematic 357.9 mV and 203.5 mV. Dropping the
+       junction areas (ad, as, pd, ps) from the extracted netlist gives the
+       schematic's figures again, and lowering gmin to 1e-18 moves neither by more
+       than 1.8 mV, so the cause is the junctions' own leakage in the models. At tt and
+       at the skewed corners the two agree within 4 mV.
+     - degrades a figure
+     - Sizes are judged on the extracted layout, never on the schematic alone at ss.
+       Benches that run schematics (the device choice) say so beside their figures.
+     - STINV_1's sizes were chosen on extracted layouts of each candidate, under
+       mismatch at fs and sf -40 C (datasheet, STINV_1, Sizing). The device-choice
+       figures are marked as schematic runs.

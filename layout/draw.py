@@ -49,6 +49,19 @@ class CellLayout:
         self.mcon(x0, y)
         self.mcon(x1, y)
 
+    def track_net(self, track, xs):
+        """A minimum-width met1 wire along a track, with an mcon and its landing at each x."""
+        y = tp.met1_track_y(track)
+        half = tp.rule("met1_width") // 2
+        across = tp.rule("mcon_size") // 2 + tp.rule("met1_over_mcon")
+        along = tp.rule("mcon_size") // 2 + tp.rule("met1_over_mcon_one_way")
+        xs = sorted(set(xs))
+        if len(xs) > 1:
+            self.rect("met1", xs[0], y - half, xs[-1], y + half)
+        for x in xs:
+            self.rect("met1", x - along, y - across, x + along, y + across)
+            self.mcon(x, y)
+
     def label(self, text, layer, purpose, x, y):
         self.design.append(Text(xy=[x, y], layer=[layer, purpose], text=text))
 

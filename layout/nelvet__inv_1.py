@@ -50,6 +50,8 @@ def device_widths(schematic):
             raise ValueError(f"{schematic}: {name} must be the {kind} device with gate {gate}")
         if abs(device.length - 0.15) > 1e-9:
             raise ValueError(f"{schematic}: {name} must have L = 0.15 um")
+        if device.fingers != 1:
+            raise ValueError(f"{schematic}: {name} is drawn as one finger, so it takes no m")
         widths[name] = tp.nm(device.width)
     if set(circuit.devices) != set(expected):
         raise ValueError(f"{schematic}: INV_1 has exactly the devices {sorted(expected)}")

@@ -27,10 +27,15 @@ class Device:
     model: str
     width: float
     length: float
+    fingers: int = 1
 
     @property
     def kind(self):
         return DEVICE_MODELS[self.model]
+
+    @property
+    def total_width(self):
+        return self.width * self.fingers
 
 
 @dataclass
@@ -170,4 +175,10 @@ def _device(words, where):
         raise NetlistError(f"{where}: model {model} is not one the library uses")
     if "w" not in params or "l" not in params:
         raise NetlistError(f"{where}: needs w and l")
-    return Device(words[0], nets[0], nets[1], nets[2], nets[3], model, params["w"], params["l"])
+    unknown = set(params) - {"w", "l", "m"}
+    if unknown:
+        raise NetlistError(f"{where}: unknown parameters {sorted(unknown)}")
+    fingers = params.get("m", 1.0)
+    if fingers != int(fingers) or fingers < 1:
+        raise NetlistError(f"{where}: m={fingers:g} is not a whole number of fingers")
+    return Device(words[0], nets[0], nets[1], nets[2], nets[3], model, params["w"], params["l"], int(fingers))

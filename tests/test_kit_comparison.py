@@ -1,10 +1,11 @@
+import functools
 import sys
 
 import numpy as np
 import pytest
 
 from benches import kit_comparison as bench
-from nelvet.cells import read_schematic, subckt_ports
+from nelvet.cells import read_cell_table, read_schematic, subckt_ports
 from nelvet.config import Corner, read_corners, spice_options
 from nelvet.ngspice import corner_setup, printed_values, run_ngspice
 from tests.paths import CASES, CELLS
@@ -15,6 +16,7 @@ NANO = 1e-9
 LIBRARY = CASES / "kit_comparison_library.spice"
 LEF = CASES / "kit_comparison.lef"
 TT = Corner("tt", "tt", VDD, 25.0)
+STINV_1 = "nelvet__stinv_1"
 
 
 # Made-up waveforms
@@ -200,6 +202,27 @@ def test_plain_inverter_takes_m1_and_m2_from_the_schematic():
     assert "w=0.8 " in bench.plain_netlist(CASES / "inv_1_wide_p.spice")
 
 
+@pytest.mark.parametrize("p_fingers, n_fingers", [(2, 2), (2, 1), (1, 2)])
+def test_plain_inverter_keeps_the_fingers_of_m1_and_m2(tmp_path, p_fingers, n_fingers):
+    schematic = tmp_path / f"{STINV_1}.spice"
+    schematic.write_text(
+        f"* {STINV_1}: fingered inverter\n"
+        f".subckt {STINV_1} A VGND VNB VPB VPWR Y\n"
+        f"XM1 Y A vmp VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 m={p_fingers}\n"
+        f"XM2 Y A vmn VNB sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.15 m={n_fingers}\n"
+        ".ends\n")
+    lines = bench.plain_netlist(schematic, STINV_1).splitlines()
+    suffix = {1: "", 2: " m=2"}
+    assert lines[1] == ".subckt plain_stinv_1 A VGND VNB VPB VPWR Y"
+    assert lines[2] == f"XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15{suffix[p_fingers]}"
+    assert lines[3] == f"XM2 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.53 l=0.15{suffix[n_fingers]}"
+
+
+def test_plain_inverter_of_another_cell_fails():
+    with pytest.raises(bench.BenchError, match="holds nelvet__inv_1, not nelvet__stinv_1"):
+        bench.plain_netlist(CELLS / "nelvet__inv_1.spice", STINV_1)
+
+
 @pytest.mark.parametrize("case, message", [
     ("inv_1_wrong_kind", "XM2 is not the n device"),
     ("inv_1_wrong_gate", "XM2 is not the n device"),
@@ -214,6 +237,12 @@ def test_plain_inverter_from_a_wrong_schematic_fails(case, message):
 
 def test_inv_1_area_is_its_sites():
     assert bench.cell_area() == pytest.approx(6 * 0.46 * 2.38, rel=1e-9, abs=0)
+
+
+def test_stinv_1_area_is_its_sites():
+    sites = read_cell_table(CELLS / "cells.toml")[STINV_1]["sites"]
+    assert sites != 6
+    assert bench.cell_area(STINV_1) == pytest.approx(sites * 0.46 * 2.38, rel=1e-9, abs=0)
 
 
 def test_kit_area_is_its_lef_size():
@@ -455,8 +484,86 @@ def test_netlist_without_the_cell_fails(capsys, tmp_path):
 
 def test_missing_kit_netlist_fails(capsys, tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "KIT_SPICE", tmp_path / "sky130_fd_sc_hd.spice")
-    status, out, error = _main(capsys, tmp_path)
+    status, out, error = _main(capsys, tmp_path, "--netlist", str(CELLS / "nelvet__inv_1.spice"))
     assert status != 0 and "cannot read the kit netlist" in error
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("nelvet__tap_1", "nelvet__tap_1 has the function '' from"),
+    ("nelvet__absent_1", "has no cell nelvet__absent_1"),
+])
+def test_cell_that_is_not_a_listed_inverter_is_refused(capsys, tmp_path, cell, message):
+    status, out, error = _main(capsys, tmp_path, "--cell", cell)
+    assert status == 1 and not out
+    assert error.startswith("kit_comparison: error:") and message in error and error.count("\n") == 1
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("function, inputs, outputs", [
+    ("A", '["A"]', '["Y"]'),
+    ("!B", '["B"]', '["Y"]'),
+    ("!(A & B)", '["A", "B"]', '["Y"]'),
+    ("!A", '["A", "B"]', '["Y"]'),
+    ("!A", '["A"]', '["Z"]'),
+    ("!A", '["A"]', '["Y", "Z"]'),
+    ("!A", '["A"]', None),
+])
+def test_only_one_input_inverters_pass(tmp_path, function, inputs, outputs):
+    table = tmp_path / "cells.toml"
+    entry = f'[[cell]]\nname = "nelvet__gate_1"\nfunction = "{function}"\ninputs = {inputs}\ndrive = 1\nsites = 6\n'
+    table.write_text(entry + ("" if outputs is None else f"outputs = {outputs}\n"))
+    with pytest.raises(bench.BenchError, match="the bench takes one-input inverters"):
+        bench.check_inverter("nelvet__gate_1", table)
+
+
+def test_inverters_of_the_cell_table_pass():
+    for cell in (bench.CELL, STINV_1):
+        bench.check_inverter(cell)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such cell table"),
+    ("[[cell]\n", "cells.toml"),
+])
+def test_missing_or_garbled_cell_table_fails(tmp_path, text, message):
+    table = tmp_path / "cells.toml"
+    if text is not None:
+        table.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.check_inverter(bench.CELL, table)
+
+
+def test_default_netlist_is_the_extracted_cell(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "EXTRACTED", tmp_path / "extracted")
+    status, out, error = _main(capsys, tmp_path, "--cell", STINV_1)
+    assert status == 1 and f"cannot read the netlist {tmp_path / 'extracted' / STINV_1}.spice" in error
+
+
+def test_netlist_of_another_cell_fails(capsys, tmp_path):
+    status, out, error = _main(capsys, tmp_path, "--cell", STINV_1, "--netlist", str(CELLS / "nelvet__inv_1.spice"))
+    assert status == 1 and "no '.subckt nelvet__stinv_1' line" in error
+
+
+@pytest.mark.parametrize("cell, caption", [
+    (bench.CELL, "INV_1, sky130_fd_sc_hd__inv_1 and plain_inv_1 at 0.50 V"),
+    (STINV_1, "STINV_1, sky130_fd_sc_hd__inv_1 and plain_stinv_1 at 0.50 V"),
+])
+def test_run_names_the_cell(capsys, tmp_path, monkeypatch, cell, caption):
+    # the stand-in simulator takes the schematic for the extracted netlist
+    ngspice = _fake(tmp_path, monkeypatch)
+    monkeypatch.setattr(bench, "measure_corner", functools.partial(bench.measure_corner, ngspice=ngspice))
+    status, out, error = _main(capsys, tmp_path, "--cell", cell, "--netlist", str(CELLS / f"{cell}.spice"))
+    assert status == 0 and not error
+    lines = out.splitlines()
+    assert lines[0].startswith(f".. table:: {caption}, 1 ns input edges (``python -m benches.kit_comparison")
+    rows = [[word.strip() for word in line.split("  ") if word.strip()] for line in lines if line.startswith("   tt")]
+    short = cell.removeprefix("nelvet__")
+    labels = [f"{cell} (extracted)"] * 2 + [bench.KIT_CELL] * 2 + [f"plain_{short} (M1, M2 only)"] * 2
+    assert [row[1] for row in rows] == labels
+    sites = read_cell_table(CELLS / "cells.toml")[cell]["sites"]
+    assert rows[0][-1] == f"{sites * 0.46 * 2.38:.2f}" and rows[-1][-1] == "not drawn"
+    deck = (tmp_path / "run" / "tt" / bench.DECK).read_text()
+    assert deck.startswith(f"* kit comparison of {cell}, {bench.KIT_CELL}, plain_{short}, tt (tt, 25 C, 0.5 V)\n")
 
 
 def test_unknown_corner_fails(capsys, tmp_path):

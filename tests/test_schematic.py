@@ -129,3 +129,23 @@ def test_second_complete_subckt():
 def test_line_after_ends():
     with pytest.raises(NetlistError):
         read_schematic(CASES / "schematic_line_after_ends.spice")
+
+
+# Fingers
+
+def test_fingers_from_m():
+    circuit = read_schematic(CASES / "schematic_fingers.spice")
+    assert circuit.devices["XMN"].fingers == 3
+    assert circuit.devices["XMN"].total_width == pytest.approx(1.26)
+    assert circuit.devices["XMP"].fingers == 1
+    assert circuit.devices["XMP"].total_width == pytest.approx(0.42)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("schematic_fingers_half", "m=1.5 is not a whole number of fingers"),
+    ("schematic_fingers_none", "m=0 is not a whole number of fingers"),
+    ("schematic_unknown_parameter", r"unknown parameters \['nf'\]"),
+])
+def test_fingers_refused(case, message):
+    with pytest.raises(NetlistError, match=message):
+        read_schematic(CASES / f"{case}.spice")

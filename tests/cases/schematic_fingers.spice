@@ -1,0 +1,5 @@
+* Two devices, one in three fingers
+.subckt fingers A Y VGND VNB
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=3
+XMP Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+.ends

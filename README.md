@@ -1,6 +1,6 @@
 # nelvet
 
-nelvet is an open standard-cell library for clockless null-convention logic (NCL) on SKY130, built to run from 0.5 V to 0.6 V. Its row is 2.38 um high (seven 0.34 um tracks) on a site of its own, `nelvet7t`. Every logic cell switches through the six-transistor inverting Schmitt trigger by Al-Sarawi, so each gate has voltage hysteresis as well as the logic hysteresis of NCL threshold gates. The trigger's weak-inversion thresholds follow the closed forms of "Analysis of a Low Power Inverting CMOS Schmitt Trigger Operating in Weak Inversion" (Section II). The library so far holds INV_1 (the compact Schmitt inverter) and TAP. Everything still to be built is listed in `signoff/pending`.
+nelvet is an open standard-cell library for clockless null-convention logic (NCL) on SKY130, built to run from 0.5 V to 0.6 V. Its row is 2.38 um high (seven 0.34 um tracks) on a site of its own, `nelvet7t`. Every logic cell switches through the six-transistor inverting Schmitt trigger by Al-Sarawi, so each gate has voltage hysteresis as well as the logic hysteresis of NCL threshold gates. The trigger's weak-inversion thresholds follow the closed forms of "Analysis of a Low Power Inverting CMOS Schmitt Trigger Operating in Weak Inversion" (Section II). The library so far holds INV_1 (the compact Schmitt inverter), STINV_1 (the Schmitt inverter with wide feedback) and TAP. Everything still to be built is listed in `signoff/pending`.
 
 ## Commands
 
@@ -10,6 +10,7 @@ nelvet is an open standard-cell library for clockless null-convention logic (NCL
 | `make lib` | characterises every cell at the corners that carry Liberty, `CORES` ngspice processes at once (default 2) |
 | `make check` | the test command: runs `make`, pytest and `signoff run signoff/nelvet.toml`, then prints `signoff/pending` |
 | `make views` | copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` |
+| `make cell CELL=<cell>` | remakes one cell's GDS, LEF and extracted netlist; `make cell-layout` stops before the extraction, for a planted layout fault that the extraction would refuse |
 
 The Python tools are run as modules from the repository root, for example
 `.venv/bin/python -m char.step_probe nelvet__inv_1 --corners tt --run-dir build/probe --load 1f 50f`.
@@ -26,7 +27,7 @@ The Python packages are pinned in `requirements.txt` and come from PyPI.
 
 ## Layout generation
 
-Each cell has a generator, `layout/<cell>.py`, that reads the device sizes from the cell's schematic in `cells/`. The generators use laygo2 for the design database and for the row's routing grid (li1 columns at 0.46 um and met1 tracks at 0.34 um), on which every pin is placed and checked. laygo2 ships no SKY130 transistor templates, and its GDS export goes through gdspy, which we do not install, so the transistors, contacts and row background are drawn as laygo2 rectangles by our own helpers (`layout/draw.py`) and the GDS is written with gdstk. LEF is written by Magic's `lef write` from that GDS (`layout/lef.tcl`).
+Each cell has a generator, `layout/<cell>.py`, that reads the device sizes from the cell's schematic in `cells/`. A schematic gives fingers with `m` (for example `w=0.78 l=0.15 m=10`), and the generator draws one gate per finger. The generators use laygo2 for the design database and for the row's routing grid (li1 columns at 0.46 um and met1 tracks at 0.34 um), on which every pin is placed and checked. laygo2 ships no SKY130 transistor templates, and its GDS export goes through gdspy, which we do not install, so the transistors, contacts and row background are drawn as laygo2 rectangles by our own helpers (`layout/draw.py`) and the GDS is written with gdstk. LEF is written by Magic's `lef write` from that GDS (`layout/lef.tcl`).
 
 ## Characterisation
 
@@ -41,7 +42,8 @@ and `--seed N` gives one mismatch sample as signoff numbers them. Every time axi
 - `hysteresis.py` ramps the inputs up and down over 16,000 step delays, one cell per simulation, and prints V_up, V_down and their difference. A threshold gate is also swept one input at a time outside the mismatch samples.
 - `swing.py` walks through every static and hold state and prints the greatest distance of the output from its rail, in % of Vdd.
 - `supply.py` puts 1 pF on the output and a triangle on the tied inputs, doubles the period until both VPWR peaks move by less than 2%, and prints the peaks and the charge of each rail over each edge.
-- `kit_comparison.py` runs INV_1, the kit's sky130_fd_sc_hd__inv_1 (read from `PDK_ROOT` at run time) and a two-device inverter on one deck for the datasheet.
+- `kit_comparison.py` runs a Schmitt inverter (`--cell`, INV_1 by default), the kit's sky130_fd_sc_hd__inv_1 (read from `PDK_ROOT` at run time) and a two-device inverter of the cell's M1 and M2 on one deck for the datasheet.
+- `device_choice.py` runs a cell's schematic core three ways at tt and ss for the datasheet: as drawn, with every pfet_01v8 replaced by pfet_01v8_hvt, and with the hvt devices given the fingers that restore the tt on-current. It prints V_up, V_down, the step delays at 2 fF, leakage and the switching point of M1 and M2 alone, for example `.venv/bin/python -m benches.device_choice --run-dir build/device_choice`.
 
 The tools include the kit section's model files directly (`nelvet.ngspice.model_lines`), which loads in about 0.5 s, where a `.lib` line on `sky130.lib.spice` takes 8 to 10 s because ngspice reads every section.
 
@@ -53,7 +55,7 @@ The tools include the kit section's model files directly (`nelvet.ngspice.model_
 | `layout/` | the row template, drawing helpers and one generator per cell |
 | `char/` | step-response probe, characteriser, Liberty writer and the Verilog model writer |
 | `nelvet/` | readers and the ngspice runner shared by `layout/`, `char/` and `benches/` |
-| `benches/` | bench programs: `hysteresis.py`, `swing.py` and `supply.py` for every logic cell, `cells_without_logic.py` for TAP, `kit_comparison.py` for the datasheet and `core_sweep.py` for sizing |
+| `benches/` | bench programs: `hysteresis.py`, `swing.py` and `supply.py` for every logic cell, `cells_without_logic.py` for TAP, `kit_comparison.py` and `device_choice.py` for the datasheet and `core_sweep.py` for sizing |
 | `lef/`, `lib/`, `verilog/` | committed views, copied from `build/` by `make views` |
 | `signoff/` | `nelvet.toml` and the pending list |
 | `doc/` | template, datasheet and the design review table |
