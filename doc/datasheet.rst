@@ -653,7 +653,8 @@ Thresholds and swing
 ~~~~~~~~~~~~~~~~~~~~
 
 The figures come from the same benches as INV_1's, on the extracted layout, under
-``signoff run signoff/nelvet.toml`` at commit RUNCOMMIT (``build/signoff/nelvet/spec/values.csv``).
+``signoff run signoff/nelvet.toml`` in ``.ci/run`` on a clean clone of commit 813f15b
+(``build/signoff/nelvet/spec/values.csv``).
 
 .. list-table:: STINV_1 thresholds and swing at 0.50 V, extracted
    :header-rows: 1
@@ -848,11 +849,12 @@ Build
 -----
 
 ``make check`` prints the time of each stage. The times below are from ``.ci/run`` on
-a clean clone of commit ab90626, held to two cores with ``taskset -c 0,1``. The
-characterisation stage probes and characterises INV_1 at tt and ss, two ngspice
-processes at once. Most of the sign-off stage is the specification rows (158 s), and
-most of that the 120 mismatch runs of the hysteresis bench (2.3 to 2.7 s of CPU each,
-timed outside signoff on twelve of them).
+a clean clone of commit 813f15b, held to two cores with ``taskset -c 0,1``. The
+characterisation stage probes and characterises INV_1 and STINV_1 at tt and ss, two
+ngspice processes at once. Most of the sign-off stage is the specification rows
+(428 s), and most of that the 240 mismatch runs of the hysteresis bench. A sampled run
+takes 2.3 to 2.7 s of CPU for INV_1 and 4.1 to 5.9 s for STINV_1 (timed outside
+signoff on twelve and four of them), and STINV_1's supply run at ss takes 45 s.
 
 .. list-table::
    :header-rows: 1
@@ -861,23 +863,23 @@ timed outside signoff on twelve of them).
      - time (s)
      - budget (s)
    * - environment
-     - 30
+     - 32
      - 120
    * - layout, LEF
-     - 24
+     - 30
      - 180 (with extraction)
    * - extraction
-     - 2
+     - 3
      -
    * - characterisation
-     - 13
+     - 52
      - 600
    * - pytest
-     - 63
+     - 64
      - 240
    * - signoff run
-     - 160
+     - 457
      - 1,320
    * - whole run
-     - 293
+     - 638
      - 2,700
