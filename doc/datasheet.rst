@@ -808,12 +808,16 @@ Supply current
      - 0.836
      - 1.070
 
-The charges balance at tt, but the rising VPWR peak is 0.78 nA above what 1 pF takes,
-because VPWR also feeds current that passes through the cell to VGND while Y rises.
-The ratio of 1.547 fails its row at tt and at ss. At ss the charge rows fail as
-INV_1's do (design review L7): the well ties carry 1.84 C dV on the rising edge and
-0.07 C dV on the falling edge, and the other 0.09 C dV of the falling edge has not
-been traced. The three rows stay on ``signoff/pending``.
+The charges balance at tt, but the rising VPWR peak is 0.78 nA above what 1 pF takes
+at the steepest slope. Y rises while A is still at 0.25 V, where M1 and M2 both
+conduct, and at the instant of the peak the load takes 1.28 nA of the 2.22 nA and
+0.93 nA leaves through VGND (read from the waveform that the bench wrote in
+``build/signoff/nelvet/spec/supply_stinv_1/tt``).
+The ratio of 1.547 fails its row at tt, and 1.070 fails it at ss. At ss the charge
+rows fail as INV_1's do (design review L7). Run once more outside signoff with gmin
+lowered from 1e-15 to 1e-17 (``python -m benches.supply --cell nelvet__stinv_1
+--corner ss --config`` with that option changed), the bench gives 0.983 on the rising
+edge and 1.000 on the falling edge. The three rows stay on ``signoff/pending``.
 
 Layout
 ~~~~~~

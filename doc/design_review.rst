@@ -97,8 +97,8 @@ First review
        falling) and fail at ss (L7). ``tests/test_supply.py`` holds one charge and one
        peak to hand values and catches a swapped or doubled current. STINV_1's charge
        rows pass at tt (1.000 and 0.999) and fail at ss (L7), and its rising peak comes
-       out at 1.547 at tt, because VPWR also feeds current through the wide core to VGND
-       while Y rises. Those rows stay on ``signoff/pending``.
+       out at 1.547 at tt, because at the peak 0.93 nA of the 2.22 nA from VPWR leaves
+       through VGND while A is still at 0.25 V. Those rows stay on ``signoff/pending``.
    * - R8
      - With the Vm,n cut at tt the output never crosses mid-rail. A bench that exits
        with an error there is counted as broken, so the fault is not caught.
@@ -301,7 +301,9 @@ Later findings
        share (``rise_well_charge_ratio``, ``fall_well_charge_ratio``) so that the cause
        shows in every run. A lower gmin would change the ``[spice]`` options of every
        simulation, and is left to the plan.
-     - ``benches/supply.py`` in CI (the figures above).
+     - ``benches/supply.py`` in CI (the figures above). STINV_1 fails the same two
+       rows at ss (-0.694 and 0.836), and its bench run once more with gmin 1e-17
+       gives 0.983 and 1.000.
    * - L8
      - signoff's decks run with the kit's ngspice start-up settings
        (``libs.tech/ngspice/spinit``: ``ngbehavior=hsa`` and ``ng_nomodcheck``), and
