@@ -359,16 +359,6 @@ def corner_label(corner: Corner) -> str:
     return f"{corner.name}, {corner.temperature:g} C"
 
 
-def rst_rows(headings: tuple[str, ...], rows: list[tuple[str, ...]]) -> list[str]:
-    widths = [max(len(row[column]) for row in [headings, *rows]) for column in range(len(headings))]
-    border = "   " + "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return ("   " + "  ".join(text.ljust(width) for text, width in zip(row, widths))).rstrip()
-
-    return [border, line(headings), border, *[line(row) for row in rows], border]
-
-
 ON_HEADINGS = ("corner", "pfet_01v8 (nA)", "pfet_01v8_hvt (nA)", "ratio")
 HEADINGS = ("corner", "p devices", "V_up (mV)", "V_down (mV)", "hysteresis (mV)", "Y rise delay", "Y fall delay",
             "leakage, Y high (pW)", "leakage, Y low (pW)", "V_M of M1, M2 (mV)", "V_M / Vdd")
@@ -414,8 +404,8 @@ def format_tables(cell: str, report: Report, command: str) -> str:
              f"({report.gmin:g} S) prints as a bound, because one junction's gmin carries as much. V_M is the "
              "operating point of a plain inverter of the version's M1 and M2 alone with A tied to Y.")
     rows = [result_row(result, report.gmin) for result in report.results]
-    return "\n".join([on_caption, ""] + rst_rows(ON_HEADINGS, on_current_rows(report))
-                     + ["", caption, ""] + rst_rows(HEADINGS, rows) + ["", notes])
+    return "\n".join([on_caption, ""] + runs.rst_table(ON_HEADINGS, on_current_rows(report))
+                     + ["", caption, ""] + runs.rst_table(HEADINGS, rows) + ["", notes])
 
 
 def raw_figures(report: Report) -> dict[str, float | None]:
@@ -445,11 +435,6 @@ def raw_figures(report: Report) -> dict[str, float | None]:
 
 
 # Command
-
-def _first_line(error: Exception) -> str:
-    lines = str(error).strip().splitlines()
-    return lines[0] if lines else type(error).__name__
-
 
 def run_bench(cell: str, run_dir: Path, config: Path = SIGNOFF_CONFIG, schematic: Path | None = None,
               ngspice: str = "ngspice", max_tries: int = MAX_TRIES) -> Report:
@@ -492,7 +477,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         report = run_bench(args.cell, args.run_dir.resolve(), args.config)
     except (BenchError, NgspiceError) as error:
-        print(f"device_choice: error: {_first_line(error)}", file=sys.stderr)
+        print(f"device_choice: error: {runs.first_line(error)}", file=sys.stderr)
         return 1
     command = shlex.join(["python", "-m", "benches.device_choice", *argv])
     print(format_tables(args.cell, report, command))

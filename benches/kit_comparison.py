@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.runs import BenchError, read_run
+from benches.runs import BenchError, first_line, read_run, rst_table
 from char.step_probe import crossings, format_time
 from nelvet.cells import NetlistError, read_cell_table, read_schematic, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
@@ -464,11 +464,6 @@ def cycle_figures(table: np.ndarray, vdd: float, static: Static, source: str
 
 # Runs
 
-def _first_line(error: Exception) -> str:
-    lines = str(error).strip().splitlines()
-    return lines[0] if lines else type(error).__name__
-
-
 def measure_corner(cells: list[Cell], corner: Corner, options: str, folder: Path, ngspice: str = "ngspice",
                    first_window: float = FIRST_WINDOW, max_tries: int = MAX_TRIES) -> CornerResult:
     """Every cell at every load, one ngspice process per try; each run's two halves grow until complete."""
@@ -489,7 +484,7 @@ def measure_corner(cells: list[Cell], corner: Corner, options: str, folder: Path
         try:
             log = run_ngspice(deck, folder, ngspice)
         except NgspiceError as error:
-            raise BenchError(f"{corner.name}: {_first_line(error)} (log in {folder / 'ngspice.log'})") from error
+            raise BenchError(f"{corner.name}: {first_line(error)} (log in {folder / 'ngspice.log'})") from error
         refused = [line.strip() for line in log.splitlines() if line.strip().lower().startswith("alter:")]
         if refused:
             raise BenchError(f"{corner.name}: ngspice refused a change of the deck: {refused[0]}")
@@ -552,21 +547,13 @@ HEADINGS = ("corner", "cell", "load", "Y fall delay", "Y rise delay", "charge (f
 
 
 def format_table(results: list[CornerResult], cells: list[Cell], command: str, cell: str = CELL) -> str:
-    rows = [HEADINGS] + table_rows(results, cells)
-    widths = [max(len(row[column]) for row in rows) for column in range(len(HEADINGS))]
-    border = "   " + "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return ("   " + "  ".join(text.ljust(width) for text, width in zip(row, widths))).rstrip()
-
     vdd = ", ".join(sorted({f"{result.corner.vdd:.2f} V" for result in results}))
     caption = (f".. table:: {short_name(cell).upper()}, {KIT_CELL} and {plain_name(cell)} at {vdd}, 1 ns input edges "
                f"(``{command}``)")
     notes = ("Delays run from A's 50% point to Y's. The charge is drawn from VPWR over one cycle of A (one rise "
              "and one fall), less the leakage over the same time. Leakage is the power from VPWR at the "
              "operating point with A held at each rail.")
-    return "\n".join([caption, "", border, line(HEADINGS), border, *[line(row) for row in rows[1:]], border, "",
-                      notes])
+    return "\n".join([caption, "", *rst_table(HEADINGS, table_rows(results, cells)), "", notes])
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -597,7 +584,7 @@ def main(argv: list[str] | None = None) -> int:
         cells = [extracted, write_kit_subckt(KIT_SPICE, run_dir, kit_area()), write_plain(run_dir, cell=args.cell)]
         results = [measure_corner(cells, known[name], options, run_dir / name) for name in args.corners]
     except (BenchError, ConfigError, NgspiceError) as error:
-        print(f"kit_comparison: error: {_first_line(error)}", file=sys.stderr)
+        print(f"kit_comparison: error: {first_line(error)}", file=sys.stderr)
         return 1
 
     command = shlex.join(["python", "-m", "benches.kit_comparison", *argv])

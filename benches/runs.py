@@ -224,6 +224,22 @@ def step_response(cell: BenchCell, run: Run, load: float, ngspice: str = "ngspic
         raise BenchError(f"{output}: {error}") from error
 
 
+def rst_table(headings: tuple[str, ...], rows: list[tuple[str, ...]]) -> list[str]:
+    """The lines of a simple RST table, indented to sit under a table directive."""
+    widths = [max(len(row[column]) for row in [headings, *rows]) for column in range(len(headings))]
+    border = "   " + "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return ("   " + "  ".join(text.ljust(width) for text, width in zip(row, widths))).rstrip()
+
+    return [border, line(headings), border, *[line(row) for row in rows], border]
+
+
+def first_line(error: Exception) -> str:
+    lines = str(error).strip().splitlines()
+    return lines[0] if lines else type(error).__name__
+
+
 def format_figures(figures: dict[str, float | None]) -> str:
     """One "name = value" line per figure; a figure without a number gets a line that says so."""
     lines = []

@@ -204,3 +204,22 @@ def test_supplies_follow_vdd():
 def test_figures_without_a_number_say_so():
     text = runs.format_figures({"v_up_mv": 411.9047, "v_down_mv": None, "hysteresis_mv": -0.0})
     assert text.splitlines() == ["v_up_mv = 411.905", "v_down_mv = no number", "hysteresis_mv = 0"]
+
+
+# Report helpers
+
+def test_rst_table_pads_every_column_to_its_widest_cell():
+    lines = runs.rst_table(("a", "long heading"), [("wider cell", "x"), ("y", "z")])
+    assert lines == [
+        "   ==========  ============",
+        "   a           long heading",
+        "   ==========  ============",
+        "   wider cell  x",
+        "   y           z",
+        "   ==========  ============",
+    ]
+
+
+def test_first_line_of_an_error():
+    assert runs.first_line(RuntimeError("ngspice failed\nmore detail")) == "ngspice failed"
+    assert runs.first_line(RuntimeError("")) == "RuntimeError"
