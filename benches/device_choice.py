@@ -16,7 +16,7 @@ from char import step_probe
 from char.step_probe import format_time
 from nelvet.cells import NetlistError, Subcircuit, read_schematic
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
-from nelvet.ngspice import NgspiceError, Setup, corner_setup, printed_values, run_ngspice
+from nelvet.ngspice import NgspiceError, Setup, balance, corner_setup, printed_values, run_ngspice
 
 # Versions and corners
 CELL = "nelvet__inv_1"
@@ -44,6 +44,9 @@ GMIN = re.compile(r"\bgmin\s*=\s*(\S+)", re.IGNORECASE)
 NGSPICE_GMIN = 1e-12
 RAIL_SHARE = 0.02
 LEVELS = ("high", "low")
+# Sources of each held cell, by port, and the name of each in the deck. Leakage is the power of them all,
+# with VPB's current from KCL (nelvet.ngspice.balance).
+STATIC_SOURCES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb", "in": "in"}
 NANO = 1e9
 PICO = 1e12
 MILLI = 1e3
@@ -275,11 +278,13 @@ def held_inputs(cell: BenchCell) -> dict[str, int]:
 
 
 def static_names() -> list[str]:
-    return [f"{quantity}_{level}" for level in LEVELS for quantity in ("current", "output")] + ["switching_point"]
+    names = [f"{source}_{level}" for level in LEVELS for source in list(STATIC_SOURCES.values()) + ["output"]]
+    return names + ["switching_point"]
 
 
 def static_deck(circuit: Subcircuit, cell: BenchCell, version: Version, run: Run) -> str:
-    """One operating point: the cell with Y held at each level, and M1 and M2 alone with A tied to Y.
+    """One operating point: the cell with Y held at each level, each on sources of its own, and M1 and M2
+    alone with A tied to Y.
 
     With its input on its output, the plain inverter settles where Vout = Vin, which is V_M.
     """
@@ -288,18 +293,22 @@ def static_deck(circuit: Subcircuit, cell: BenchCell, version: Version, run: Run
              *run.setup.header, f".include {run.netlist}", "vvgnd vgnd 0 0", "vvnb vnb 0 0", f"vvpb vpb 0 {vdd:g}"]
     for level, held in held_inputs(cell).items():
         nodes = {pin: f"in_{level}" for pin in cell.inputs}
-        nodes.update({cell.output: f"y_{level}", "VPWR": f"vpwr_{level}"})
-        lines += [f"vvpwr_{level} vpwr_{level} 0 {vdd:g}", f"vin_{level} in_{level} 0 {held * vdd:g}",
-                  runs.instance_line(cell, nodes, f"x{level}")]
+        nodes.update({cell.output: f"y_{level}"})
+        nodes.update({port: f"{source}_{level}" for port, source in STATIC_SOURCES.items() if port != "in"})
+        for port, source in STATIC_SOURCES.items():
+            volts = held * vdd if port == "in" else runs.SUPPLIES[port] * vdd
+            lines.append(f"v{source}_{level} {source}_{level} 0 {volts:g}")
+        lines.append(runs.instance_line(cell, nodes, f"x{level}"))
     lines += [f"vvpwr_plain vpwr_plain 0 {vdd:g}", *plain_lines(circuit, cell, version, "tied", "tied", "vpwr_plain")]
     lines += [".control", "set numdgt=10", "op"]
     for level in LEVELS:
-        lines += [f"let current_{level} = i(vvpwr_{level})", f"let output_{level} = v(y_{level})"]
+        lines += [f"let {source}_{level} = i(v{source}_{level})" for source in STATIC_SOURCES.values()]
+        lines.append(f"let output_{level} = v(y_{level})")
     lines += ["let switching_point = v(tied)", f"print {' '.join(static_names())}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_static(log: str, vdd: float, source: str) -> Static:
+def read_static(log: str, vdd: float, held: dict[str, int], source: str) -> Static:
     try:
         values = printed_values(log, static_names(), source)
     except NgspiceError as error:
@@ -310,8 +319,10 @@ def read_static(log: str, vdd: float, source: str) -> Static:
         target = vdd if level == "high" else 0.0
         if abs(output - target) > RAIL_SHARE * vdd:
             raise BenchError(f"{source}: Y is at {output:.4g} V where it should be held {level}")
-        # ngspice gives the source's current into its positive node, so the cell draws its negative
-        leakage[level] = -values[f"current_{level}"] * vdd
+        # ngspice gives a source's current into its positive node, so the cell draws its negative
+        drawn = balance({port: -values[f"{name}_{level}"] for port, name in STATIC_SOURCES.items()})
+        volts = {port: runs.SUPPLIES[port] * vdd for port in runs.SUPPLIES} | {"in": held[level] * vdd}
+        leakage[level] = sum(volts[port] * drawn[port] for port in STATIC_SOURCES)
     point = values["switching_point"]
     if not 0 < point < vdd:
         raise BenchError(f"{source}: M1 and M2 with A on Y settle at {point:.4g} V, outside the rails")
@@ -325,7 +336,7 @@ def static_figures(circuit: Subcircuit, cell: BenchCell, version: Version, run: 
     deck = folder / "deck.spice"
     deck.write_text(static_deck(circuit, cell, version, run))
     log = run_ngspice(deck, folder, ngspice)
-    return read_static(log, run.setup.vdd, str(folder / "ngspice.log"))
+    return read_static(log, run.setup.vdd, held_inputs(cell), str(folder / "ngspice.log"))
 
 
 # One version at one corner
@@ -399,8 +410,8 @@ def format_tables(cell: str, report: Report, command: str) -> str:
                f"(``{command}``)")
     notes = (f"The re-balanced version gives every p device {report.scale} times its fingers, the on-current ratio "
              f"of {report.ratio:.4g} at {RATIO_CORNER} rounded. V_up and V_down come from the tied ramps of "
-             "benches/hysteresis.py. Delays run from the input's 50% point to Y's. Leakage is the power from "
-             "VPWR with the inputs tied to hold Y at each level, and a value below gmin * Vdd^2 "
+             "benches/hysteresis.py. Delays run from the input's 50% point to Y's. Leakage is the power of every "
+             "source with the inputs tied to hold Y at each level, and a value below gmin * Vdd^2 "
              f"({report.gmin:g} S) prints as a bound, because one junction's gmin carries as much. V_M is the "
              "operating point of a plain inverter of the version's M1 and M2 alone with A tied to Y.")
     rows = [result_row(result, report.gmin) for result in report.results]

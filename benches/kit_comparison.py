@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.runs import BenchError, first_line, read_run, rst_table
+from benches.runs import SUPPLIES, BenchError, first_line, read_run, rst_table
 from char.step_probe import crossings, format_time
 from nelvet.cells import NetlistError, read_cell_table, read_schematic, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
-from nelvet.ngspice import PDK_LIBRARY, NgspiceError, corner_setup, printed_values, run_ngspice
+from nelvet.ngspice import PDK_LIBRARY, NgspiceError, balance, corner_setup, printed_values, run_ngspice
 
 # Cells
 CELL = "nelvet__inv_1"
@@ -49,6 +49,9 @@ MARKS = 100
 SETTLE_FRACTION = 0.005
 RAIL_FRACTION = 0.02
 STATES = ("low", "high")
+# Each cell's supplies by port, on sources of its own, so that its leakage can take VPB's current from KCL
+# (nelvet.ngspice.balance)
+SUPPLY_SOURCES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
 DECK = "deck.spice"
 PICO = 1e12
 FEMTO = 1e15
@@ -66,10 +69,12 @@ class Cell:
 
 @dataclass(frozen=True)
 class Static:
-    """Operating point with A held at each rail: power from VPWR (W) and the level of Y (V)."""
+    """Operating point with A held at each rail: the power of every source (W), the level of Y (V) and the
+    current that VPWR gives (A)."""
 
     power: dict[str, float]
     output: dict[str, float]
+    vpwr: dict[str, float]
 
 
 @dataclass(frozen=True)
@@ -366,8 +371,8 @@ def _pwl(points) -> str:
 
 
 def _instance(cell: Cell) -> str:
-    nodes = {"A": f"a_{cell.key}", "Y": f"y_{cell.key}", "VPWR": f"vpwr_{cell.key}", "VGND": "vgnd", "VNB": "vnb",
-             "VPB": "vpb"}
+    nodes = {"A": f"a_{cell.key}", "Y": f"y_{cell.key}"} | {port: f"{source}_{cell.key}" for port, source in
+                                                             SUPPLY_SOURCES.items()}
     return f"x{cell.key} {' '.join(nodes[port.upper()] for port in cell.ports)} {cell.subckt}"
 
 
@@ -376,7 +381,8 @@ def waveform_name(key: tuple[str, int]) -> str:
 
 
 def static_names(cells, states=STATES) -> list[str]:
-    return [f"{state}_{quantity}_{cell.key}" for state in states for cell in cells for quantity in ("i", "y")]
+    quantities = [*SUPPLY_SOURCES.values(), "a", "y"]
+    return [f"{state}_{quantity}_{cell.key}" for state in states for cell in cells for quantity in quantities]
 
 
 def deck_text(corner: Corner, header, cells: list[Cell], runs: dict[tuple[str, int], tuple[float, float]],
@@ -387,10 +393,10 @@ def deck_text(corner: Corner, header, cells: list[Cell], runs: dict[tuple[str, i
     lines = [f"* kit comparison of {names}, {corner.name} ({corner.process}, {corner.temperature:g} C, {vdd:g} V)",
              *header]
     lines += [f".include {cell.netlist}" for cell in cells]
-    lines += ["vvgnd vgnd 0 0", "vvnb vnb 0 0", f"vvpb vpb 0 {vdd:g}"]
     for cell in cells:
+        lines += [f"v{source}_{cell.key} {source}_{cell.key} 0 {SUPPLIES[port] * vdd:g}"
+                  for port, source in SUPPLY_SOURCES.items()]
         lines += [
-            f"vvpwr_{cell.key} vpwr_{cell.key} 0 {vdd:g}",
             f"va_{cell.key} a_{cell.key} 0 pwl(0 0 1 0)",
             _instance(cell),
             f"cload_{cell.key} y_{cell.key} 0 {LOADS[0]:g}",
@@ -404,8 +410,9 @@ def deck_text(corner: Corner, header, cells: list[Cell], runs: dict[tuple[str, i
             lines += [f"alter @va_{cell.key}[pwl] = [ 0 {level:g} 1 {level:g} ]" for cell in cells]
             lines.append("op")
             for cell in cells:
-                lines += [f"let {state}_i_{cell.key} = i(vvpwr_{cell.key})",
-                          f"let {state}_y_{cell.key} = v(y_{cell.key})"]
+                lines += [f"let {state}_{source}_{cell.key} = i(v{source}_{cell.key})"
+                          for source in [*SUPPLY_SOURCES.values(), "a"]]
+                lines.append(f"let {state}_y_{cell.key} = v(y_{cell.key})")
             lines += [f"print {' '.join(static_names(cells, [state]))}", "destroy all"]
         lines += [f"alter @va_{cell.key}[pwl] = [ 0 0 1 0 ]" for cell in cells]
 
@@ -435,12 +442,19 @@ def read_static(log: str, cells: list[Cell], vdd: float, source: str) -> dict[st
         raise BenchError(str(error)) from error
     result = {}
     for cell in cells:
-        power = {state: -values[f"{state}_i_{cell.key}"] * vdd for state in STATES}
+        power, vpwr = {}, {}
+        for state in STATES:
+            # ngspice gives a source's current into its positive node, so the cell draws its negative
+            drawn = balance({port: -values[f"{state}_{source}_{cell.key}"] for port, source in
+                             [*SUPPLY_SOURCES.items(), ("A", "a")]})
+            volts = {port: SUPPLIES[port] * vdd for port in SUPPLY_SOURCES} | {"A": vdd if state == "high" else 0}
+            power[state] = sum(volts[port] * drawn[port] for port in volts)
+            vpwr[state] = drawn["VPWR"]
         output = {state: values[f"{state}_y_{cell.key}"] for state in STATES}
         if output["low"] < (1 - RAIL_FRACTION) * vdd or output["high"] > RAIL_FRACTION * vdd:
             raise BenchError(f"{source}: {cell.label} holds Y at {output['low']:.4g} V with A low and "
                              f"{output['high']:.4g} V with A high, so it does not invert")
-        result[cell.key] = Static(power, output)
+        result[cell.key] = Static(power, output, vpwr)
     return result
 
 
@@ -456,7 +470,7 @@ def cycle_figures(table: np.ndarray, vdd: float, static: Static, source: str
         if abs(signal_out[0] - initial) > SETTLE_FRACTION * vdd:
             raise BenchError(f"Y starts at {signal_out[0]:.4g} V, not at its operating point of {initial:.4g} V")
         edges = cycle_edges(time, signal_in, signal_out, vdd, static.output)
-        standing = {state: static.power[state] / vdd for state in STATES}
+        standing = static.vpwr
         return edges, cycle_charge(time, signal_in, current, vdd, standing)
     except BenchError as error:
         raise BenchError(f"{source}: {error}") from error
@@ -551,7 +565,7 @@ def format_table(results: list[CornerResult], cells: list[Cell], command: str, c
     caption = (f".. table:: {short_name(cell).upper()}, {KIT_CELL} and {plain_name(cell)} at {vdd}, 1 ns input edges "
                f"(``{command}``)")
     notes = ("Delays run from A's 50% point to Y's. The charge is drawn from VPWR over one cycle of A (one rise "
-             "and one fall), less the leakage over the same time. Leakage is the power from VPWR at the "
+             "and one fall), less the leakage over the same time. Leakage is the power of every source at the "
              "operating point with A held at each rail.")
     return "\n".join([caption, "", *rst_table(HEADINGS, table_rows(results, cells)), "", notes])
 

@@ -11,7 +11,7 @@ import numpy as np
 from benches import runs
 from benches.runs import BenchCell, BenchError, Run
 from char import step_probe
-from nelvet.ngspice import NgspiceError
+from nelvet.ngspice import NgspiceError, balance
 
 LOAD = 1e-12
 # The first triangle period, in slowest step delays at 1 pF, and how often it may double
@@ -25,7 +25,7 @@ HOLD_SHARE = 0.25
 STEPS_PER_PERIOD = 4000
 # Edge windows run from 2 % to 98 % of the output swing
 WINDOW_SHARE = 0.02
-COLUMNS = ("time", "in", "out", "i(vvpwr)", "i(vvgnd)", "i(vvpb)", "i(vvnb)")
+COLUMNS = ("time", "in", "out", "i(vvpwr)", "i(vvgnd)", "i(vvpb)", "i(vvnb)", "i(vin)", "i(vload)")
 OUTPUT = "supply.txt"
 
 
@@ -93,17 +93,19 @@ def edge_in(table: np.ndarray, begin: float, end: float, rising: bool, vdd: floa
         return None
     start, stop = float(leave[-1]), float(arrive[0])
 
-    # ngspice gives a source's current as flowing into its positive node
-    vpwr, vpb = -table[:, 3], -table[:, 5]
-    vgnd, vnb = table[:, 4], table[:, 6]
+    # ngspice gives a source's current as flowing into its positive node, and VPB's comes from KCL
+    drawn = balance({"VPWR": -table[:, 3], "VGND": -table[:, 4], "VPB": -table[:, 5], "VNB": -table[:, 6],
+                     "in": -table[:, 7], "load": -table[:, 8]})
+    vpwr, vpb = drawn["VPWR"], drawn["VPB"]
+    vgnd, vnb = -drawn["VGND"], -drawn["VNB"]
     swing = float(np.interp(stop, time, output) - np.interp(start, time, output))
     window = (time >= start) & (time <= stop)
-    slopes = np.diff(output) / np.diff(time)
-    middle = (time[1:] + time[:-1]) / 2
-    in_window = (middle >= start) & (middle <= stop)
-    if not np.any(window) or not np.any(in_window):
+    if not np.any(window):
         return None
-    slope_peak = float(np.max(slopes[in_window]) if rising else np.min(slopes[in_window]))
+    # dV/dt of Y from the load's own current at each time point. The secant between samples depends on
+    # where the steps fall: halving the step moved STINV_1's ratio at ss by 2.3 % that way.
+    slopes = -drawn["load"][window] / LOAD
+    slope_peak = float(np.max(slopes) if rising else np.min(slopes))
     wells = integral(time, vpb, start, stop) - integral(time, vnb, start, stop)
     return Edge(rising, start, stop, swing, integral(time, vpwr, start, stop), integral(time, vgnd, start, stop),
                 float(np.max(vpwr[window])), slope_peak, wells)
@@ -145,11 +147,12 @@ def deck(cell: BenchCell, run: Run, period: float, max_step: float) -> tuple[str
         *runs.supply_lines(vdd),
         f"vin in 0 pwl({text})",
         runs.instance_line(cell, nodes),
-        f"cload out 0 {LOAD:g}",
+        "vload out load 0",
+        f"cload load 0 {LOAD:g}",
         ".control",
         "set wr_singlescale",
         f"tran {max_step:.6g} {stop:.9g} 0 {max_step:.6g}",
-        f"wrdata {OUTPUT} v(in) v(out) i(vvpwr) i(vvgnd) i(vvpb) i(vvnb)",
+        f"wrdata {OUTPUT} v(in) v(out) i(vvpwr) i(vvgnd) i(vvpb) i(vvnb) i(vin) i(vload)",
         ".endc",
         ".end",
         "",

@@ -16,13 +16,15 @@ from char.logic import Arc, Change, Logic, LogicError, State
 from layout import template
 from nelvet.cells import NetlistError, read_cell_table, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
-from nelvet.ngspice import NgspiceError, corner_setup, model_lines, parse_table, printed_values, run_ngspice
+from nelvet.ngspice import (BODY_PORT, NgspiceError, balance, corner_setup, model_lines, parse_table, printed_values,
+                            run_ngspice)
 
 CELL_TABLE = ROOT / "cells" / "cells.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 RUN_DIR = ROOT / "build" / "char"
 LIB_DIR = ROOT / "build" / "lib"
 SUPPLY_PORTS = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
+LOAD_SOURCE = "load"
 
 # Index grids. Loads are fixed; slews follow the probe at each corner, from a twentieth of
 # the fastest unloaded output edge to the slowest output edge at the largest load.
@@ -220,7 +222,7 @@ def probes(logic: Logic) -> list[str]:
     columns = [f"v({_node(pin)})" for pin in logic.inputs] + [f"v({_node(logic.output)})"]
     columns += [f"i(v{_node(port)})" for port in SUPPLY_PORTS]
     columns += [f"i(vin_{_node(pin)})" for pin in logic.inputs]
-    return columns
+    return columns + [f"i(v{LOAD_SOURCE})"]
 
 
 def deck(job: CellJob, trials: list[Trial | Hold], states: list[State]) -> str:
@@ -237,7 +239,8 @@ def deck(job: CellJob, trials: list[Trial | Hold], states: list[State]) -> str:
         lines.append(f"vin_{_node(pin)} {_node(pin)} 0 pwl(0 0 1 0)")
     lines += [
         f"xdut {' '.join(_node(port) for port in job.ports)} {job.name}",
-        f"cload {_node(logic.output)} 0 {LOADS[0]:g}",
+        f"v{LOAD_SOURCE} {_node(logic.output)} {LOAD_SOURCE} 0",
+        f"cload {LOAD_SOURCE} 0 {LOADS[0]:g}",
         ".control",
         "set wr_singlescale",
     ]
@@ -310,11 +313,9 @@ def measure(trial: Trial, table: np.ndarray, logic: Logic, vdd: float) -> Measur
     transition = abs(levels[liberty.SLEW_UPPER_PCT] - levels[liberty.SLEW_LOWER_PCT])
 
     charges, peaks = {}, {}
-    currents = table[:, 2 + inputs:]
-    names = list(SUPPLY_PORTS) + list(logic.inputs)
-    for column, name in enumerate(names):
-        # ngspice gives the current into a source's positive node, so the cell takes its negative
-        drawn = -currents[window, column]
+    currents = drawn_currents(table[window, 2 + inputs:], logic)
+    for name in list(SUPPLY_PORTS) + list(logic.inputs):
+        drawn = currents[name]
         peaks[name] = float(drawn.max())
         drawn = drawn - drawn[-1]
         charges[name] = float(np.trapezoid(drawn, time[window]))
@@ -331,9 +332,25 @@ def held_leakage(hold: Hold, table: np.ndarray, logic: Logic, vdd: float) -> flo
     output = table[-1, 1 + inputs]
     if abs(output - hold.state.output * vdd) > RAIL_SHARE * vdd:
         raise CharError(f"{hold.name}: the output holds at {output:.4g} V, not at {hold.state.output * vdd:g} V")
-    currents = table[-1, 2 + inputs:]
-    volts = [vdd if high else 0.0 for high in SUPPLY_PORTS.values()] + [level * vdd for level in hold.state.vector]
-    return float(sum(-current * level for current, level in zip(currents, volts)))
+    return source_power(drawn_currents(table[-1, 2 + inputs:], logic), hold.state, logic, vdd)
+
+
+def drawn_currents(currents: np.ndarray, logic: Logic) -> dict[str, np.ndarray]:
+    """What the cell draws from each supply, input source and the load (its negative is what the load
+    takes), from ngspice's current columns in probe order, with VPB's taken from KCL."""
+    names = list(SUPPLY_PORTS) + list(logic.inputs) + [LOAD_SOURCE]
+    if currents.shape[-1] != len(names):
+        raise CharError(f"expected {len(names)} current columns ({', '.join(names)}), found {currents.shape[-1]}")
+    # ngspice gives the current into a source's positive node, so the cell draws its negative
+    drawn = {name: -currents[..., column] for column, name in enumerate(names)}
+    return balance(drawn, BODY_PORT)
+
+
+def source_power(drawn: dict, state: State, logic: Logic, vdd: float) -> float:
+    """Power that the supplies and input sources give the cell, in a state where the load takes nothing."""
+    volts = {port: vdd if high else 0.0 for port, high in SUPPLY_PORTS.items()}
+    volts |= {pin: level * vdd for pin, level in zip(logic.inputs, state.vector)}
+    return float(sum(volts[name] * drawn[name] for name in volts))
 
 
 def energy(measured: Measured, vdd: float) -> float:
@@ -342,6 +359,7 @@ def energy(measured: Measured, vdd: float) -> float:
 
 
 def read_leakage(log: str, states: list[State], logic: Logic, vdd: float, source: str) -> list[float]:
+    ports = list(SUPPLY_PORTS) + list(logic.inputs)
     sources = list(SUPPLY_PORTS) + [f"in_{pin}" for pin in logic.inputs]
     names = [f"leak{index}_{_node(port)}" for index in range(len(states)) for port in sources + ["out"]]
     try:
@@ -350,8 +368,9 @@ def read_leakage(log: str, states: list[State], logic: Logic, vdd: float, source
         raise CharError(str(error)) from error
     powers = []
     for index, state in enumerate(states):
-        volts = [vdd if high else 0.0 for high in SUPPLY_PORTS.values()] + [level * vdd for level in state.vector]
-        powers.append(sum(-values[f"leak{index}_{_node(port)}"] * level for port, level in zip(sources, volts)))
+        # ngspice gives the current into a source's positive node, so the cell draws its negative
+        drawn = balance({port: -values[f"leak{index}_{_node(label)}"] for port, label in zip(ports, sources)})
+        powers.append(source_power(drawn, state, logic, vdd))
         out = values[f"leak{index}_out"]
         if abs(out - state.output * vdd) > RAIL_SHARE * vdd:
             raise CharError(f"{source}: the operating point of state {index} has the output at {out:g} V, "

@@ -45,7 +45,70 @@ allows 0.36 um of diffusion under areaid.standardc. Every simulation uses the mo
 of the corner's section of ``libs.tech/combined/sky130.lib.spice`` (its own files,
 included directly), the kit's ngspice start-up settings in ``libs.tech/ngspice/spinit``,
 which also decide how each mismatch sample is drawn, and the options of ``[spice]`` in
-``signoff/nelvet.toml`` (gmin 1e-15 and gear integration with tight charge control).
+``signoff/nelvet.toml``: gear integration with tight charge control, gmin 1e-18 S and
+abstol 1e-17 A.
+
+Simulator floors
+~~~~~~~~~~~~~~~~
+
+At ss -40 C a cell's own currents are tiny. INV_1 leaks 0.11 fA with A low, while gmin
+1e-15 S carries 0.5 fA across every junction at 0.5 V, so with that gmin the ss leakage in
+Liberty was mostly the simulator's, and over the supply bench's windows of hundreds of
+seconds the gmin current carried more charge than the 1 pF load (``doc/design_review.rst``,
+L7 and L10). Each floor is now the largest value at which a tenth of it moves no figure
+at ss by more than 1% and no threshold by more than 0.5 mV. ``benches/floor.py`` judges
+that for one floor at a time. It characterises every cell at ss with both options and
+compares every Liberty number (leakage of each state, pin capacitance, delays, transitions
+and energies), runs the supply bench at ss and repeats its last triangle at the period it
+found with the finer option, and runs the hysteresis bench at every corner and the swing
+bench at ss, 485 figures in all. The well ties' share of C dV is held to 0.01 C dV, and the
+swing at ss (about 1e-5 % of Vdd, far below ngspice's voltage tolerance) to 1% of its
+2% limit, because a share of a figure that small says nothing.
+
+.. list-table:: Floor study at 0.50 V (``python -m benches.floor --floor gmin --run-dir build/floor/gmin``, and likewise for abstol)
+   :header-rows: 1
+
+   * - options
+     - cut to
+     - figures past their limit
+     - largest move against its limit
+   * - gmin 1e-18, abstol 1e-17
+     - gmin 1e-19
+     - 0 of 485
+     - INV_1 rise energy at ss, 0.77%
+   * - gmin 1e-18, abstol 1e-17
+     - abstol 1e-18
+     - 0 of 485
+     - STINV_1 V_up at tt, 0.40 mV
+   * - gmin 1e-17, abstol 1e-17
+     - gmin 1e-18
+     - 12 of 485
+     - INV_1 leakage with A low at ss, 7.1%
+   * - gmin 1e-18, abstol 1e-16
+     - abstol 1e-17
+     - 1 of 485
+     - INV_1 rise energy at ss, 1.1%
+
+The reports of these four runs are in ``doc/floor/``. A lower abstol costs time and
+convergence. Characterising both cells at ss on one core (``python -m char.characterise
+--corners ss --cores 1`` on copies of the configuration) took 58 to 62 s with abstol 1e-17
+against 52 to 56 s with 1e-15. With abstol 1e-19, STINV_1's step probe at ss stopped with
+"timestep too small" at every gmin tried, and so did abstol 1e-18 with gmin 1e-19.
+
+Two measurements had to change before a floor could be judged. The kit's transistors
+have body resistor networks (rbodymod 1, 50 ohm each), and ngspice solves VPB's branch
+current as a difference of terms of their conductance times Vdd, so it carries a
+rounding error of about 0.03 fA in INV_1 and 1.2 fA in STINV_1, as large as the leakage.
+With it, STINV_1's leakage with A high came out negative. The characteriser, the supply
+bench, the device-choice bench and the kit comparison therefore take VPB's current from
+KCL, as what the cell draws from every other source less what the load takes, with the
+load behind a 0 V source of its own (``nelvet.ngspice.balance``). VNB sits at 0 V, where
+the same terms vanish. A second simulation whose node 0 is VPWR, where VPB's current is
+clean, gives the ss leakage of Liberty within 2% for every state of both cells
+(``tests/test_floor.py``). The supply bench also took the steepest dV/dt of Y from the
+secant between samples, and halving the time step moved STINV_1's rising peak ratio at
+ss from 1.016 to 1.039 that way. It now takes C dV/dt from the load's own current at each
+time point, which moved by 0.006% under the same halving.
 
 Device choice
 ~~~~~~~~~~~~~
@@ -55,7 +118,7 @@ core at 0.50 V. ``benches/device_choice.py`` runs INV_1's schematic core three w
 tt and ss: as drawn, with every pfet_01v8 replaced by pfet_01v8_hvt at the same widths,
 and with hvt devices given 18 times the fingers, which restores the p on-current at tt.
 The figures below are from
-``python -m benches.device_choice --run-dir build/device_choice`` (14 s).
+``python -m benches.device_choice --run-dir build/device_choice`` (15 s).
 
 .. table:: On-current of one p device, W 0.42 um, L 0.15 um, with \|VGS\| and \|VDS\| at Vdd (0.50 V)
 
@@ -63,7 +126,7 @@ The figures below are from
    corner     pfet_01v8 (nA)  pfet_01v8_hvt (nA)  ratio
    =========  ==============  ==================  =====
    tt, 25 C   19.8            1.102               17.96
-   ss, -40 C  0.1641          0.0003292           498.4
+   ss, -40 C  0.1641          0.0003287           499.2
    =========  ==============  ==================  =====
 
 .. table:: nelvet__inv_1 schematic core with each p device model at 0.50 V, 2 fF on Y for the delays (``python -m benches.device_choice --run-dir build/device_choice``)
@@ -71,31 +134,35 @@ The figures below are from
    =========  ===================================  =========  ===========  ===============  ============  ============  ====================  ===================  ==================  =========
    corner     p devices                            V_up (mV)  V_down (mV)  hysteresis (mV)  Y rise delay  Y fall delay  leakage, Y high (pW)  leakage, Y low (pW)  V_M of M1, M2 (mV)  V_M / Vdd
    =========  ===================================  =========  ===========  ===============  ============  ============  ====================  ===================  ==================  =========
-   tt, 25 C   pfet_01v8 (ours)                     412.2      220.5        191.7            2.57 us       9.03 us       1.25                  1.28                 293.1               0.586
-   tt, 25 C   pfet_01v8_hvt, same widths           243.6      62.0         181.6            368 us        18.6 us       0.0685                0.0755               181.5               0.363
-   tt, 25 C   pfet_01v8_hvt, 18 times the fingers  312.8      119.3        193.5            113 us        66.9 us       0.0495                0.00315              232.4               0.465
-   ss, -40 C  pfet_01v8 (ours)                     357.9      203.5        154.5            4.04 ms       8.2 ms        0.00532               < 0.00025            278.9               0.558
-   ss, -40 C  pfet_01v8_hvt, same widths           136.6      133.9        2.6              28 ms         12.6 ms       0.00416               < 0.00025            137.5               0.275
-   ss, -40 C  pfet_01v8_hvt, 18 times the fingers  436.1      254.9        181.2            3.75 ms       5.94 ms       < 0.00025             < 0.00025            254.6               0.509
+   tt, 25 C   pfet_01v8 (ours)                     412.2      220.3        191.9            2.57 us       9.03 us       1.26                  1.3                  293.1               0.586
+   tt, 25 C   pfet_01v8_hvt, same widths           243.6      62.1         181.4            369 us        18.6 us       0.0734                0.101                181.5               0.363
+   tt, 25 C   pfet_01v8_hvt, 18 times the fingers  312.8      119.2        193.6            114 us        67 us         0.14                  0.216                232.4               0.465
+   ss, -40 C  pfet_01v8 (ours)                     358.6      203.2        155.4            4.05 ms       8.28 ms       0.0101                0.0102               278.9               0.558
+   ss, -40 C  pfet_01v8_hvt, same widths           136.5      132.6        3.9              28.6 ms       12.7 ms       0.01                  0.01                 136.4               0.273
+   ss, -40 C  pfet_01v8_hvt, 18 times the fingers  436.7      254.1        182.6            3.8 ms        6.06 ms       0.095                 0.095                253.9               0.508
    =========  ===================================  =========  ===========  ===============  ============  ============  ====================  ===================  ==================  =========
 
 Three figures decide for pfet_01v8:
 
 - Speed of the pull-up. One hvt device carries 18 times less current than pfet_01v8
-  at tt and 498 times less at ss. At the same widths the rising edge at 2 fF takes 368
+  at tt and 499 times less at ss. At the same widths the rising edge at 2 fF takes 369
   us instead of 2.57 us at tt, 143 times longer. Even with 18 times the fingers it
-  takes 113 us, 44 times longer, because the large p devices load Y and vmp.
+  takes 114 us, 44 times longer, because the large p devices load Y and vmp.
 - Switching point. The hvt pull-up moves the switching point of M1 and M2 alone from
-  0.59 Vdd to 0.36 Vdd at tt, and from 0.56 Vdd to 0.275 Vdd at ss. In the core this
+  0.59 Vdd to 0.36 Vdd at tt, and from 0.56 Vdd to 0.27 Vdd at ss. In the core this
   puts V_down at 62 mV at tt, 12 mV above its limit, before any skewed corner.
-- Hysteresis at ss. At the same widths the hvt core keeps 2.6 mV of hysteresis at ss,
-  against 154.5 mV for ours, so it no longer has the Schmitt action that every cell
-  relies on. The 18-finger version gets it back, but its V_up at ss is 436 mV, 14 mV
+- Hysteresis at ss. At the same widths the hvt core keeps 3.9 mV of hysteresis at ss,
+  against 155.4 mV for ours, so it no longer has the Schmitt action that every cell
+  relies on. The 18-finger version gets it back, but its V_up at ss is 437 mV, 13 mV
   under its limit, and its p devices take 18 times the area.
 
-The hvt core leaks 18 times less at tt (0.069 pW against 1.25 pW with Y high). At ss
-both leak less than 0.01 pW, and the table prints a bound where the leakage is below
-what the simulator's gmin carries across one junction. These are schematic runs. At
+The hvt core leaks 17 times less at tt (0.073 pW against 1.26 pW with Y high). At ss
+ours and the hvt core at the same widths both leak 0.010 pW and the 18-finger core
+0.095 pW, and that comes from the netlists rather than the devices. A schematic gives its
+junctions no area, and BSIM4 then takes a saturation current of 1e-14 A for each, so
+every reverse-biased junction leaks 10 fA, where the same p junction with the extracted
+INV_1's areas leaks less than 0.1 fA (``tests/test_device_choice.py``). The leakage is
+the power of every source, with VPB's current from KCL (Devices). These are schematic runs. At
 ss the extracted INV_1 has thresholds 27 mV higher (V_up) and 19 mV lower (V_down)
 than its schematic, because the drain junctions that the layout adds leak as much as
 the core's subthreshold currents near its thresholds (``doc/design_review.rst``, L9).
@@ -191,7 +258,7 @@ completes an edge. ``benches/swing.py`` walks through every static state and giv
 the greatest distance of Y from its rail. The limits are at least 50 mV of
 hysteresis, both thresholds inside 50 mV to 450 mV, and the swing within 2% of
 each rail. Both benches ran on the extracted netlist under
-``signoff run signoff/nelvet.toml`` in ``.ci/run`` on a clean clone of commit ab90626
+``signoff run signoff/nelvet.toml`` in ``.ci/run`` on a clean clone of commit @CIRUN@
 (``build/signoff/nelvet/spec/values.csv``).
 
 .. list-table:: INV_1 thresholds and swing at 0.50 V, extracted
@@ -208,24 +275,24 @@ each rail. Both benches ran on the extracted netlist under
      - 220.3
      - 192.0
      - 0.00193
-     - 0.00591
+     - 0.00590
    * - ss, -40 C
-     - 384.6
-     - 184.7
-     - 199.9
-     - 0.000107
-     - 0.000133
+     - 385.5
+     - 184.1
+     - 201.5
+     - 0.0000196
+     - 0.0000140
    * - sf, -40 C
      - 220.8
-     - 66.1
-     - 154.7
+     - 65.9
+     - 154.8
      - 0.00197
-     - 0.00458
+     - 0.00441
    * - fs, -40 C
      - 442.5
      - 349.0
      - 93.5
-     - 0.0321
+     - 0.0320
      - 0.0634
 
 Each row comes from one corner of the run, and a single corner can also be run on its
@@ -253,22 +320,22 @@ samples come from the same bench in the same run (``SIGNOFF_SEED`` 1 to 30).
      - 176.0 to 252.3
      - 169.8 to 214.6
    * - ss, -40 C
-     - 351.2 to 421.1
-     - 138.3 to 219.4
-     - 174.3 to 232.0
+     - 352.1 to 421.9
+     - 137.4 to 218.7
+     - 176.1 to 234.0
    * - sf, -40 C
-     - 180.0 to 256.5
-     - 13.9 to 106.3
-     - 107.2 to 194.8
+     - 180.0 to 256.3
+     - 13.3 to 106.3
+     - 107.1 to 195.3
    * - fs, -40 C
-     - 380.9 to 476.6
+     - 380.9 to 476.5
      - 305.2 to 381.8
-     - 38.1 to 131.8
+     - 38.1 to 131.7
 
-Seven samples put V_up above 450 mV at fs -40 C, six put V_down below 50 mV at sf
+Seven samples put V_up above 450 mV at fs -40 C, seven put V_down below 50 mV at sf
 -40 C, and one leaves 38 mV of hysteresis at fs -40 C, although every nominal figure
 passes. The three mismatch rows therefore stay on ``signoff/pending``. A gate with
-V_down near 14 mV can stay set when its driver only swings to within 2% of VGND.
+V_down near 13 mV can stay set when its driver only swings to within 2% of VGND.
 
 The spread does not come from one device. A 10 mV offset in the gate voltage of M1 to
 M4 moves V_up at fs by about 0.5 mV each, so M3 and M4 carry half the mismatch, and the
@@ -345,15 +412,15 @@ the swing.
      - 9.61 us
      - 7.84 us
    * - ss
-     - 7.55 ms
-     - 9.24 ms
-     - 14.3 ms
-     - 14.8 ms
+     - 7.62 ms
+     - 9.33 ms
+     - 14.4 ms
+     - 15.2 ms
    * - sf_n40
-     - 6.43 ms
-     - 1.29 ms
-     - 67.5 us
-     - 367 us
+     - 6.47 ms
+     - 1.28 ms
+     - 67.6 us
+     - 368 us
    * - fs_n40
      - 10.1 us
      - 55.1 us
@@ -393,12 +460,12 @@ with a straight input ramp.
      - 0.286, 0.783, 2.15, 5.88, 16.1, 44.2 us
      - 1, 2, 5, 10, 20, 50
    * - ss
-     - 10.6 ms
-     - 77.8 ms
-     - 0.531, 1.44, 3.9, 10.6, 28.7, 77.8 ms
+     - 11.1 ms
+     - 78.5 ms
+     - 0.555, 1.49, 4.02, 10.8, 29.2, 78.5 ms
      - 1, 2, 5, 10, 20, 50
 
-.. list-table:: INV_1 at 5 fF and the fastest slew of each grid (0.286 us at tt, 0.531 ms at ss)
+.. list-table:: INV_1 at 5 fF and the fastest slew of each grid (0.286 us at tt, 0.555 ms at ss)
    :header-rows: 1
 
    * - corner
@@ -414,14 +481,15 @@ with a straight input ramp.
      - 6.31 us
      - 0.472 fJ, 0.301 fJ
    * - ss
-     - 11.9 ms
-     - 10.1 ms
-     - 27.4 ms
-     - 14.1 ms
-     - 0.464 fJ, 0.237 fJ
+     - 12.3 ms
+     - 10.6 ms
+     - 27.7 ms
+     - 14.5 ms
+     - 0.465 fJ, 0.238 fJ
 
 The input capacitance of A is 1.43 fF at tt and 1.33 fF at ss. Leakage is 1.25 pW with
-A low and 1.29 pW with A high at tt, and about 0.53 fW at ss. The rise energy leaves out
+A low and 1.29 pW with A high at tt, and 0.054 fW and 0.076 fW at ss, where gmin 1e-15
+had made it 0.53 fW in both states. The rise energy leaves out
 the load's own C Vdd^2, which the supply gives on the rising edge. The Verilog model's
 specify delays are the tt tables' middle entries (5.88 us slew, 10 fF), 12.6 us rising
 and 29.8 us falling.
@@ -438,7 +506,8 @@ peaks, because it drives the input past the threshold during the edge. The charg
 are integrated in Python over the samples that ngspice writes. The charge that VPWR
 gives less the charge that VGND takes must equal 1 pF times the change of Y within
 2%, with its sign, and the rising peak must lie within 5% of 1 pF times the steepest
-slope of Y. The falling edge's VPWR charge is given without a bound. Its window
+slope of Y, which the bench takes from the load's own current at each time point
+(Devices). The falling edge's VPWR charge is given without a bound. Its window
 starts on the slow droop before the snap and so adds up the crowbar current near
 V_up, which grows with the period.
 
@@ -458,24 +527,23 @@ V_up, which grows with the period.
      - 548 pA
      - 52.8 pA
      - 0.997
-     - 0.994
-     - 1.027
+     - 0.996
+     - 1.021
      - 12.4 C dV
    * - ss, -40 C
-     - 44,931 s (9 doublings)
-     - 2.44 pA
-     - 26.9 fA
-     - -0.077
-     - -0.078
-     - 1.027
-     - 11.1 C dV
+     - 45,462 s (9 doublings)
+     - 2.43 pA
+     - 26.3 fA
+     - 0.996
+     - 0.996
+     - 1.003
+     - 10.3 C dV
 
-These are from the same CI run. At ss the two charge rows fail. Over the 800 s
-windows of the 44,900 s triangle, the simulator's gmin across the drain junctions
-(1e-15 S, about 0.5 fA each) carries more than C dV through VPB and VNB, which the
-bench prints as ``rise_well_charge_ratio`` and ``fall_well_charge_ratio`` (1.12 and
-1.04). The cell itself is not at fault, and the rows stay on ``signoff/pending``
-(``doc/design_review.rst``, L7).
+These are from the same CI run, and both charge rows now pass at ss. With gmin 1e-15
+they read -0.077 and -0.078 there, because over the 800 s windows the simulator's gmin
+across the drain junctions carried more than C dV through VPB and VNB (``doc/design_review.rst``,
+L7). The bench prints that share as ``rise_well_charge_ratio`` and
+``fall_well_charge_ratio``, 0.0013 and -0.0009 now against 1.12 and 1.04 then.
 
 Comparison with the kit
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -484,8 +552,9 @@ The table sets INV_1 beside the kit's sky130_fd_sc_hd__inv_1 at the same 0.50 V,
 beside a plain inverter made of INV_1's M1 and M2 alone, which shows what the core
 costs. The kit's netlist is read from ``PDK_ROOT`` at run time. All three run on one
 deck for each corner, with 1 ns input edges. The charge is that drawn from VPWR over
-one cycle of A, less the leakage over the same time, and the leakage is the power from
-VPWR at the operating point with A at each rail.
+one cycle of A, less VPWR's standing current over the same time, and the leakage is the
+power of every source at the operating point with A at each rail, with VPB's current
+from KCL as in Liberty.
 
 .. table:: INV_1, sky130_fd_sc_hd__inv_1 and plain_inv_1 at 0.50 V, 1 ns input edges (``python -m benches.kit_comparison --cell nelvet__inv_1 --run-dir build/kit_comparison``)
 
@@ -494,29 +563,32 @@ VPWR at the operating point with A at each rail.
    =========  =========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
    tt, 25 C   nelvet__inv_1 (extracted)  2 fF  13.8 us       4.14 us       2.64                         1.25                 1.29                  6.57
    tt, 25 C   nelvet__inv_1 (extracted)  1 pF  1.4 ms        628 us        510          1.020           1.25                 1.29                  6.57
-   tt, 25 C   sky130_fd_sc_hd__inv_1     2 fF  63.1 ns       502 ns        1.44                         0.0175               0.000569              3.75
-   tt, 25 C   sky130_fd_sc_hd__inv_1     1 pF  20.7 us       166 us        501          1.001           0.0175               0.000569              3.75
-   tt, 25 C   plain_inv_1 (M1, M2 only)  2 fF  13.7 ns       23.2 ns       1.31                         0.14                 3.64                  not drawn
-   tt, 25 C   plain_inv_1 (M1, M2 only)  1 pF  4.86 us       8.35 us       501          1.001           0.14                 3.64                  not drawn
-   ss, -40 C  nelvet__inv_1 (extracted)  2 fF  20.2 ms       8.77 ms       2.61                         0.000301             0.000165              6.57
-   ss, -40 C  nelvet__inv_1 (extracted)  1 pF  1.77 s        623 ms        499          0.999           0.000301             0.000165              6.57
-   ss, -40 C  sky130_fd_sc_hd__inv_1     2 fF  2.65 us       1.6 ms        1.38                         0.00509              0                     3.75
-   ss, -40 C  sky130_fd_sc_hd__inv_1     1 pF  889 us        534 ms        486          0.973           0.00509              0                     3.75
-   ss, -40 C  plain_inv_1 (M1, M2 only)  2 fF  1 us          2.25 us       1.28                         0.00528              0.000276              not drawn
-   ss, -40 C  plain_inv_1 (M1, M2 only)  1 pF  378 us        848 us        501          1.001           0.00528              0.000276              not drawn
+   tt, 25 C   sky130_fd_sc_hd__inv_1     2 fF  63.1 ns       502 ns        1.44                         0.0172               0.00557               3.75
+   tt, 25 C   sky130_fd_sc_hd__inv_1     1 pF  20.7 us       166 us        501          1.001           0.0172               0.00557               3.75
+   tt, 25 C   plain_inv_1 (M1, M2 only)  2 fF  13.7 ns       23.2 ns       1.31                         0.139                3.64                  not drawn
+   tt, 25 C   plain_inv_1 (M1, M2 only)  1 pF  4.86 us       8.35 us       501          1.001           0.139                3.64                  not drawn
+   ss, -40 C  nelvet__inv_1 (extracted)  2 fF  20.7 ms       8.81 ms       2.65                         5.41e-05             7.65e-05              6.57
+   ss, -40 C  nelvet__inv_1 (extracted)  1 pF  1.79 s        625 ms        501          1.002           5.41e-05             7.65e-05              6.57
+   ss, -40 C  sky130_fd_sc_hd__inv_1     2 fF  2.65 us       1.6 ms        1.38                         0.00501              0.005                 3.75
+   ss, -40 C  sky130_fd_sc_hd__inv_1     1 pF  889 us        535 ms        487          0.974           0.00501              0.005                 3.75
+   ss, -40 C  plain_inv_1 (M1, M2 only)  2 fF  1 us          2.25 us       1.28                         0.00503              0.00528               not drawn
+   ss, -40 C  plain_inv_1 (M1, M2 only)  1 pF  378 us        848 us        501          1.001           0.00503              0.00528               not drawn
    =========  =========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
 
 The table comes from ``python -m benches.kit_comparison --cell nelvet__inv_1 --run-dir build/kit_comparison``
-(about 20 s). The core costs INV_1 a factor of about 1,000 on the falling edge and 180
+(18 s). The core costs INV_1 a factor of about 1,000 on the falling edge and 180
 on the rising edge against the plain inverter with the same input devices, at tt and
-2 fF, and about 20,000 and 3,900 at ss. That is the price of the hysteresis, because
+2 fF, and about 21,000 and 3,900 at ss. That is the price of the hysteresis, because
 every output edge starts through the diode-connected M5 or M6. At 2 fF INV_1 also
 draws about twice the charge of either inverter, because current runs through the
 core while it switches slowly. Against the kit's cell, INV_1 is 220 times slower on
 the falling edge and 8 times slower on the rising edge at tt and 2 fF. With 1 pF the
 rising edges differ by 3.8 times at tt and by 1.2 times at ss, where the kit's hvt
-pull-up is slow too. At tt the kit's cell leaks about a hundred times less, because it
-uses pfet_01v8_hvt and the standard nfet_01v8. At ss both leak less than 0.01 pW.
+pull-up is slow too. At tt the kit's cell leaks 70 to 230 times less, because it uses
+pfet_01v8_hvt and the standard nfet_01v8. At ss INV_1 leaks 0.054 fW and 0.077 fW, and
+the kit's cell and the plain inverter about 5 fW, nearly all of it the 1e-14 A that BSIM4
+gives a junction without area, because neither netlist gives its devices junction areas
+(Device choice).
 
 Layout
 ~~~~~~
@@ -636,7 +708,9 @@ Least spare is the smallest distance to any limit over the 60 samples.
 
 The chosen sizing keeps 46.4 mV of spare at tt and 72.4 mV at ss over the same seeds.
 Its 4.2 mV at fs -40 C is less than half a sigma of the spread there (9.5 mV over
-the 30 samples), so the 30 fixed samples pass but another draw may not.
+the 30 samples), so the 30 fixed samples pass but another draw may not. These sizing
+runs used the options of their time (gmin and abstol 1e-15). With today's, the chosen
+cell keeps 4.5 mV at fs -40 C (V_up 445.5 mV).
 
 Widening M3 to M6 together does not bring the full core closer to the simplified
 circuits of Section III.C of the reference, in which M5 (for V_HL) or M6 (for V_LH)
@@ -653,7 +727,7 @@ Thresholds and swing
 ~~~~~~~~~~~~~~~~~~~~
 
 The figures come from the same benches as INV_1's, on the extracted layout, under
-``signoff run signoff/nelvet.toml`` in ``.ci/run`` on a clean clone of commit 813f15b
+``signoff run signoff/nelvet.toml`` in ``.ci/run`` on a clean clone of commit @CIRUN@
 (``build/signoff/nelvet/spec/values.csv``).
 
 .. list-table:: STINV_1 thresholds and swing at 0.50 V, extracted
@@ -669,26 +743,26 @@ The figures come from the same benches as INV_1's, on the extracted layout, unde
      - 388.5
      - 252.3
      - 136.2
-     - 0.0019
-     - 0.0063
+     - 0.00185
+     - 0.00630
    * - ss, -40 C
-     - 360.9
-     - 210.1
-     - 150.8
-     - 0.000026
-     - 0.000044
+     - 361.7
+     - 209.7
+     - 152.0
+     - 0.0000122
+     - 0.0000224
    * - sf, -40 C
-     - 218.9
-     - 66.5
-     - 152.4
-     - 0.000015
-     - 0.0012
+     - 218.8
+     - 66.2
+     - 152.6
+     - 0.0000158
+     - 0.00118
    * - fs, -40 C
      - 427.5
      - 350.2
      - 77.4
      - 0.0103
-     - 0.0089
+     - 0.00886
 
 .. list-table:: STINV_1 over 30 mismatch samples at 0.50 V, extracted
    :header-rows: 1
@@ -702,19 +776,24 @@ The figures come from the same benches as INV_1's, on the extracted layout, unde
      - 239.5 to 271.5
      - 127.9 to 144.1
    * - ss, -40 C
-     - 349.6 to 377.6
-     - 197.3 to 229.9
-     - 142.9 to 157.2
+     - 350.1 to 378.1
+     - 197.0 to 229.5
+     - 143.9 to 158.1
    * - sf, -40 C
      - 207.1 to 235.0
-     - 55.1 to 85.3
-     - 145.5 to 155.1
+     - 54.8 to 85.3
+     - 145.9 to 155.4
    * - fs, -40 C
-     - 414.6 to 445.8
+     - 414.6 to 445.5
      - 336.4 to 372.3
-     - 63.5 to 91.3
+     - 63.5 to 91.7
 
-Every sample keeps every limit, so the three STINV_1 mismatch rows pass.
+Every sample keeps every limit, so the three STINV_1 mismatch rows pass. Three fresh draws
+of 30 at sf -40 C (``signoff sim signoff/nelvet.toml hysteresis_stinv_1 --corner sf_n40
+--samples 30 --seed N`` with N from 101 to 103) put V_down between 49.5 mV and 87.2 mV,
+with one sample below 50 mV, a mean of 67.4 mV and a sigma of 7.7 mV. The fixed seeds hold
+the limit by about 2.3 sigma, so that row stays under review on ``signoff/pending``
+(``doc/design_review.rst``, L11).
 
 Speed and timing
 ~~~~~~~~~~~~~~~~
@@ -733,50 +812,52 @@ Speed and timing
      - 6.37 us
      - 5.56 us
    * - ss
-     - 66.2 us
-     - 3.19 ms
-     - 6.89 ms
-     - 7.1 ms
+     - 59.7 us
+     - 3.13 ms
+     - 6.43 ms
+     - 6.67 ms
    * - sf_n40
-     - 2.89 ms
-     - 2.6 ms
-     - 39.3 us
+     - 2.99 ms
+     - 2.66 ms
+     - 38.5 us
      - 301 us
    * - fs_n40
      - 1.7 us
      - 168 us
-     - 886 us
+     - 888 us
      - 231 us
 
 These come from
 ``python -m char.step_probe nelvet__stinv_1 --corners tt ss sf_n40 fs_n40 --run-dir build/probe/stinv_1``.
 Y rising at sf_n40 sets the ``step_ns`` of STINV_1 to 30 ms. At tt and ss the rising
-edge reaches mid-rail long before it completes its 10% to 90% transition. In the Liberty tables at the fastest slew and 5 fF, Y rises in 532 ns and falls
-in 7.78 us at tt, and rises in 464 us and falls in 9.47 ms at ss. The input
-capacitance of A is 3.78 fF at tt and 3.53 fF at ss. Leakage is 28.7 pW with A low and
-8.18 pW with A high at tt, 23 and 6 times INV_1's, and 4.3 fW and 2.4 fW at ss.
+edge reaches mid-rail long before it completes its 10% to 90% transition. In the Liberty
+tables at the fastest slew and 5 fF, Y rises in 532 ns and falls in 7.78 us at tt, and
+rises in 418 us and falls in 9.08 ms at ss. The input capacitance of A is 3.79 fF at tt
+and 3.53 fF at ss. Leakage is 28.7 pW with A low and 8.18 pW with A high at tt, 23 and 6
+times INV_1's, and 2.0 fW and 0.48 fW at ss, where gmin 1e-15 had made it 4.3 fW and
+2.4 fW.
 
 .. table:: STINV_1, sky130_fd_sc_hd__inv_1 and plain_stinv_1 at 0.50 V, 1 ns input edges (``python -m benches.kit_comparison --cell nelvet__stinv_1 --run-dir build/kit_comparison_stinv``)
 
    =========  ===========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
    corner     cell                         load  Y fall delay  Y rise delay  charge (fC)  charge / C Vdd  leakage, A low (pW)  leakage, A high (pW)  area (um2)
    =========  ===========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
-   tt, 25 C   nelvet__stinv_1 (extracted)  2 fF  7 us          982 ns        13.4                         28.7                 8.17                  37.22
-   tt, 25 C   nelvet__stinv_1 (extracted)  1 pF  140 us        83.3 us       521          1.041           28.7                 8.17                  37.22
-   tt, 25 C   sky130_fd_sc_hd__inv_1       2 fF  63.1 ns       502 ns        1.44                         0.0175               0.000569              3.75
-   tt, 25 C   sky130_fd_sc_hd__inv_1       1 pF  20.7 us       166 us        501          1.001           0.0175               0.000569              3.75
-   tt, 25 C   plain_stinv_1 (M1, M2 only)  2 fF  9.47 ns       10.1 ns       1.84                         0.295                12.1                  not drawn
-   tt, 25 C   plain_stinv_1 (M1, M2 only)  1 pF  2.26 us       2.5 us        501          1.002           0.295                12.1                  not drawn
-   ss, -40 C  nelvet__stinv_1 (extracted)  2 fF  8.04 ms       1.87 ms       13                           0.00242              0.000657              37.22
-   ss, -40 C  nelvet__stinv_1 (extracted)  1 pF  173 ms        85.8 ms       509          1.018           0.00242              0.000657              37.22
-   ss, -40 C  sky130_fd_sc_hd__inv_1       2 fF  2.65 us       1.6 ms        1.38                         0.00509              0                     3.75
-   ss, -40 C  sky130_fd_sc_hd__inv_1       1 pF  889 us        534 ms        486          0.973           0.00509              0                     3.75
-   ss, -40 C  plain_stinv_1 (M1, M2 only)  2 fF  630 ns        993 ns        1.77                         0.0106               0.000721              not drawn
-   ss, -40 C  plain_stinv_1 (M1, M2 only)  1 pF  167 us        265 us        501          1.002           0.0106               0.000721              not drawn
+   tt, 25 C   nelvet__stinv_1 (extracted)  2 fF  7 us          982 ns        13.4                         28.7                 8.18                  37.22
+   tt, 25 C   nelvet__stinv_1 (extracted)  1 pF  140 us        83.3 us       521          1.041           28.7                 8.18                  37.22
+   tt, 25 C   sky130_fd_sc_hd__inv_1       2 fF  63.1 ns       502 ns        1.44                         0.0172               0.00557               3.75
+   tt, 25 C   sky130_fd_sc_hd__inv_1       1 pF  20.7 us       166 us        501          1.001           0.0172               0.00557               3.75
+   tt, 25 C   plain_stinv_1 (M1, M2 only)  2 fF  9.47 ns       10.1 ns       1.84                         0.294                12.1                  not drawn
+   tt, 25 C   plain_stinv_1 (M1, M2 only)  1 pF  2.26 us       2.5 us        501          1.002           0.294                12.1                  not drawn
+   ss, -40 C  nelvet__stinv_1 (extracted)  2 fF  7.62 ms       1.91 ms       13.3                         0.00199              0.000477              37.22
+   ss, -40 C  nelvet__stinv_1 (extracted)  1 pF  177 ms        85.4 ms       511          1.023           0.00199              0.000477              37.22
+   ss, -40 C  sky130_fd_sc_hd__inv_1       2 fF  2.65 us       1.6 ms        1.38                         0.00501              0.005                 3.75
+   ss, -40 C  sky130_fd_sc_hd__inv_1       1 pF  889 us        535 ms        487          0.974           0.00501              0.005                 3.75
+   ss, -40 C  plain_stinv_1 (M1, M2 only)  2 fF  630 ns        993 ns        1.77                         0.0101               0.0157                not drawn
+   ss, -40 C  plain_stinv_1 (M1, M2 only)  1 pF  167 us        265 us        501          1.002           0.0101               0.0157                not drawn
    =========  ===========================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
 
 The table comes from ``python -m benches.kit_comparison --cell nelvet__stinv_1 --run-dir build/kit_comparison_stinv``
-(43 s). Against INV_1 the wide feedback makes the rising edge four times faster at 2 fF
+(61 s). Against INV_1 the wide feedback makes the rising edge four times faster at 2 fF
 and tt, and the falling edge two times faster, at about five times the charge per
 cycle.
 
@@ -796,28 +877,29 @@ Supply current
    * - tt, 25 C
      - 1.80 s (8 doublings)
      - 2.22 nA
-     - 0.896 nA
+     - 0.895 nA
+     - 1.001
      - 1.000
-     - 0.999
-     - 1.547
+     - 1.542
    * - ss, -40 C
-     - 8,786 s (10 doublings)
-     - 6.13 pA
-     - 0.685 pA
-     - -0.694
-     - 0.836
-     - 1.070
+     - 36,241 s (12 doublings)
+     - 6.06 pA
+     - 0.705 pA
+     - 0.981
+     - 0.999
+     - 1.052
 
-The charges balance at tt, but the rising VPWR peak is 0.78 nA above what 1 pF takes
-at the steepest slope. Y rises while A is still at 0.25 V, where M1 and M2 both
-conduct, and at the instant of the peak the load takes 1.28 nA of the 2.22 nA and
+The charges balance at both corners, but the rising VPWR peak is well above what 1 pF
+takes at the steepest slope. Y rises while A is still at 0.25 V, where M1 and M2 both
+conduct, and at the instant of the peak at tt the load takes 1.28 nA of the 2.22 nA and
 0.93 nA leaves through VGND (read from the waveform that the bench wrote in
-``build/signoff/nelvet/spec/supply_stinv_1/tt``).
-The ratio of 1.547 fails its row at tt, and 1.070 fails it at ss. At ss the charge
-rows fail as INV_1's do (design review L7). Run once more outside signoff with gmin
-lowered from 1e-15 to 1e-17 (``python -m benches.supply --cell nelvet__stinv_1
---corner ss --config`` with that option changed), the bench gives 0.983 on the rising
-edge and 1.000 on the falling edge. The three rows stay on ``signoff/pending``.
+``build/signoff/nelvet/spec/supply_stinv_1/tt``). At ss the load takes 5.76 pA of the
+6.06 pA. The ratio of 1.542 fails its row at tt and 1.052 fails it at ss, so that row
+stays on ``signoff/pending``. With gmin 1e-15 the ss charge rows read -0.694 and 0.836
+(``doc/design_review.rst``, L7). The rising charge of 0.981 now holds its limit by 0.1%:
+over the 724 s window the junctions carry 1.7% of C dV through the well ties, and a tenth
+of today's gmin brings that to 1.0% and the ratio to 0.989 (``doc/floor/gmin.txt``). The
+period at ss settled at the bench's twelfth and last doubling.
 
 Layout
 ~~~~~~

@@ -92,13 +92,14 @@ First review
        The bound on the falling edge's VPWR charge was dropped (L2).
      - ``benches/supply.py`` integrates each supply's current over the windows in Python
        and prints the signed charge over C dV_out for both edges and the rising peak
-       over 1 pF times the steepest slope of Y. In CI, ``inv_1_rise_peak`` passes at
-       tt and ss (1.027 at both), and the charge rows pass at tt (0.997 rising, 0.994
-       falling) and fail at ss (L7). ``tests/test_supply.py`` holds one charge and one
-       peak to hand values and catches a swapped or doubled current. STINV_1's charge
-       rows pass at tt (1.000 and 0.999) and fail at ss (L7), and its rising peak comes
-       out at 1.547 at tt, because at the peak 0.93 nA of the 2.22 nA from VPWR leaves
-       through VGND while A is still at 0.25 V. Those rows stay on ``signoff/pending``.
+       over 1 pF times the steepest slope of Y (L18). In CI, ``inv_1_rise_peak`` passes
+       at tt and ss (1.021 and 1.003), and the charge rows pass at both (0.997 and 0.996
+       at tt, 0.996 and 0.996 at ss, L7). ``tests/test_supply.py`` holds one charge and
+       one peak to hand values and catches a swapped or doubled current. STINV_1's charge
+       rows pass at tt (1.001 and 1.000) and ss (0.981 and 0.999), and its rising peak
+       comes out at 1.542 at tt and 1.052 at ss, because at the peak 0.93 nA of the
+       2.22 nA from VPWR leaves through VGND at tt while A is still at 0.25 V. That row
+       stays on ``signoff/pending``.
    * - R8
      - With the Vm,n cut at tt the output never crosses mid-rail. A bench that exits
        with an error there is counted as broken, so the fault is not caught.
@@ -121,12 +122,12 @@ First review
        bench of ours at gmin 1e-15.
      - ``benches/device_choice.py`` runs INV_1's schematic core with pfet_01v8, with
        pfet_01v8_hvt at the same widths and with 18 times the hvt fingers, at tt and
-       ss. At gmin 1e-15 the hvt device carries 498 times less current than pfet_01v8
-       at ss, the hvt core's rising edge is 143 times slower at tt, its M1/M2
-       switching point falls to 0.275 Vdd at ss, and its hysteresis at ss falls to
-       2.6 mV (datasheet, Device choice). ``tests/test_device_choice.py`` holds the
-       on-current ratio to a direct operating point and the switching point to a
-       bisection of operating points.
+       ss. With gmin 1e-18 (L10) the hvt device carries 499 times less current than
+       pfet_01v8 at ss, the hvt core's rising edge is 143 times slower at tt, its M1/M2
+       switching point falls to 0.27 Vdd at ss, and its hysteresis at ss falls to
+       3.9 mV (datasheet, Device choice). ``tests/test_device_choice.py`` holds the
+       on-current ratio to a direct operating point, the switching point to a
+       bisection of operating points and the leakage to a deck that sums the supplies.
    * - R10
      - Timing-driven placement deletes BUF_2 and puts a buffer in front of STINV_1.
      - degrades a figure
@@ -242,9 +243,10 @@ Later findings
      - The bound is dropped and the charge is printed. Each corner's period doubles
        until both VPWR peaks move by less than 2%, and is printed with them.
      - ``benches/supply.py`` starts at 50 step delays with 1 pF and doubles, at most 12
-       times. In CI the period settles at 17.9 s at tt (8 doublings) and 44,900 s at ss
-       (9 doublings), and the falling edge's VPWR charge is 12.4 CV at tt and 11.1 CV
-       at ss. ``tests/test_supply.py`` covers the doubling, its count limit and the
+       times. In CI INV_1's period settles at 17.9 s at tt (8 doublings) and 45,462 s
+       at ss (9 doublings), and the falling edge's VPWR charge is 12.4 CV at tt and
+       10.3 CV at ss. STINV_1's settles at ss only at the twelfth and last doubling
+       (36,241 s). ``tests/test_supply.py`` covers the doubling, its count limit and the
        2% test in both orders.
    * - L3
      - signoff runs a command bench once for each corner and sample, so per-input
@@ -291,19 +293,16 @@ Later findings
        windows last about 800 s. Over that time the gmin leak of the drain junctions
        (1e-15 S each, about 0.5 fA at 0.5 V) carries 1.12 C dV_out through VPB and VNB
        instead of VPWR and VGND, so Q_VPWR - Q_VGND comes out at -0.08 C dV_out on
-       both edges. The cell is not at fault. The deck that the bench wrote for the next
-       period (90,700 s), run once more outside the bench with gmin at 1e-17, gives 0.977. With
-       gmin at 1e-15, adding each well tie to its rail gives 1.09, the rest being the
-       simulator's residual in the summed currents (about 25 aA, over 1,500 s).
+       both edges. The cell is not at fault.
      - fails a check
-     - Open. The rows ``inv_1_rise_charge`` and ``inv_1_fall_charge`` stay on
-       ``signoff/pending`` at ss with their figures. The bench prints the well ties'
-       share (``rise_well_charge_ratio``, ``fall_well_charge_ratio``) so that the cause
-       shows in every run. A lower gmin would change the ``[spice]`` options of every
-       simulation, and is left to the plan.
-     - ``benches/supply.py`` in CI (the figures above). STINV_1 fails the same two
-       rows at ss (-0.694 and 0.836), and its bench run once more with gmin 1e-17
-       gives 0.983 and 1.000.
+     - gmin is set by measurement (L10), and abstol with it.
+     - Closed. In CI on the final commit the four ss charge rows pass: INV_1 0.996 and
+       0.996 (period 45,462 s) and STINV_1 0.981 and 0.999 (36,241 s), and they have
+       left ``signoff/pending``. The well ties carry 0.0013 and -0.0009 C dV_out for
+       INV_1, against 1.12 and 1.04 before. ``tests/test_floor.py`` reruns INV_1's ss
+       edges at a fixed period of 45,460 s at a tenth of gmin and of abstol and holds
+       both charge ratios, both peaks, the peak ratio and the falling VPWR charge to 1%,
+       and the charge ratios to 1 within 2%.
    * - L8
      - signoff's decks run with the kit's ngspice start-up settings
        (``libs.tech/ngspice/spinit``: ``ngbehavior=hsa`` and ``ng_nomodcheck``), and
@@ -335,3 +334,94 @@ Later findings
      - STINV_1's sizes were chosen on extracted layouts of each candidate, under
        mismatch at fs and sf -40 C (datasheet, STINV_1, Sizing). The device-choice
        figures are marked as schematic runs.
+   * - L10
+     - gmin 1e-15 was larger than the cells' own leakage at ss -40 C. In the
+       characteriser's ss deck the extracted INV_1 drew 0.60 fA from VPWR with A low at
+       gmin 1e-15 and 0.11 fA at 1e-18, so the ss Liberty leakage was about ten times the
+       cell's, and signoff's arcs check agreed only because it ran with the same options.
+     - degrades a figure
+     - gmin is the largest value at which a tenth of it moves no reported ss figure by
+       more than 1% and no threshold by more than 0.5 mV, with the supply bench held at
+       the period found at the candidate (L15). abstol is chosen the same way.
+     - ``benches/floor.py`` compares 485 figures: every Liberty number at ss, the
+       supply bench at ss, thresholds at every corner and the swing at ss. gmin 1e-18
+       and abstol 1e-17 hold (worst moves 0.77% and 0.40 mV), gmin 1e-17 moves INV_1's
+       ss leakage by 7.1% and abstol 1e-16 its ss energy by 1.1% (datasheet, Simulator
+       floors; reports in ``doc/floor/``). ``tests/test_floor.py`` reruns the ss leakage
+       of INV_1 and STINV_1 in every state and one ss supply triangle at a tenth of each
+       floor and requires every figure to move less than 1%, and its unit tests fail a
+       move just past 1% (0.5 mV for a threshold) in either direction. INV_1's ss leakage
+       went from 0.526 and 0.531 fW to 0.054 and 0.076 fW, STINV_1's from 4.32 and
+       2.35 fW to 1.99 and 0.48 fW.
+   * - L11
+     - A fresh draw of 30 mismatch samples at review (seed held back) put STINV_1's V_down
+       at 49.85 mV at sf -40 C, while the fixed seeds pass with 55.1 mV. Nominal 66.5 mV
+       and sigma 7.1 mV leave about 2.3 sigma, so a draw of 30 passes about three times
+       in four.
+     - degrades a figure
+     - The fresh draw is a score, not a gate. Its miss stands on ``signoff/pending``
+       under a ``review:`` key and leaves when three draws of our own (90 samples) give
+       a mean less three sigma of at least 50 mV.
+     - Open, as ``review:stinv_1_v_down_fresh_draw``. Seeds 101 to 103 with today's
+       options give a mean of 67.4 mV, a sigma of 7.7 mV and a mean less three sigma of
+       44.4 mV, with one sample at 49.5 mV (datasheet, STINV_1). It waits for the
+       STINV_1 feedback study.
+   * - L15
+     - The supply bench's period stops on a 2% test and the falling edge's VPWR charge
+       grows with the period, so a change of gmin that moves the stop by one doubling
+       moves those figures by about 100% for a correct cell.
+     - fails a check
+     - The floor comparison runs the bench at the candidate and repeats its last
+       triangle at the period found there with the finer option.
+     - ``benches/floor.py`` (``supply_pair``) and the fixed period of
+       ``tests/test_floor.py``. At gmin 1e-17 the doubling stopped at 90,860 s for INV_1,
+       at 1e-18 at 45,462 s, one doubling apart, as the finding says.
+   * - L16
+     - A review row that leaves after three passing draws of 30 leaves by chance about
+       40% of the time with no change to the cell.
+     - degrades a figure
+     - Exit by mean less three sigma over 90 samples (L11).
+     - The reason of ``review:stinv_1_v_down_fresh_draw`` states that exit and the
+       figures of the three draws.
+   * - L17
+     - (found in the project, issue 14) The kit's transistors carry body resistor networks
+       (rbodymod 1, 50 ohm), and ngspice solves VPB's branch current as a difference of
+       terms of their conductance times Vdd. Its rounding error is about 0.03 fA in
+       INV_1 and 1.2 fA in STINV_1, as large as the leakage at ss, so with gmin 1e-18
+       STINV_1's ss leakage with A high summed to -0.13 fW. With node 0 at VPWR the
+       error moves to VNB, which shows where it comes from.
+     - fails a check
+     - The characteriser, the supply bench, the device-choice bench and the kit
+       comparison take VPB's current from KCL over every other source and the load,
+       which sits behind a 0 V source of its own (``nelvet.ngspice.balance``).
+     - ``tests/test_floor.py`` holds every ss leakage state of the committed Liberty to
+       a second simulation whose node 0 is VPWR, where VPB's current is clean, within 2%.
+       Unit tests in ``tests/test_characterise.py``, ``test_supply.py``,
+       ``test_device_choice.py`` and ``test_kit_comparison.py`` give VPB a wrong current
+       of its own and hold the result to KCL. signoff's arcs check sums every source's
+       branch current itself and fails STINV_1's ss leakage with A high (0.99 fW against
+       0.48 fW), so that item is on ``signoff/pending`` with a ``tool:`` reason and the
+       test above stands in for it.
+   * - L18
+     - (found in the project, issue 14) The supply bench took the steepest dV/dt of Y from
+       the secant between samples. At ss the output snaps in steps of about 1 ms, and
+       halving the largest time step moved STINV_1's rising peak ratio from 1.016 to
+       1.039, and a tenth of gmin moved it by 1.7%.
+     - degrades a figure
+     - C dV/dt comes from the load's own current at each time point.
+     - The same halving now moves it by 0.006% (1.0519 to 1.0518), and the floor study
+       by at most 0.13%. ``tests/test_supply.py`` gives the load a current 10% off the
+       samples of Y and holds the slope to the load, and its tt ngspice test still holds
+       the peak to a secant taken from the waveform within 5%. STINV_1's ss ratio is
+       now 1.052, over the 1.05 limit, and the row stays on ``signoff/pending``.
+   * - L19
+     - (found in the project, issue 14) A netlist that gives its devices no junction areas
+       (our schematics, the kit's cell netlists) gets BSIM4's saturation current of
+       1e-14 A for each junction, so at ss every reverse-biased junction leaks 10 fA,
+       against less than 0.1 fA with the extracted areas. The device-choice and kit
+       comparison leakage at ss is mostly that.
+     - degrades a figure
+     - The datasheet says so beside those figures. Liberty, the signoff rows and sizing
+       use the extracted netlists, which carry their areas.
+     - ``tests/test_device_choice.py`` runs one p device with and without the extracted
+       areas at ss and holds the first to 1e-14 A within 5% and the second under 0.1 fA.

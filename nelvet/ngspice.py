@@ -146,6 +146,29 @@ def check_log(text: str, source: str) -> None:
             raise NgspiceError(f"{source}: ngspice reported: {line.strip()}")
 
 
+# Currents near the simulator's floor
+
+# The kit's transistors have body networks (rbodymod 1, five 50 ohm resistors each), so the nwell
+# node carries a large conductance. ngspice solves VPB's branch current as a difference of terms of
+# that conductance times Vdd, and rounding leaves an error of about eps times their sum: 3e-17 A in
+# INV_1 and 1.2e-15 A in STINV_1 at ss -40 C, as large as the whole cell's leakage there. VNB sits at
+# 0 V, where the same terms vanish, so its current is clean.
+BODY_PORT = "VPB"
+
+
+def balance(drawn: dict, port: str = BODY_PORT) -> dict:
+    """The currents that a cell draws from each source, with port's replaced by what KCL leaves for it.
+    drawn must hold every source and load that the cell connects to, each as the current into the cell."""
+    if port not in drawn:
+        raise NgspiceError(f"no current for {port} to balance")
+    others = [value for name, value in drawn.items() if name != port]
+    if not others:
+        raise NgspiceError(f"{port} is the only source, so KCL leaves it nothing to balance against")
+    balanced = dict(drawn)
+    balanced[port] = -sum(others)
+    return balanced
+
+
 KIT_START_UP = PDK_LIBRARY.parents[1] / "ngspice" / "spinit"
 
 

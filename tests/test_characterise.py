@@ -29,13 +29,13 @@ def _inverter_change(edge):
 
 
 def _waveform(trial, output_points, current=None, points=2001):
-    """A table as the deck writes it for an inverter: time, A, Y, four supplies, A's source."""
+    """A table as the deck writes it for an inverter: time, A, Y, four supplies, A's source, the load."""
     time = np.linspace(0.0, trial.stop, points)
     rising_in = trial.change.input_rises
     low, high = (0.0, VDD) if rising_in else (VDD, 0.0)
     moved = np.interp(time, [trial.edge_start, trial.edge_start + trial.ramp], [low, high])
     output = np.interp(time, *zip(*output_points))
-    table = np.zeros((points, 8))
+    table = np.zeros((points, 9))
     table[:, 0], table[:, 1], table[:, 2] = time, moved, output
     if current is not None:
         for column, values in current.items():
@@ -158,14 +158,16 @@ def test_delay_and_slew_by_the_library_thresholds():
 def test_charge_peak_and_slope_of_the_edge():
     trial = _falling_trial()
     fall = trial.edge_start + 5e-6
-    # VPWR (column 3) delivers 2 nA for 1 us on top of 10 pA, so 2 fC; ngspice signs it negative
-    pulse = lambda time: -(10e-12 + 2e-9 * ((time > fall) & (time < fall + 1e-6)))  # noqa: E731
-    table = _waveform(trial, [(0.0, VDD), (fall, VDD), (fall + 10e-6, 0.0), (trial.stop, 0.0)], {3: pulse},
-                      points=200001)
+    # VPWR (column 3) delivers 2 nA for 1 us on top of 10 pA, so 2 fC, and VGND (column 5) takes it back;
+    # ngspice signs the first negative
+    pulse = lambda time: 10e-12 + 2e-9 * ((time > fall) & (time < fall + 1e-6))  # noqa: E731
+    table = _waveform(trial, [(0.0, VDD), (fall, VDD), (fall + 10e-6, 0.0), (trial.stop, 0.0)],
+                      {3: lambda time: -pulse(time), 5: pulse}, points=200001)
     found = ch.measure(trial, table, Logic(INV), VDD)
     assert found.charges["VPWR"] == pytest.approx(2e-15, rel=0.01, abs=0)
     assert ch.energy(found, VDD) == pytest.approx(1e-15, rel=0.01, abs=0)
-    assert found.charges["VGND"] == 0.0
+    assert found.charges["VGND"] == pytest.approx(-2e-15, rel=0.01, abs=0)
+    assert found.charges["VPB"] == pytest.approx(0.0, rel=0, abs=1e-24)
     assert found.peaks["VPWR"] == pytest.approx(2.01e-9, rel=1e-6, abs=0)
     assert found.steepest == pytest.approx(VDD / 10e-6, rel=1e-6)
 
@@ -250,6 +252,24 @@ def test_leakage_is_the_power_of_every_source():
     assert watts == pytest.approx(0.5 * 2.001e-12, abs=0)
 
 
+def test_leakage_takes_vpb_from_kcl():
+    # VPB's printed current is off by 1 pA, and VPWR and VGND still balance with the 1 fA that VPB gives
+    logic = Logic(INV)
+    (watts,) = ch.read_leakage(LOG.replace("-1.000000e-15", "-1.001000e-12"), logic.leakage_states()[:1], logic,
+                               VDD, "ngspice.log")
+    assert watts == pytest.approx(0.5 * 2.001e-12, abs=0)
+
+
+def test_leakage_of_a_state_with_an_input_high():
+    # A high: its source gives 1 pA at 0.5 V, VPWR 2 pA, and VGND takes the 3 pA with VPB's 1 fA
+    logic = Logic(INV)
+    state = next(state for state in logic.leakage_states() if state.vector == (1,))
+    log = LOG.replace("leak0_in_a = 0.000000e+00", "leak0_in_a = -1.000000e-12").replace(
+        "2.001000e-12", "3.001000e-12").replace("4.999000e-01", "1.000000e-03")
+    (watts,) = ch.read_leakage(log, [state], logic, VDD, "ngspice.log")
+    assert watts == pytest.approx(0.5 * 3.001e-12, abs=0)
+
+
 @pytest.mark.parametrize("change", [("leak0_vpb = -1.000000e-15", ""), ("-1.000000e-15", "-1.0e-15x"),
                                     ("4.999000e-01", "2.000000e-01")])
 def test_garbled_or_missing_leakage_fails(change):
@@ -262,11 +282,13 @@ def test_held_leakage_is_read_at_the_end_of_the_hold():
     logic = Logic(TH22)
     state = next(state for state in logic.leakage_states() if not logic.unique(state.vector) and state.output == 1)
     hold = ch.make_hold("hold_0", state, logic.states()[state], TT_EXPECTED, 3e-7)
-    # columns: time, A, B, Y, VPWR, VPB, VGND, VNB, A's source, B's source
-    table = np.zeros((3, 10))
+    # columns: time, A, B, Y, VPWR, VPB, VGND, VNB, A's source, B's source, the load
+    table = np.zeros((3, 11))
     table[:, 0] = [0.0, hold.stop / 2, hold.stop]
     table[-1, 1:4] = [level * VDD for level in state.vector] + [VDD]
-    table[-1, 4] = -3e-12
+    table[-1, 4], table[-1, 6] = -3e-12, 3e-12
+    # VPB's own column is not read
+    table[-1, 5] = 1e-12
     assert ch.held_leakage(hold, table, logic, VDD) == pytest.approx(1.5e-12, abs=0)
     table[-1, 3] = 0.4
     with pytest.raises(ch.CharError, match="holds at"):
@@ -300,7 +322,7 @@ def test_garbled_ngspice_line_fails(tmp_path, monkeypatch):
     trial = _falling_trial()
 
     def fake(deck, folder):
-        (folder / "trial_0.txt").write_text(" 0.0 0 0.5 0 0 0 0 0\n 1e-6 0 0.5 0 0 0 0 0x\n")
+        (folder / "trial_0.txt").write_text(" 0.0 0 0.5 0 0 0 0 0 0\n 1e-6 0 0.5 0 0 0 0 0 0x\n")
         return ""
 
     monkeypatch.setattr(ch, "run_ngspice", fake)
@@ -331,7 +353,7 @@ def test_run_that_stops_short_in_ngspice_output_fails(tmp_path, monkeypatch):
     trial = _falling_trial()
 
     def fake(deck, folder):
-        rows = [f" {time:.6e} 0 0.5 0 0 0 0 0" for time in np.linspace(0.0, trial.stop / 2, 50)]
+        rows = [f" {time:.6e} 0 0.5 0 0 0 0 0 0" for time in np.linspace(0.0, trial.stop / 2, 50)]
         (folder / "trial_0.txt").write_text("\n".join(rows) + "\n")
         return ""
 
@@ -350,7 +372,8 @@ def test_deck_loads_models_options_and_each_trial():
     assert ".temp 25" in lines
     assert "xdut a vgnd vnb vpb vpwr y nelvet__inv_1" in lines
     assert f"tran {trial.max_step:.6g} {trial.stop:.9g} 0 {trial.max_step:.6g}" in lines
-    assert "wrdata trial_0.txt v(a) v(y) i(vvpwr) i(vvpb) i(vvgnd) i(vvnb) i(vin_a)" in lines
+    assert "wrdata trial_0.txt v(a) v(y) i(vvpwr) i(vvpb) i(vvgnd) i(vvnb) i(vin_a) i(vload)" in lines
+    assert "vload y load 0" in lines and "cload load 0 1e-15" in lines
     assert lines.count("op") == 2
 
 

@@ -8,7 +8,7 @@ from tests.paths import CASES
 # Simulator options come from the sign-off configuration
 
 def test_options_are_read_from_the_signoff_configuration():
-    assert "gmin=1e-15" in spice_options()
+    assert "gmin=1e-18" in spice_options() and "abstol=1e-17" in spice_options()
 
 
 def test_missing_configuration_fails(tmp_path):

@@ -193,21 +193,39 @@ def test_on_current_deck_biases_each_device_at_vdd():
 
 # Leakage and switching point
 
-STATIC_LOG = """current_high = -2.0e-12
+# With Y high (A low) VPWR gives 2 pA, and VPB's printed current is off by 1 pA; with Y low (A high) VPWR
+# gives 6 pA and A's source 1 pA. VGND takes the rest.
+STATIC_LOG = """vpwr_high = -2.0e-12
+vpb_high = 1.0e-12
+vgnd_high = 2.0e-12
+vnb_high = 0.0
+in_high = 0.0
 output_high = 4.9999e-01
-current_low = -6.0e-12
+vpwr_low = -6.0e-12
+vpb_low = 0.0
+vgnd_low = 7.0e-12
+vnb_low = 0.0
+in_low = -1.0e-12
 output_low = 1.0e-05
 switching_point = 2.9307e-01
 """
+HELD = {"high": 0, "low": 1}
 
 
-def test_leakage_is_read_by_output_level():
-    static = bench.read_static(STATIC_LOG, VDD, "log")
+def test_leakage_is_the_power_of_every_source_by_output_level():
+    static = bench.read_static(STATIC_LOG, VDD, HELD, "log")
     assert static.leakage["high"] == pytest.approx(1e-12, rel=1e-9, abs=0)
-    assert static.leakage["low"] == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert static.leakage["low"] == pytest.approx(3.5e-12, rel=1e-9, abs=0)
     assert static.switching_point == pytest.approx(0.29307, rel=1e-12, abs=0)
-    swapped = STATIC_LOG.replace("-2.0e-12", "-8.0e-12")
-    assert bench.read_static(swapped, VDD, "log").leakage["high"] == pytest.approx(4e-12, rel=1e-9, abs=0)
+    swapped = STATIC_LOG.replace("vpwr_high = -2.0e-12", "vpwr_high = -8.0e-12").replace(
+        "vgnd_high = 2.0e-12", "vgnd_high = 8.0e-12")
+    assert bench.read_static(swapped, VDD, HELD, "log").leakage["high"] == pytest.approx(4e-12, rel=1e-9, abs=0)
+
+
+def test_leakage_takes_vpb_from_kcl():
+    # VPB's own line says nothing in the balance; VGND taking 1 pA more means VPB gave it
+    more = STATIC_LOG.replace("vgnd_high = 2.0e-12", "vgnd_high = 3.0e-12")
+    assert bench.read_static(more, VDD, HELD, "log").leakage["high"] == pytest.approx(1.5e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name, level, passes", [
@@ -217,24 +235,24 @@ def test_leakage_is_read_by_output_level():
 def test_output_must_sit_within_the_rail_share(name, level, passes):
     log = "\n".join(f"{name} = {level!r}" if line.startswith(name) else line for line in STATIC_LOG.splitlines())
     if passes:
-        bench.read_static(log, VDD, "log")
+        bench.read_static(log, VDD, HELD, "log")
     else:
         with pytest.raises(BenchError, match="should be held"):
-            bench.read_static(log, VDD, "log")
+            bench.read_static(log, VDD, HELD, "log")
 
 
 @pytest.mark.parametrize("level, passes", [(1e-9, True), (0.0, False), (0.5 - 1e-9, True), (0.5, False)])
 def test_switching_point_must_lie_between_the_rails(level, passes):
     log = STATIC_LOG.replace("2.9307e-01", repr(level))
     if passes:
-        assert bench.read_static(log, VDD, "log").switching_point == level
+        assert bench.read_static(log, VDD, HELD, "log").switching_point == level
     else:
         with pytest.raises(BenchError, match="outside the rails"):
-            bench.read_static(log, VDD, "log")
+            bench.read_static(log, VDD, HELD, "log")
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("current_low = -6.0e-12\n", "", "no value for current_low"),
+    ("vpwr_low = -6.0e-12\n", "", "no value for vpwr_low"),
     ("-6.0e-12", "nan", "not finite"),
     ("-6.0e-12", "-6.0e-12x", "cannot parse"),
     ("switching_point = 2.9307e-01\n", "", "no value for switching_point"),
@@ -242,7 +260,7 @@ def test_switching_point_must_lie_between_the_rails(level, passes):
 ])
 def test_garbled_static_values_fail(old, new, message):
     with pytest.raises(BenchError, match=message):
-        bench.read_static(STATIC_LOG.replace(old, new), VDD, "log")
+        bench.read_static(STATIC_LOG.replace(old, new), VDD, HELD, "log")
 
 
 def test_inputs_that_hold_each_output_level():
@@ -261,7 +279,8 @@ def test_static_deck_holds_both_levels_and_ties_the_plain_inverter(tmp_path):
     run = Run(Setup("tt", VDD, ("* models",)), tmp_path / "nelvet__inv_1.spice", tmp_path)
     lines = bench.static_deck(_circuit(), _inverter(), _versions()["hvt"], run).splitlines()
     assert "vin_high in_high 0 0" in lines and "vin_low in_low 0 0.5" in lines
-    assert "xhigh in_high vgnd vnb vpb vpwr_high y_high nelvet__inv_1" in lines
+    assert "xhigh in_high vgnd_high vnb_high vpb_high vpwr_high y_high nelvet__inv_1" in lines
+    assert "vvpb_low vpb_low 0 0.5" in lines and "vvgnd_low vgnd_low 0 0" in lines
     assert f"xxm1_plain tied tied vpwr_plain vpb {HVT} w=0.65 l=0.15" in lines
     assert "let switching_point = v(tied)" in lines and lines.count("op") == 1
 
@@ -381,12 +400,12 @@ def _static(tmp_path, monkeypatch, **settings):
 def test_static_figures_through_the_simulator(tmp_path, monkeypatch):
     static = _static(tmp_path, monkeypatch, log=STATIC_LOG.replace("\n", "|"))
     assert static.leakage == {"high": pytest.approx(1e-12, rel=1e-9, abs=0),
-                              "low": pytest.approx(3e-12, rel=1e-9, abs=0)}
+                              "low": pytest.approx(3.5e-12, rel=1e-9, abs=0)}
     assert static.switching_point == pytest.approx(0.29307, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("settings, error, message", [
-    ({"log": "garbled"}, BenchError, "no value for current_high"),
+    ({"log": "garbled"}, BenchError, "no value for in_high"),
     ({"log": "Error: no such vector tied"}, NgspiceError, "ngspice reported"),
     ({"mode": "fail"}, NgspiceError, "exit status 1"),
 ])
@@ -590,19 +609,41 @@ def test_switching_point_and_leakage_against_a_second_simulation(tmp_path):
     hand = tmp_path / "hand"
     hand.mkdir()
     (hand / "cell.spice").write_text(_hand_netlist(scale))
-    lines = ["* leakage, second check", *setup.header, f".include {hand / 'cell.spice'}", f"vdd vdd 0 {VDD:g}",
+    lines = ["* leakage, second check", *setup.header, f".include {hand / 'cell.spice'}",
              "va_low a_low 0 0", f"va_high a_high 0 {VDD:g}", f"vpwr_low pwr_low 0 {VDD:g}",
-             f"vpwr_high pwr_high 0 {VDD:g}",
-             "xlow a_low 0 0 vdd pwr_low y_low nelvet__inv_1", "xhigh a_high 0 0 vdd pwr_high y_high nelvet__inv_1",
-             ".control", "set numdgt=10", "op", "print i(vpwr_low) i(vpwr_high) v(y_low) v(y_high)",
-             ".endc", ".end", ""]
+             f"vpwr_high pwr_high 0 {VDD:g}", f"vpb_low pb_low 0 {VDD:g}", f"vpb_high pb_high 0 {VDD:g}",
+             "xlow a_low 0 0 pb_low pwr_low y_low nelvet__inv_1", "xhigh a_high 0 0 pb_high pwr_high y_high nelvet__inv_1",
+             ".control", "set numdgt=10", "op",
+             "print i(vpwr_low) i(vpwr_high) i(vpb_low) i(vpb_high) i(va_high) v(y_low) v(y_high)", ".endc", ".end", ""]
     (hand / "hand.spice").write_text("\n".join(lines))
     log = run_ngspice(hand / "hand.spice", hand)
-    values = printed_values(log, ["i(vpwr_low)", "i(vpwr_high)", "v(y_low)", "v(y_high)"], "hand")
+    names = ["i(vpwr_low)", "i(vpwr_high)", "i(vpb_low)", "i(vpb_high)", "i(va_high)", "v(y_low)", "v(y_high)"]
+    values = printed_values(log, names, "hand")
 
-    # A low holds Y high. The two levels leak more than tenfold apart, so a swap cannot pass, and the
-    # two decks converge to within reltol of each other.
+    # A low holds Y high. The power is summed here from the supplies and the high input, where the bench
+    # takes it from the ground side; at tt the currents dwarf VPB's rounding error. The two levels leak more
+    # than 10 % apart, so a swap cannot pass, and the two decks converge to within reltol of each other.
     assert values["v(y_low)"] > 0.98 * VDD and values["v(y_high)"] < 0.02 * VDD
-    assert static.leakage["high"] == pytest.approx(-values["i(vpwr_low)"] * VDD, rel=2e-3, abs=0)
-    assert static.leakage["low"] == pytest.approx(-values["i(vpwr_high)"] * VDD, rel=2e-3, abs=0)
-    assert static.leakage["high"] > 10 * static.leakage["low"] > 0
+    high = -(values["i(vpwr_low)"] + values["i(vpb_low)"]) * VDD
+    low = -(values["i(vpwr_high)"] + values["i(vpb_high)"] + values["i(va_high)"]) * VDD
+    assert static.leakage["high"] == pytest.approx(high, rel=2e-3, abs=0)
+    assert static.leakage["low"] == pytest.approx(low, rel=2e-3, abs=0)
+    assert abs(static.leakage["high"] - static.leakage["low"]) > 0.1 * min(static.leakage.values()) > 0
+
+
+@pytest.mark.ngspice
+def test_junction_without_area_leaks_bsim4s_default_at_ss(tmp_path):
+    # One p device with its drain 0.5 V below its body: with no junction areas (as in a schematic) BSIM4
+    # takes a saturation current of 1e-14 A, with the areas of the extracted INV_1's M3 far less
+    setup = corner_setup(read_corners()["ss"], spice_options())
+    areas = {"none": "", "extracted": " ad=0.1302 pd=1.46 as=0.1302 ps=1.46"}
+    lines = ["* p junction leakage at ss", *setup.header]
+    for name, text in areas.items():
+        lines += [f"vb_{name} b_{name} 0 {VDD:g}", f"vs_{name} s_{name} 0 {VDD:g}", f"vd_{name} d_{name} 0 0",
+                  f"x{name} d_{name} s_{name} s_{name} b_{name} sky130_fd_pr__pfet_01v8 w=0.42 l=0.15{text}"]
+    lines += [".control", "op", f"print {' '.join(f'i(vb_{name})' for name in areas)}", ".endc", ".end", ""]
+    (tmp_path / "deck.spice").write_text("\n".join(lines))
+    values = printed_values(run_ngspice(tmp_path / "deck.spice", tmp_path), [f"i(vb_{name})" for name in areas],
+                            "junction")
+    assert -values["i(vb_none)"] == pytest.approx(1e-14, rel=0.05, abs=0)
+    assert abs(values["i(vb_extracted)"]) < 1e-16

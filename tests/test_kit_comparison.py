@@ -284,10 +284,20 @@ def _plain(tmp_path):
     return bench.write_plain(tmp_path / "cells")
 
 
+# A low: VPWR gives 0.2 pA to VGND, and VPB's printed current is off by 1 pA. A high: VPWR gives 6 pA and
+# A's source 1 pA, and VGND takes both.
 STATIC_LOG = """Doing analysis at TEMP = 25.000000
-low_i_plain = -2.0000000000e-13
+low_vpwr_plain = -2.0000000000e-13
+low_vpb_plain = 1.0000000000e-12
+low_vgnd_plain = 2.0000000000e-13
+low_vnb_plain = 0.0000000000e+00
+low_a_plain = 0.0000000000e+00
 low_y_plain = 4.9999000000e-01
-high_i_plain = -6.0000000000e-12
+high_vpwr_plain = -6.0000000000e-12
+high_vpb_plain = 0.0000000000e+00
+high_vgnd_plain = 7.0000000000e-12
+high_vnb_plain = 0.0000000000e+00
+high_a_plain = -1.0000000000e-12
 high_y_plain = 1.0000000000e-05
 """
 
@@ -295,11 +305,20 @@ high_y_plain = 1.0000000000e-05
 def test_static_values_are_read_by_state(tmp_path):
     static = bench.read_static(STATIC_LOG, [_plain(tmp_path)], VDD, "log")["plain"]
     assert static.power["low"] == pytest.approx(1e-13, rel=1e-9, abs=0)
-    assert static.power["high"] == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert static.power["high"] == pytest.approx(3.5e-12, rel=1e-9, abs=0)
+    # the cycle's charge takes VPWR's own standing current
+    assert static.vpwr == {"low": pytest.approx(2e-13, rel=1e-9, abs=0), "high": pytest.approx(6e-12, rel=1e-9, abs=0)}
+
+
+def test_static_power_takes_vpb_from_kcl(tmp_path):
+    # VNB taking 1 pA more with A low means VPB gave it
+    log = STATIC_LOG.replace("low_vnb_plain = 0.0000000000e+00", "low_vnb_plain = 1.0000000000e-12")
+    static = bench.read_static(log, [_plain(tmp_path)], VDD, "log")["plain"]
+    assert static.power["low"] == pytest.approx(6e-13, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("high_i_plain = -6.0000000000e-12\n", "", "no value for high_i_plain"),
+    ("high_vpwr_plain = -6.0000000000e-12\n", "", "no value for high_vpwr_plain"),
     ("-6.0000000000e-12", "nan", "not finite"),
     ("-6.0000000000e-12", "-6.0e-12x", "cannot parse"),
     ("4.9999000000e-01", "2.5e-01", "does not invert"),
@@ -353,7 +372,8 @@ for line in Path(sys.argv[-1]).read_text().splitlines():
     if line.startswith("print "):
         for name in line.split()[1:]:
             state, quantity, _ = name.split("_", 2)
-            value = -standing[state] if quantity == "i" else (vdd if state == "low" else 0.0)
+            values = {{"vpwr": -standing[state], "vgnd": standing[state], "y": vdd if state == "low" else 0.0}}
+            value = values.get(quantity, 0.0)
             print(f"{{name}} = {{'nan' if mode == 'nan' else value}}")
     elif line.startswith("alter @va_"):
         numbers = [float(word) for word in line.split("[", 2)[2].split("]")[0].split()]
@@ -448,7 +468,8 @@ def test_deck_steps_by_the_longer_window_and_maps_ports_by_name(tmp_path, window
     cell = bench.Cell("kit", "kit", "scrambled_inv_1", ("Y", "VPWR", "A", "VGND", "VPB", "VNB"),
                       tmp_path / "scrambled_inv_1.spice", None)
     lines = bench.deck_text(TT, ("* models",), [cell], {("kit", 1): windows}, False).splitlines()
-    assert "xkit y_kit vpwr_kit a_kit vgnd vpb vnb scrambled_inv_1" in lines
+    assert "xkit y_kit vpwr_kit a_kit vgnd_kit vpb_kit vnb_kit scrambled_inv_1" in lines
+    assert "vvpb_kit vpb_kit 0 0.5" in lines and "vvnb_kit vnb_kit 0 0" in lines
     assert f"tran 1e-05 {bench.stop_time(windows):.15g} 0 1e-05" in lines
     assert "alter cload_kit = 1e-12" in lines
     assert "op" not in lines
@@ -460,7 +481,9 @@ def test_deck_holds_both_operating_points_before_the_cycles(tmp_path):
     assert len(ops) == 2 and ops[-1] < next(index for index, line in enumerate(lines) if line.startswith("tran"))
     assert lines[ops[0] - 1] == "alter @va_plain[pwl] = [ 0 0 1 0 ]"
     assert lines[ops[1] - 1] == "alter @va_plain[pwl] = [ 0 0.5 1 0.5 ]"
-    assert "print low_i_plain low_y_plain" in lines and "print high_i_plain high_y_plain" in lines
+    for state in bench.STATES:
+        names = " ".join(f"{state}_{quantity}_plain" for quantity in ("vpwr", "vpb", "vgnd", "vnb", "a", "y"))
+        assert f"print {names}" in lines
 
 
 # Command
@@ -574,7 +597,7 @@ def test_unknown_corner_fails(capsys, tmp_path):
 def test_table_holds_every_figure(tmp_path):
     cells = [bench.Cell("inv_1", "nelvet__inv_1 (extracted)", "nelvet__inv_1", bench.PORTS, tmp_path, 6.5688),
              _plain(tmp_path)]
-    static = bench.Static({"low": 1.25e-12, "high": -0.0}, {"low": VDD, "high": 0.0})
+    static = bench.Static({"low": 1.25e-12, "high": -0.0}, {"low": VDD, "high": 0.0}, {"low": 2.5e-12, "high": 0.0})
     figures = {(key, index): bench.Figures(13.8e-6, 4.1e-6, (2.64e-15, 510e-15)[index], (1e-4, 1e-4))
                for key in ("inv_1", "plain") for index in range(2)}
     result = bench.CornerResult(TT, {"inv_1": static, "plain": static}, figures)

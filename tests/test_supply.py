@@ -28,16 +28,18 @@ def _cell(name):
     return runs.read_cell(name, GATES, TABLE)
 
 
-def _table(time, output, vpwr, vgnd, vpb=0.0, vnb=0.0, signal_in=0.0):
+def _table(time, output, vpwr, vgnd, vpb=0.0, vnb=0.0, signal_in=0.0, vpb_error=0.0):
     # Currents are given as the bench counts them: out of VPWR and VPB into the cell, out of the cell into
-    # VGND and VNB. ngspice writes each source's current as flowing into its positive node.
+    # VGND and VNB. ngspice writes each source's current as flowing into its positive node. The load takes
+    # what KCL leaves, and VPB's own column carries vpb_error on top of its current.
     time = np.asarray(time, dtype=float)
 
     def column(values):
         return np.broadcast_to(np.asarray(values, dtype=float), time.shape)
 
+    load = column(vpwr) + column(vpb) - column(vgnd) - column(vnb)
     return np.column_stack([time, column(signal_in), column(output), -column(vpwr), column(vgnd),
-                            -column(vpb), column(vnb)])
+                            -column(vpb) - column(vpb_error), column(vnb), np.zeros_like(time), load])
 
 
 # Trapezoid
@@ -127,6 +129,31 @@ def test_well_ties_carry_their_share_on_each_edge():
     for edge in (rise, fall):
         assert edge.charge_ratio(LOAD) == pytest.approx(0.95, rel=1e-5, abs=0)
         assert edge.well_ratio(LOAD) == pytest.approx(0.05, rel=1e-5, abs=0)
+
+
+def test_vpb_current_comes_from_kcl_not_its_own_column():
+    # VPB's own column is off by 30 % of the load current, which KCL leaves out
+    clean = su.edge_in(_table(TIME, RISING, CHARGING + CROWBAR, CROWBAR), 0.0, TIME[-1], rising=True, vdd=VDD)
+    noisy = su.edge_in(_table(TIME, RISING, CHARGING + CROWBAR, CROWBAR, vpb_error=0.3 * CHARGING),
+                       0.0, TIME[-1], rising=True, vdd=VDD)
+    assert noisy == clean
+    assert noisy.well_ratio(LOAD) == pytest.approx(0.0, rel=0, abs=1e-9)
+
+
+def test_steepest_slope_is_the_load_current_over_c():
+    # the load's column says 10 % more than the samples of Y, and the slope follows the load
+    table = _table(TIME, RISING, CHARGING + CROWBAR, CROWBAR)
+    table[:, 8] *= 1.1
+    edge = su.edge_in(table, 0.0, TIME[-1], rising=True, vdd=VDD)
+    assert edge.slope_peak == pytest.approx(1.1 * 0.98 * VDD / TAU, rel=1e-3, abs=0)
+
+
+def test_input_current_counts_in_the_balance():
+    # the input source gives 10 % of the load's charge, so VPB gives 10 % less
+    table = _table(TIME, RISING, CHARGING + CROWBAR, CROWBAR)
+    table[:, 7] = -0.1 * CHARGING
+    edge = su.edge_in(table, 0.0, TIME[-1], rising=True, vdd=VDD)
+    assert edge.well_ratio(LOAD) == pytest.approx(-0.1, rel=1e-5, abs=0)
 
 
 def test_output_that_does_not_move_is_no_edge():
@@ -359,9 +386,9 @@ def test_deck_runs_the_triangle_with_the_load_on_ground(tmp_path):
     assert "vin in 0 pwl(0 0 1 0 2 0.5 3 0.5 4 0 5 0)" in lines
     assert "xdut in vgnd vnb vpb vpwr out nelvet__inv_1" in lines
     # the load returns to ground, so Q_VPWR - Q_VGND is the charge that the load takes
-    assert "cload out 0 1e-12" in lines
+    assert "vload out load 0" in lines and "cload load 0 1e-12" in lines
     assert "tran 0.001 5 0 0.001" in lines
-    assert "wrdata supply.txt v(in) v(out) i(vvpwr) i(vvgnd) i(vvpb) i(vvnb)" in lines
+    assert "wrdata supply.txt v(in) v(out) i(vvpwr) i(vvgnd) i(vvpb) i(vvnb) i(vin) i(vload)" in lines
 
 
 def test_deck_times_of_an_uneven_period(tmp_path):
@@ -417,12 +444,12 @@ def test_garbled_simulator_output_fails(tmp_path):
 
 def test_simulator_output_with_too_few_columns_fails(tmp_path):
     fake = fake_simulator(tmp_path, f"printf '0 0 0.5\\n5 0 0.5\\n' > {su.OUTPUT}")
-    with pytest.raises(BenchError, match="supply.txt:1: expected 7 numbers"):
+    with pytest.raises(BenchError, match="supply.txt:1: expected 9 numbers"):
         su.simulate(_cell("nelvet__inv_1"), fake_run(tmp_path), PERIOD, 1e-3, fake)
 
 
 def test_short_simulator_output_fails(tmp_path):
-    fake = fake_simulator(tmp_path, f"printf '0 0 0.5 0 0 0 0\\n1e-4 0 0.5 0 0 0 0\\n' > {su.OUTPUT}")
+    fake = fake_simulator(tmp_path, f"printf '0 0 0.5 0 0 0 0 0 0\\n1e-4 0 0.5 0 0 0 0 0 0\\n' > {su.OUTPUT}")
     with pytest.raises(BenchError, match="the run covers 0 to 0.0001 s, expected 0 to 5 s"):
         su.simulate(_cell("nelvet__inv_1"), fake_run(tmp_path), PERIOD, 1e-3, fake)
 

@@ -15,6 +15,6 @@ module nelvet__inv_1 (A, Y
     assign Y = !A;
 
     specify
-        (A => Y) = (12643.2, 29774.8);
+        (A => Y) = (12643.2, 29775.1);
     endspecify
 endmodule

@@ -15,6 +15,6 @@ module nelvet__stinv_1 (A, Y
     assign Y = !A;
 
     specify
-        (A => Y) = (1800.28, 9873.69);
+        (A => Y) = (1800.27, 9873.75);
     endspecify
 endmodule

@@ -43,9 +43,10 @@ and `--seed N` gives one mismatch sample as signoff numbers them. Every time axi
 - `swing.py` walks through every static and hold state and prints the greatest distance of the output from its rail, in % of Vdd.
 - `supply.py` puts 1 pF on the output and a triangle on the tied inputs, doubles the period until both VPWR peaks move by less than 2%, and prints the peaks and the charge of each rail over each edge.
 - `kit_comparison.py` runs a Schmitt inverter (`--cell`, INV_1 by default), the kit's sky130_fd_sc_hd__inv_1 (read from `PDK_ROOT` at run time) and a two-device inverter of the cell's M1 and M2 on one deck for the datasheet.
+- `floor.py` cuts gmin or abstol of `[spice] options` tenfold and compares every Liberty figure at ss, the supply bench's figures at ss at the period found with today's options, the thresholds at every corner and the swing at ss, for example `.venv/bin/python -m benches.floor --floor gmin --run-dir build/floor/gmin`. It chose today's gmin and abstol.
 - `device_choice.py` runs a cell's schematic core three ways at tt and ss for the datasheet: as drawn, with every pfet_01v8 replaced by pfet_01v8_hvt, and with the hvt devices given the fingers that restore the tt on-current. It prints V_up, V_down, the step delays at 2 fF, leakage and the switching point of M1 and M2 alone, for example `.venv/bin/python -m benches.device_choice --run-dir build/device_choice`.
 
-The tools include the kit section's model files directly (`nelvet.ngspice.model_lines`), which loads in about 0.5 s, where a `.lib` line on `sky130.lib.spice` takes 8 to 10 s because ngspice reads every section.
+The characteriser and the supply bench take VPB's current from KCL, as what the cell draws from every other source and the load, because ngspice's own branch current of VPB carries a rounding error from the models' body resistors that is as large as a cell's leakage at ss. The tools include the kit section's model files directly (`nelvet.ngspice.model_lines`), which loads in about 0.5 s, where a `.lib` line on `sky130.lib.spice` takes 8 to 10 s because ngspice reads every section.
 
 ## Folders
 
@@ -55,7 +56,7 @@ The tools include the kit section's model files directly (`nelvet.ngspice.model_
 | `layout/` | the row template, drawing helpers and one generator per cell |
 | `char/` | step-response probe, characteriser, Liberty writer and the Verilog model writer |
 | `nelvet/` | readers and the ngspice runner shared by `layout/`, `char/` and `benches/` |
-| `benches/` | bench programs: `hysteresis.py`, `swing.py` and `supply.py` for every logic cell, `cells_without_logic.py` for TAP, `kit_comparison.py` and `device_choice.py` for the datasheet and `core_sweep.py` for sizing |
+| `benches/` | bench programs: `hysteresis.py`, `swing.py` and `supply.py` for every logic cell, `cells_without_logic.py` for TAP, `kit_comparison.py` and `device_choice.py` for the datasheet, `floor.py` for the simulator options and `core_sweep.py` for sizing |
 | `lef/`, `lib/`, `verilog/` | committed views, copied from `build/` by `make views` |
 | `signoff/` | `nelvet.toml` and the pending list |
 | `doc/` | template, datasheet and the design review table |
