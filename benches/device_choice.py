@@ -15,8 +15,8 @@ from benches.runs import BenchCell, BenchError, Run
 from char import step_probe
 from char.step_probe import format_time
 from nelvet.cells import NetlistError, Subcircuit, read_schematic
-from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
-from nelvet.ngspice import NgspiceError, Setup, balance, corner_setup, printed_values, run_ngspice
+from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, option_value, read_corners, spice_options
+from nelvet.ngspice import NgspiceError, Setup, balance, corner_setup, power, printed_values, run_ngspice, supply_volts
 
 # Versions and corners
 CELL = "nelvet__inv_1"
@@ -40,7 +40,7 @@ MAX_TRIES = 4
 
 # Operating points. ngspice puts gmin across every junction, so a leakage below gmin * Vdd^2 is
 # no larger than what one junction's gmin carries, and the table prints it as that bound.
-GMIN = re.compile(r"\bgmin\s*=\s*(\S+)", re.IGNORECASE)
+GMIN = re.compile(r"\bgmin\s*=", re.IGNORECASE)
 NGSPICE_GMIN = 1e-12
 RAIL_SHARE = 0.02
 LEVELS = ("high", "low")
@@ -118,16 +118,12 @@ def rebalance(currents: dict[str, float]) -> tuple[float, int]:
 
 
 def gmin_of(options: str) -> float:
-    found = GMIN.findall(options)
-    if not found:
+    if not GMIN.search(options):
         return NGSPICE_GMIN
     try:
-        value = float(found[-1])
-    except ValueError:
-        raise BenchError(f"cannot read gmin={found[-1]} in the options {options!r}") from None
-    if not 0 < value < math.inf:
-        raise BenchError(f"gmin={found[-1]} in the options {options!r} is no conductance")
-    return value
+        return option_value(options, "gmin")
+    except ConfigError as error:
+        raise BenchError(str(error)) from error
 
 
 def read_core(cell: str, schematic: Path | None = None) -> Subcircuit:
@@ -321,8 +317,7 @@ def read_static(log: str, vdd: float, held: dict[str, int], source: str) -> Stat
             raise BenchError(f"{source}: Y is at {output:.4g} V where it should be held {level}")
         # ngspice gives a source's current into its positive node, so the cell draws its negative
         drawn = balance({port: -values[f"{name}_{level}"] for port, name in STATIC_SOURCES.items()})
-        volts = {port: runs.SUPPLIES[port] * vdd for port in runs.SUPPLIES} | {"in": held[level] * vdd}
-        leakage[level] = sum(volts[port] * drawn[port] for port in STATIC_SOURCES)
+        leakage[level] = power(drawn, supply_volts(vdd) | {"in": held[level] * vdd})
     point = values["switching_point"]
     if not 0 < point < vdd:
         raise BenchError(f"{source}: M1 and M2 with A on Y settle at {point:.4g} V, outside the rails")

@@ -15,7 +15,7 @@ from benches import cells_without_logic, hysteresis, runs, supply, swing
 from benches.runs import BenchError
 from char import characterise
 from nelvet.cells import read_cell_table
-from nelvet.config import SIGNOFF_CONFIG, ConfigError, read_corners, spice_options
+from nelvet.config import SIGNOFF_CONFIG, ConfigError, option_value, read_corners, spice_options, with_option
 from nelvet.liberty import Group, LibertyError, numbers, read_liberty
 from nelvet.ngspice import NgspiceError
 
@@ -37,15 +37,17 @@ REPORT_ROWS = 20
 SUPPLY_FIGURES = ("rise_charge_ratio", "fall_charge_ratio", "rise_peak_na", "fall_peak_na", "rise_peak_ratio",
                   "fall_vpwr_charge_cv")
 WELL_FIGURES = ("rise_well_charge_ratio", "fall_well_charge_ratio")
-THRESHOLD_FIGURES = ("v_up_mv", "v_down_mv", "input_threshold_low_mv", "input_threshold_high_mv")
+THRESHOLD_FIGURES = ("v_up_mv", "v_down_mv")
+INPUT_THRESHOLD_FIGURES = ("input_threshold_low_mv", "input_threshold_high_mv")
 SWING_FIGURES = ("low_pct", "high_pct")
+NO_LOGIC_FIGURES = ("static_power_pw", "vpwr_current_pa", "vpb_current_pa", "vgnd_current_pa", "vnb_current_pa")
 # Liberty figures by kind: simple attributes, and the values of tables
 LIBERTY_ATTRIBUTES = {"cell_leakage_power": "leakage", "capacitance": "capacitance",
-                      "rise_capacitance": "capacitance", "fall_capacitance": "capacitance"}
+                      "rise_capacitance": "capacitance", "fall_capacitance": "capacitance",
+                      "max_transition": "index", "index_1": "index", "index_2": "index"}
 LIBERTY_TABLES = {"leakage_power": "leakage", "cell_rise": "delay", "cell_fall": "delay",
                   "rise_transition": "transition", "fall_transition": "transition", "rise_power": "energy",
                   "fall_power": "energy"}
-OPTION = re.compile(r"(?<![\w.])(?P<name>[a-z]+)\s*=\s*(?P<value>\S+)", re.IGNORECASE)
 
 
 class FloorError(RuntimeError):
@@ -81,27 +83,6 @@ class Move:
 
 
 # Options
-
-def option_value(options: str, name: str) -> float:
-    found = [match for match in OPTION.finditer(options) if match.group("name").lower() == name.lower()]
-    if len(found) != 1:
-        raise FloorError(f"the options {options!r} give {name} {len(found)} times, expected once")
-    text = found[0].group("value")
-    try:
-        value = float(text)
-    except ValueError:
-        raise FloorError(f"cannot read {name}={text} in the options {options!r}") from None
-    if not 0 < value < math.inf:
-        raise FloorError(f"{name}={text} in the options {options!r} is no floor")
-    return value
-
-
-def with_option(options: str, name: str, value: float) -> str:
-    """The options with name set to value; the name must be there once."""
-    option_value(options, name)
-    return OPTION.sub(lambda match: f"{match.group('name')}={value:g}" if match.group("name").lower() == name.lower()
-                      else match.group(0), options)
-
 
 def write_config(source: Path, options: str, path: Path) -> Path:
     """A copy of the sign-off configuration whose only change is [spice] options."""
@@ -206,8 +187,9 @@ def threshold_pair(cell_name: str, corner: str, configs: tuple[Path, Path], run_
     found = []
     for label, config in zip(("chosen", "finer"), configs):
         run = runs.local_run(cell_name, corner, run_dir / label, config=config)
-        found.append(hysteresis.measure(runs.read_cell(cell_name, run.netlist), run))
-    names = [name for name in THRESHOLD_FIGURES if name in found[0]]
+        cell = runs.read_cell(cell_name, run.netlist)
+        found.append(hysteresis.measure(cell, run))
+    names = THRESHOLD_FIGURES + (INPUT_THRESHOLD_FIGURES if len(cell.inputs) > 1 else ())
     return bench_moves(cell_name, found[0], found[1], names, THRESHOLD_LIMIT_MV, "mV", f"thresholds at {corner}")
 
 
@@ -223,7 +205,7 @@ def swing_pair(cell_name: str, configs: tuple[Path, Path], run_dir: Path) -> lis
 def no_logic_pair(cell_name: str, configs: tuple[Path, Path], run_dir: Path) -> list[Move]:
     found = [cells_without_logic.measure(cell_name, runs.local_run(cell_name, CORNER, run_dir / label, config=config))
              for label, config in zip(("chosen", "finer"), configs)]
-    return bench_moves(cell_name, found[0], found[1], list(found[0]), SHARE_LIMIT, "",
+    return bench_moves(cell_name, found[0], found[1], NO_LOGIC_FIGURES, SHARE_LIMIT, "",
                        f"cells_without_logic at {CORNER}")
 
 
@@ -236,11 +218,11 @@ def study(floor: str, run_dir: Path, config: Path = SIGNOFF_CONFIG, cells: list[
     try:
         options = spice_options(config)
         corners = read_corners(config)
+        finer_options = with_option(options, floor, option_value(options, floor) / CUT)
     except ConfigError as error:
         raise FloorError(str(error)) from error
     if CORNER not in corners:
         raise FloorError(f"{config} has no corner {CORNER}")
-    finer_options = with_option(options, floor, option_value(options, floor) / CUT)
     run_dir = Path(run_dir)
     configs = (write_config(config, options, run_dir / "chosen.toml"),
                write_config(config, finer_options, run_dir / "finer.toml"))

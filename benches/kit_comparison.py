@@ -14,7 +14,7 @@ from benches.runs import SUPPLIES, BenchError, first_line, read_run, rst_table
 from char.step_probe import crossings, format_time
 from nelvet.cells import NetlistError, read_cell_table, read_schematic, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
-from nelvet.ngspice import PDK_LIBRARY, NgspiceError, balance, corner_setup, printed_values, run_ngspice
+from nelvet.ngspice import PDK_LIBRARY, NgspiceError, balance, corner_setup, power, printed_values, run_ngspice, supply_volts
 
 # Cells
 CELL = "nelvet__inv_1"
@@ -442,19 +442,18 @@ def read_static(log: str, cells: list[Cell], vdd: float, source: str) -> dict[st
         raise BenchError(str(error)) from error
     result = {}
     for cell in cells:
-        power, vpwr = {}, {}
+        given, vpwr = {}, {}
         for state in STATES:
             # ngspice gives a source's current into its positive node, so the cell draws its negative
             drawn = balance({port: -values[f"{state}_{source}_{cell.key}"] for port, source in
                              [*SUPPLY_SOURCES.items(), ("A", "a")]})
-            volts = {port: SUPPLIES[port] * vdd for port in SUPPLY_SOURCES} | {"A": vdd if state == "high" else 0}
-            power[state] = sum(volts[port] * drawn[port] for port in volts)
+            given[state] = power(drawn, supply_volts(vdd) | {"A": vdd if state == "high" else 0.0})
             vpwr[state] = drawn["VPWR"]
         output = {state: values[f"{state}_y_{cell.key}"] for state in STATES}
         if output["low"] < (1 - RAIL_FRACTION) * vdd or output["high"] > RAIL_FRACTION * vdd:
             raise BenchError(f"{source}: {cell.label} holds Y at {output['low']:.4g} V with A low and "
                              f"{output['high']:.4g} V with A high, so it does not invert")
-        result[cell.key] = Static(power, output, vpwr)
+        result[cell.key] = Static(given, output, vpwr)
     return result
 
 
@@ -565,7 +564,7 @@ def format_table(results: list[CornerResult], cells: list[Cell], command: str, c
     caption = (f".. table:: {short_name(cell).upper()}, {KIT_CELL} and {plain_name(cell)} at {vdd}, 1 ns input edges "
                f"(``{command}``)")
     notes = ("Delays run from A's 50% point to Y's. The charge is drawn from VPWR over one cycle of A (one rise "
-             "and one fall), less the leakage over the same time. Leakage is the power of every source at the "
+             "and one fall), less VPWR's standing current over the same time. Leakage is the power of every source at the "
              "operating point with A held at each rail.")
     return "\n".join([caption, "", *rst_table(HEADINGS, table_rows(results, cells)), "", notes])
 

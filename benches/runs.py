@@ -14,11 +14,10 @@ from char import step_probe
 from char.logic import Logic, LogicError
 from nelvet.cells import NetlistError, read_cell_table, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, read_corners, spice_options
-from nelvet.ngspice import NgspiceError, Setup, corner_setup, parse_table, run_ngspice
+from nelvet.ngspice import SUPPLIES, NgspiceError, Setup, corner_setup, parse_table, run_ngspice
 
 CELL_TABLE = ROOT / "cells" / "cells.toml"
 EXTRACTED = ROOT / "build" / "extracted"
-SUPPLIES = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
 SIGNOFF_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 
 # Step response: both input edges at once, on two copies of the cell, in one long run. ngspice

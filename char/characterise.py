@@ -16,8 +16,8 @@ from char.logic import Arc, Change, Logic, LogicError, State
 from layout import template
 from nelvet.cells import NetlistError, read_cell_table, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
-from nelvet.ngspice import (BODY_PORT, NgspiceError, balance, corner_setup, model_lines, parse_table, printed_values,
-                            run_ngspice)
+from nelvet.ngspice import (BODY_PORT, NgspiceError, balance, corner_setup, model_lines, parse_table, power,
+                            printed_values, run_ngspice, supply_volts)
 
 CELL_TABLE = ROOT / "cells" / "cells.toml"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -348,9 +348,7 @@ def drawn_currents(currents: np.ndarray, logic: Logic) -> dict[str, np.ndarray]:
 
 def source_power(drawn: dict, state: State, logic: Logic, vdd: float) -> float:
     """Power that the supplies and input sources give the cell, in a state where the load takes nothing."""
-    volts = {port: vdd if high else 0.0 for port, high in SUPPLY_PORTS.items()}
-    volts |= {pin: level * vdd for pin, level in zip(logic.inputs, state.vector)}
-    return float(sum(volts[name] * drawn[name] for name in volts))
+    return power(drawn, supply_volts(vdd) | {pin: level * vdd for pin, level in zip(logic.inputs, state.vector)})
 
 
 def energy(measured: Measured, vdd: float) -> float:

@@ -58,10 +58,10 @@ seconds the gmin current carried more charge than the 1 pF load (``doc/design_re
 L7 and L10). Each floor is now the largest value at which a tenth of it moves no figure
 at ss by more than 1% and no threshold by more than 0.5 mV. ``benches/floor.py`` judges
 that for one floor at a time. It characterises every cell at ss with both options and
-compares every Liberty number (leakage of each state, pin capacitance, delays, transitions
-and energies), runs the supply bench at ss and repeats its last triangle at the period it
+compares every Liberty number of every cell (leakage of each state, pin capacitance,
+delays, transitions, energies, the index grids and max_transition), runs the supply bench at ss and repeats its last triangle at the period it
 found with the finer option, and runs the hysteresis bench at every corner and the swing
-bench at ss, 485 figures in all. The well ties' share of C dV is held to 0.01 C dV, and the
+bench at ss, 631 figures in all. The well ties' share of C dV is held to 0.01 C dV, and the
 swing at ss (about 1e-5 % of Vdd, far below ngspice's voltage tolerance) to 1% of its
 2% limit, because a share of a figure that small says nothing.
 
@@ -74,21 +74,22 @@ swing at ss (about 1e-5 % of Vdd, far below ngspice's voltage tolerance) to 1% o
      - largest move against its limit
    * - gmin 1e-18, abstol 1e-17
      - gmin 1e-19
-     - 0 of 485
+     - 0 of 631
      - INV_1 rise energy at ss, 0.77%
    * - gmin 1e-18, abstol 1e-17
      - abstol 1e-18
-     - 0 of 485
+     - 0 of 631
      - STINV_1 V_up at tt, 0.40 mV
    * - gmin 1e-17, abstol 1e-17
      - gmin 1e-18
-     - 12 of 485
+     - 12 of 631
      - INV_1 leakage with A low at ss, 7.1%
    * - gmin 1e-18, abstol 1e-16
      - abstol 1e-17
-     - 1 of 485
+     - 1 of 631
      - INV_1 rise energy at ss, 1.1%
 
+The last two rows ran on copies of the configuration with those options (``--config``).
 The reports of these four runs are in ``doc/floor/``. A lower abstol costs time and
 convergence. Characterising both cells at ss on one core (``python -m char.characterise
 --corners ss --cores 1`` on copies of the configuration) took 58 to 62 s with abstol 1e-17
@@ -101,7 +102,7 @@ current as a difference of terms of their conductance times Vdd, so it carries a
 rounding error of about 0.03 fA in INV_1 and 1.2 fA in STINV_1, as large as the leakage.
 With it, STINV_1's leakage with A high came out negative. The characteriser, the supply
 bench, the device-choice bench and the kit comparison therefore take VPB's current from
-KCL, as what the cell draws from every other source less what the load takes, with the
+KCL, as what the load takes less what the cell draws from every other source, with the
 load behind a 0 V source of its own (``nelvet.ngspice.balance``). VNB sits at 0 V, where
 the same terms vanish. A second simulation whose node 0 is VPWR, where VPB's current is
 clean, gives the ss leakage of Liberty within 2% for every state of both cells
@@ -161,7 +162,7 @@ ours and the hvt core at the same widths both leak 0.010 pW and the 18-finger co
 0.095 pW, and that comes from the netlists rather than the devices. A schematic gives its
 junctions no area, and BSIM4 then takes a saturation current of 1e-14 A for each, so
 every reverse-biased junction leaks 10 fA, where the same p junction with the extracted
-INV_1's areas leaks less than 0.1 fA (``tests/test_device_choice.py``). The leakage is
+INV_1's areas leaks less than 0.1 fA (``tests/test_ngspice.py``). The leakage is
 the power of every source, with VPB's current from KCL (Devices). These are schematic runs. At
 ss the extracted INV_1 has thresholds 27 mV higher (V_up) and 19 mV lower (V_down)
 than its schematic, because the drain junctions that the layout adds leak as much as
@@ -791,9 +792,9 @@ The figures come from the same benches as INV_1's, on the extracted layout, unde
 Every sample keeps every limit, so the three STINV_1 mismatch rows pass. Three fresh draws
 of 30 at sf -40 C (``signoff sim signoff/nelvet.toml hysteresis_stinv_1 --corner sf_n40
 --samples 30 --seed N`` with N from 101 to 103) put V_down between 49.5 mV and 87.2 mV,
-with one sample below 50 mV, a mean of 67.4 mV and a sigma of 7.7 mV. The fixed seeds hold
-the limit by about 2.3 sigma, so that row stays under review on ``signoff/pending``
-(``doc/design_review.rst``, L11).
+with one sample below 50 mV, a mean of 67.4 mV and a sigma of 7.7 mV. The limit lies only
+about 2.3 sigma below that mean, so a draw of 30 can miss it, and that row stays under
+review on ``signoff/pending`` (``doc/design_review.rst``, L11).
 
 Speed and timing
 ~~~~~~~~~~~~~~~~

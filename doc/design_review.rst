@@ -343,7 +343,7 @@ Later findings
      - gmin is the largest value at which a tenth of it moves no reported ss figure by
        more than 1% and no threshold by more than 0.5 mV, with the supply bench held at
        the period found at the candidate (L15). abstol is chosen the same way.
-     - ``benches/floor.py`` compares 485 figures: every Liberty number at ss, the
+     - ``benches/floor.py`` compares 631 figures: every Liberty number at ss, the
        supply bench at ss, thresholds at every corner and the swing at ss. gmin 1e-18
        and abstol 1e-17 hold (worst moves 0.77% and 0.40 mV), gmin 1e-17 moves INV_1's
        ss leakage by 7.1% and abstol 1e-16 its ss energy by 1.1% (datasheet, Simulator
@@ -355,9 +355,9 @@ Later findings
        2.35 fW to 1.99 and 0.48 fW.
    * - L11
      - A fresh draw of 30 mismatch samples at review (seed held back) put STINV_1's V_down
-       at 49.85 mV at sf -40 C, while the fixed seeds pass with 55.1 mV. Nominal 66.5 mV
-       and sigma 7.1 mV leave about 2.3 sigma, so a draw of 30 passes about three times
-       in four.
+       at 49.85 mV at sf -40 C, while the fixed seeds pass with 55.1 mV (both with gmin
+       1e-15; 54.8 mV with today's options). Nominal 66.5 mV and sigma 7.1 mV leave about
+       2.3 sigma, so a draw of 30 passes about three times in four.
      - degrades a figure
      - The fresh draw is a score, not a gate. Its miss stands on ``signoff/pending``
        under a ``review:`` key and leaves when three draws of our own (90 samples) give
@@ -423,5 +423,5 @@ Later findings
      - degrades a figure
      - The datasheet says so beside those figures. Liberty, the signoff rows and sizing
        use the extracted netlists, which carry their areas.
-     - ``tests/test_device_choice.py`` runs one p device with and without the extracted
+     - ``tests/test_ngspice.py`` runs one p device with and without the extracted
        areas at ss and holds the first to 1e-14 A within 5% and the second under 0.1 fA.

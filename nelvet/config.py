@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -53,6 +55,31 @@ def spice_options(config: Path = SIGNOFF_CONFIG) -> str:
     if not isinstance(options, str) or not options.strip():
         raise ConfigError(f"{config} has no [spice] options")
     return options
+
+
+OPTION = re.compile(r"(?<![\w.])(?P<name>[a-z]+)\s*=\s*(?P<value>\S+)", re.IGNORECASE)
+
+
+def option_value(options: str, name: str) -> float:
+    """A positive number that the options give once under name (gmin, abstol)."""
+    found = [match for match in OPTION.finditer(options) if match.group("name").lower() == name.lower()]
+    if len(found) != 1:
+        raise ConfigError(f"the options {options!r} give {name} {len(found)} times, expected once")
+    text = found[0].group("value")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ConfigError(f"cannot read {name}={text} in the options {options!r}") from None
+    if not 0 < value < math.inf:
+        raise ConfigError(f"{name}={text} in the options {options!r} is no positive number")
+    return value
+
+
+def with_option(options: str, name: str, value: float) -> str:
+    """The options with name set to value; the name must be there once."""
+    option_value(options, name)
+    return OPTION.sub(lambda match: f"{match.group('name')}={value:g}" if match.group("name").lower() == name.lower()
+                      else match.group(0), options)
 
 
 def sampled_rows_missing_corners(config: Path = SIGNOFF_CONFIG) -> list[str]:

@@ -156,9 +156,18 @@ def check_log(text: str, source: str) -> None:
 BODY_PORT = "VPB"
 
 
+# Supplies as shares of Vdd
+SUPPLIES = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
+
+
+def supply_volts(vdd: float) -> dict[str, float]:
+    return {port: share * vdd for port, share in SUPPLIES.items()}
+
+
 def balance(drawn: dict, port: str = BODY_PORT) -> dict:
     """The currents that a cell draws from each source, with port's replaced by what KCL leaves for it.
-    drawn must hold every source and load that the cell connects to, each as the current into the cell."""
+    drawn must hold every source that the cell connects to and every load that takes current, each as
+    the current into the cell (a load's is the negative of what it takes)."""
     if port not in drawn:
         raise NgspiceError(f"no current for {port} to balance")
     others = [value for name, value in drawn.items() if name != port]
@@ -167,6 +176,14 @@ def balance(drawn: dict, port: str = BODY_PORT) -> dict:
     balanced = dict(drawn)
     balanced[port] = -sum(others)
     return balanced
+
+
+def power(drawn: dict, volts: dict) -> float:
+    """Power that the sources at volts give the cell, from the currents it draws from them."""
+    missing = sorted(set(volts) - set(drawn))
+    if missing:
+        raise NgspiceError(f"no current for {', '.join(missing)}")
+    return float(sum(level * drawn[name] for name, level in volts.items()))
 
 
 KIT_START_UP = PDK_LIBRARY.parents[1] / "ngspice" / "spinit"

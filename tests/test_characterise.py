@@ -172,6 +172,26 @@ def test_charge_peak_and_slope_of_the_edge():
     assert found.steepest == pytest.approx(VDD / 10e-6, rel=1e-6)
 
 
+def test_rise_energy_counts_what_the_load_takes_through_kcl():
+    trial = ch.make_trial("A_any_rise_0_0", _inverter_change("rise"), 1e-6, 1e-15, TT_EXPECTED, 1e-6)
+    rise = trial.edge_start + 5e-6
+    # VPWR (column 3) gives 2 fC in 1 us and the load (column 8) takes all of it, so VPB gives nothing
+    pulse = lambda time: 2e-9 * ((time > rise) & (time < rise + 1e-6))  # noqa: E731
+    table = _waveform(trial, [(0.0, 0.0), (rise, 0.0), (rise + 10e-6, VDD), (trial.stop, VDD)],
+                      {3: lambda time: -pulse(time), 8: pulse}, points=200001)
+    found = ch.measure(trial, table, Logic(INV), VDD)
+    assert found.charges["VPB"] == pytest.approx(0.0, rel=0, abs=1e-24)
+    assert ch.energy(found, VDD) == pytest.approx(1e-15, rel=0.01, abs=0)
+    # read the other way round, the load would give the charge and VPB would take it back
+    table[:, 8] *= -1
+    assert ch.energy(ch.measure(trial, table, Logic(INV), VDD), VDD) == pytest.approx(-1e-15, rel=0.01, abs=0)
+
+
+def test_current_columns_must_match_the_probes():
+    with pytest.raises(ch.CharError, match="expected 6 current columns"):
+        ch.drawn_currents(np.zeros((3, 5)), Logic(INV))
+
+
 @pytest.mark.parametrize("end, fails", [(0.0104, True), (0.0096, False)])
 def test_output_must_end_within_two_percent_of_its_rail(end, fails):
     trial = _falling_trial()
@@ -287,8 +307,12 @@ def test_held_leakage_is_read_at_the_end_of_the_hold():
     table[:, 0] = [0.0, hold.stop / 2, hold.stop]
     table[-1, 1:4] = [level * VDD for level in state.vector] + [VDD]
     table[-1, 4], table[-1, 6] = -3e-12, 3e-12
-    # VPB's own column is not read
+    # VPB's own column is not read, and the load's is: 1 pA still flowing into it comes from VPB
     table[-1, 5] = 1e-12
+    assert ch.held_leakage(hold, table, logic, VDD) == pytest.approx(1.5e-12, abs=0)
+    table[-1, 10] = 1e-12
+    assert ch.held_leakage(hold, table, logic, VDD) == pytest.approx(2e-12, abs=0)
+    table[-1, 10] = 0.0
     assert ch.held_leakage(hold, table, logic, VDD) == pytest.approx(1.5e-12, abs=0)
     table[-1, 3] = 0.4
     with pytest.raises(ch.CharError, match="holds at"):

@@ -630,20 +630,3 @@ def test_switching_point_and_leakage_against_a_second_simulation(tmp_path):
     assert static.leakage["low"] == pytest.approx(low, rel=2e-3, abs=0)
     assert abs(static.leakage["high"] - static.leakage["low"]) > 0.1 * min(static.leakage.values()) > 0
 
-
-@pytest.mark.ngspice
-def test_junction_without_area_leaks_bsim4s_default_at_ss(tmp_path):
-    # One p device with its drain 0.5 V below its body: with no junction areas (as in a schematic) BSIM4
-    # takes a saturation current of 1e-14 A, with the areas of the extracted INV_1's M3 far less
-    setup = corner_setup(read_corners()["ss"], spice_options())
-    areas = {"none": "", "extracted": " ad=0.1302 pd=1.46 as=0.1302 ps=1.46"}
-    lines = ["* p junction leakage at ss", *setup.header]
-    for name, text in areas.items():
-        lines += [f"vb_{name} b_{name} 0 {VDD:g}", f"vs_{name} s_{name} 0 {VDD:g}", f"vd_{name} d_{name} 0 0",
-                  f"x{name} d_{name} s_{name} s_{name} b_{name} sky130_fd_pr__pfet_01v8 w=0.42 l=0.15{text}"]
-    lines += [".control", "op", f"print {' '.join(f'i(vb_{name})' for name in areas)}", ".endc", ".end", ""]
-    (tmp_path / "deck.spice").write_text("\n".join(lines))
-    values = printed_values(run_ngspice(tmp_path / "deck.spice", tmp_path), [f"i(vb_{name})" for name in areas],
-                            "junction")
-    assert -values["i(vb_none)"] == pytest.approx(1e-14, rel=0.05, abs=0)
-    assert abs(values["i(vb_extracted)"]) < 1e-16

@@ -1,15 +1,14 @@
-import math
-
 import pytest
 
 from benches import floor
 from benches import runs
 from benches import supply as su
 from benches.floor import FloorError, Move
+from benches.runs import BenchError
 from char import characterise as ch
 from char.logic import Logic
 from nelvet.cells import read_cell_table
-from nelvet.config import read_corners, spice_options
+from nelvet.config import ConfigError, option_value, read_corners, spice_options, with_option
 from nelvet.liberty import read_liberty
 from nelvet.ngspice import corner_setup, printed_values, run_ngspice
 from tests.paths import CASES, ROOT
@@ -21,29 +20,35 @@ EXTRACTED = ROOT / "build" / "extracted"
 # Options
 
 def test_floor_values_are_read_from_the_options():
-    assert floor.option_value(OPTIONS, "gmin") == 1e-18
-    assert floor.option_value(OPTIONS, "abstol") == 1e-17
-    assert floor.option_value("ABSTOL = 2e-17 gmin=1e-18", "abstol") == 2e-17
+    assert option_value(OPTIONS, "gmin") == 1e-18
+    assert option_value(OPTIONS, "abstol") == 1e-17
+    assert option_value("ABSTOL = 2e-17 gmin=1e-18", "abstol") == 2e-17
 
 
 @pytest.mark.parametrize("options, says", [
     ("method=gear reltol=1e-3", "0 times"),
     ("gmin=1e-18 gmin=1e-19", "2 times"),
     ("gmin=small", "cannot read"),
-    ("gmin=0", "no floor"),
-    ("gmin=-1e-18", "no floor"),
-    ("gmin=inf", "no floor"),
+    ("gmin=0", "no positive number"),
+    ("gmin=-1e-18", "no positive number"),
+    ("gmin=inf", "no positive number"),
 ])
 def test_missing_or_garbled_floor_fails(options, says):
-    with pytest.raises(FloorError, match=says):
-        floor.option_value(options, "gmin")
+    with pytest.raises(ConfigError, match=says):
+        option_value(options, "gmin")
 
 
 def test_one_floor_is_cut_and_nothing_else():
-    assert floor.with_option(OPTIONS, "abstol", 1e-18) == OPTIONS.replace("abstol=1e-17", "abstol=1e-18")
-    assert floor.with_option(OPTIONS, "gmin", 1e-19) == OPTIONS.replace("gmin=1e-18", "gmin=1e-19")
+    assert with_option(OPTIONS, "abstol", 1e-18) == OPTIONS.replace("abstol=1e-17", "abstol=1e-18")
+    assert with_option(OPTIONS, "gmin", 1e-19) == OPTIONS.replace("gmin=1e-18", "gmin=1e-19")
     # vabstol is another option
-    assert floor.with_option("vabstol=1e-6 abstol=1e-17", "abstol", 1e-18) == "vabstol=1e-6 abstol=1e-18"
+    assert with_option("vabstol=1e-6 abstol=1e-17", "abstol", 1e-18) == "vabstol=1e-6 abstol=1e-18"
+
+
+def test_study_of_options_without_the_floor_fails(tmp_path):
+    config = floor.write_config(ROOT / "signoff" / "nelvet.toml", "method=gear", tmp_path / "c.toml")
+    with pytest.raises(FloorError, match="give abstol 0 times"):
+        floor.study("abstol", tmp_path / "run", config)
 
 
 def test_config_copy_changes_only_the_options(tmp_path):
@@ -57,19 +62,21 @@ def test_config_copy_changes_only_the_options(tmp_path):
 
 @pytest.mark.parametrize("text, says", [
     ('[spice]\ninclude = []\n', "0 options lines"),
-    ('[spice]\noptions = "gmin=1e-18"\n[other]\nx = 1\n[spice.more]\noptions = "x"\n', None),
     ('[spice]\noptions = "gmin=1e-18"\noptions = "gmin=1e-19"\n', "2 options lines"),
 ])
 def test_config_without_one_options_line_fails(tmp_path, text, says):
     source = tmp_path / "source.toml"
     source.write_text(text)
-    if says is None:
-        # an options key of another table is not the simulator's
-        floor.write_config(source, "gmin=1e-19", tmp_path / "c.toml")
-        assert spice_options(tmp_path / "c.toml") == "gmin=1e-19"
-        return
     with pytest.raises(FloorError, match=says):
         floor.write_config(source, "gmin=1e-19", tmp_path / "c.toml")
+
+
+def test_options_of_another_table_are_left_alone(tmp_path):
+    source = tmp_path / "source.toml"
+    source.write_text('[spice]\noptions = "gmin=1e-18"\n[other]\nx = 1\n[spice.more]\noptions = "x"\n')
+    floor.write_config(source, "gmin=1e-19", tmp_path / "c.toml")
+    assert spice_options(tmp_path / "c.toml") == "gmin=1e-19"
+    assert 'options = "x"' in (tmp_path / "c.toml").read_text()
 
 
 # Moves and their limits
@@ -149,9 +156,10 @@ def test_every_liberty_figure_is_compared_by_kind():
     for move in moves:
         kind = move.figure.split(":")[0]
         kinds[kind] = kinds.get(kind, 0) + 1
-    # two leakage states and the cell's, three capacitances, and a 2 x 2 table of each kind
+    # two leakage states and the cell's, three capacitances, two tables of two values of each kind, the
+    # max_transition and one table's own load index
     assert kinds == {"liberty leakage": 3, "liberty capacitance": 3, "liberty delay": 4, "liberty transition": 4,
-                     "liberty energy": 4}
+                     "liberty energy": 4, "liberty index": 3}
     assert all(move.moved == 0 for move in moves)
 
 
@@ -192,7 +200,7 @@ def test_unknown_floor_fails(tmp_path):
 
 def _tenth(name):
     options = spice_options()
-    return floor.with_option(options, name, floor.option_value(options, name) / floor.CUT)
+    return with_option(options, name, option_value(options, name) / floor.CUT)
 
 
 def _ss_leakage(cell, options, folder):
@@ -298,7 +306,43 @@ def test_ss_supply_charges_balance_at_the_chosen_floor(ss_supply):
     figures = ss_supply["chosen"]
     for name in ("rise_charge_ratio", "fall_charge_ratio"):
         assert figures[name] == pytest.approx(1.0, rel=0.02, abs=0), name
-    # the well ties carry next to nothing once VPB is read from KCL
+    # the well ties carry next to nothing once VPB is read from KCL, and the rise peak holds INV_1's row
     for name in floor.WELL_FIGURES:
         assert abs(figures[name]) < 0.01, name
-    assert not math.isnan(figures["rise_peak_ratio"])
+    assert 0.95 <= figures["rise_peak_ratio"] <= 1.05
+
+
+# The command and the supply pair, with the runs stood in for
+
+def test_command_exit_status_follows_the_verdict(tmp_path, monkeypatch, capsys):
+    held = Move("nelvet__inv_1", "leakage", 1.0, 1.005, floor.SHARE_LIMIT)
+    moved = Move("nelvet__inv_1", "energy", 1.0, 1.05, floor.SHARE_LIMIT)
+    for moves, status in (([held], 0), ([held, moved], 2)):
+        monkeypatch.setattr(floor, "study", lambda *args, found=moves: (OPTIONS, OPTIONS, found))
+        assert floor.main(["--floor", "gmin", "--run-dir", str(tmp_path)]) == status
+    assert capsys.readouterr().out.splitlines()[-1] == "floor: gmin moves"
+
+    def broken(*args):
+        raise BenchError("ngspice failed on deck.spice with exit status 1")
+    monkeypatch.setattr(floor, "study", broken)
+    assert floor.main(["--floor", "gmin", "--run-dir", str(tmp_path)]) == 1
+    assert "exit status 1" in capsys.readouterr().err
+
+
+def test_supply_pair_repeats_the_chosen_period_with_the_finer_options(tmp_path, monkeypatch):
+    configs = tuple(floor.write_config(ROOT / "signoff" / "nelvet.toml", options, tmp_path / f"{name}.toml")
+                    for name, options in (("chosen", spice_options()), ("finer", _tenth("gmin"))))
+    chosen = dict.fromkeys(floor.SUPPLY_FIGURES + floor.WELL_FIGURES, 1.0) | {"period_s": 4.0, "doublings": 3}
+    simulated = []
+    monkeypatch.setattr(su, "measure", lambda cell, run: dict(chosen))
+    monkeypatch.setattr(su, "simulate", lambda cell, run, period, step: simulated.append((run, period, step)))
+    monkeypatch.setattr(su, "figures", lambda trial, doublings: dict(chosen, rise_charge_ratio=1.02))
+    moves = floor.supply_pair("nelvet__inv_1", configs, tmp_path / "run")
+    ((run, period, step),) = simulated
+    assert period == 4.0 and step == 4.0 / su.STEPS_PER_PERIOD
+    assert "gmin=1e-19" in run.setup.header[-2]
+    assert [move.figure for move in moves if not move.holds] == ["supply at 4 s: rise_charge_ratio"]
+
+    monkeypatch.setattr(su, "measure", lambda cell, run: dict(chosen, period_s=None))
+    with pytest.raises(FloorError, match="found no period"):
+        floor.supply_pair("nelvet__inv_1", configs, tmp_path / "run")

@@ -1,8 +1,8 @@
 import pytest
 
-from nelvet.config import Corner
-from nelvet.ngspice import (NgspiceError, check_log, corner_setup, kit_start_up, model_lines, parse_table, printed_values, read_table,
-                            run_ngspice)
+from nelvet.config import Corner, read_corners, spice_options
+from nelvet.ngspice import (NgspiceError, balance, check_log, corner_setup, kit_start_up, model_lines, parse_table, power,
+                            printed_values, read_table, run_ngspice, supply_volts)
 
 
 def test_missing_simulator_output_raises(tmp_path):
@@ -145,3 +145,45 @@ def test_corner_setup_adds_seed_options_and_temperature(tmp_path):
     assert setup.header[-2:] == (".option seed=7 gmin=1e-15", ".temp -40")
     assert (setup.name, setup.vdd) == ("ss", 0.5)
     assert corner_setup(corner, "gmin=1e-15", library=tmp_path / "models.lib.spice").header[-2] == ".option gmin=1e-15"
+
+
+# Currents near the floor
+
+def test_balance_gives_vpb_what_kcl_leaves():
+    drawn = {"VPWR": 3e-15, "VPB": 1.2e-15, "VGND": -2e-15, "VNB": -0.5e-15, "load": -0.25e-15}
+    assert balance(drawn)["VPB"] == pytest.approx(-0.25e-15, rel=1e-12, abs=0)
+    assert balance(drawn)["VPWR"] == 3e-15
+    assert balance(drawn, "VNB")["VNB"] == pytest.approx(-1.95e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("drawn, says", [({"VPWR": 1.0, "VGND": -1.0}, "no current for VPB"),
+                                         ({"VPB": 1.0}, "only source")])
+def test_balance_without_the_port_or_anything_else_fails(drawn, says):
+    with pytest.raises(NgspiceError, match=says):
+        balance(drawn)
+
+
+def test_power_weights_each_current_by_its_source():
+    drawn = {"VPWR": 2e-12, "VPB": 1e-15, "VGND": -3e-12, "VNB": 0.0, "A": 1e-12}
+    assert power(drawn, supply_volts(0.5) | {"A": 0.5}) == pytest.approx(0.5 * 3.001e-12, rel=1e-12, abs=0)
+    assert power(drawn, supply_volts(0.5) | {"A": 0.0}) == pytest.approx(0.5 * 2.001e-12, rel=1e-12, abs=0)
+    with pytest.raises(NgspiceError, match="no current for B"):
+        power(drawn, {"B": 0.5})
+
+
+@pytest.mark.ngspice
+def test_junction_without_area_leaks_bsim4s_default_at_ss(tmp_path):
+    # One p device with its drain 0.5 V below its body: with no junction areas (as in a schematic) BSIM4
+    # takes a saturation current of 1e-14 A, with the areas of the extracted INV_1's M3 far less
+    setup = corner_setup(read_corners()["ss"], spice_options())
+    areas = {"none": "", "extracted": " ad=0.1302 pd=1.46 as=0.1302 ps=1.46"}
+    lines = ["* p junction leakage at ss", *setup.header]
+    for name, text in areas.items():
+        lines += [f"vb_{name} b_{name} 0 0.5", f"vs_{name} s_{name} 0 0.5", f"vd_{name} d_{name} 0 0",
+                  f"x{name} d_{name} s_{name} s_{name} b_{name} sky130_fd_pr__pfet_01v8 w=0.42 l=0.15{text}"]
+    lines += [".control", "op", f"print {' '.join(f'i(vb_{name})' for name in areas)}", ".endc", ".end", ""]
+    (tmp_path / "deck.spice").write_text("\n".join(lines))
+    values = printed_values(run_ngspice(tmp_path / "deck.spice", tmp_path), [f"i(vb_{name})" for name in areas],
+                            "junction")
+    assert -values["i(vb_none)"] == pytest.approx(1e-14, rel=0.05, abs=0)
+    assert abs(values["i(vb_extracted)"]) < 1e-16

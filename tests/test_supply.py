@@ -148,6 +148,13 @@ def test_steepest_slope_is_the_load_current_over_c():
     assert edge.slope_peak == pytest.approx(1.1 * 0.98 * VDD / TAU, rel=1e-3, abs=0)
 
 
+def test_steepest_falling_slope_is_the_load_current_over_c():
+    table = _table(TIME, FALLING, CROWBAR, CHARGING + CROWBAR)
+    table[:, 8] *= 1.1
+    edge = su.edge_in(table, 0.0, TIME[-1], rising=False, vdd=VDD)
+    assert edge.slope_peak == pytest.approx(-1.1 * 0.98 * VDD / TAU, rel=1e-3, abs=0)
+
+
 def test_input_current_counts_in_the_balance():
     # the input source gives 10 % of the load's charge, so VPB gives 10 % less
     table = _table(TIME, RISING, CHARGING + CROWBAR, CROWBAR)

@@ -36,10 +36,12 @@ library (floor_case) {
       direction : output ;
       function : "!A" ;
       max_capacitance : 50 ;
+      max_transition : 1000 ;
       timing () {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (delay_1x2) {
+          index_2 ("1, 50") ;
           values ("0.1, 0.2") ;
         }
         rise_transition (delay_1x2) {

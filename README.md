@@ -59,5 +59,5 @@ The characteriser and the supply bench take VPB's current from KCL, as what the 
 | `benches/` | bench programs: `hysteresis.py`, `swing.py` and `supply.py` for every logic cell, `cells_without_logic.py` for TAP, `kit_comparison.py` and `device_choice.py` for the datasheet, `floor.py` for the simulator options and `core_sweep.py` for sizing |
 | `lef/`, `lib/`, `verilog/` | committed views, copied from `build/` by `make views` |
 | `signoff/` | `nelvet.toml` and the pending list |
-| `doc/` | template, datasheet and the design review table |
+| `doc/` | template, datasheet, the design review table and the floor study's reports (`doc/floor/`) |
 | `tests/` | pytest tests, with inputs in `tests/cases/` |
