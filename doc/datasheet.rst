@@ -259,7 +259,7 @@ completes an edge. ``benches/swing.py`` walks through every static state and giv
 the greatest distance of Y from its rail. The limits are at least 50 mV of
 hysteresis, both thresholds inside 50 mV to 450 mV, and the swing within 2% of
 each rail. Both benches ran on the extracted netlist under
-``signoff run signoff/nelvet.toml`` in ``.ci/run`` on a clean clone of commit @CIRUN@
+``signoff run signoff/nelvet.toml`` in ``.ci/run`` on a clean clone of commit 62a2e3c
 (``build/signoff/nelvet/spec/values.csv``).
 
 .. list-table:: INV_1 thresholds and swing at 0.50 V, extracted
@@ -728,7 +728,7 @@ Thresholds and swing
 ~~~~~~~~~~~~~~~~~~~~
 
 The figures come from the same benches as INV_1's, on the extracted layout, under
-``signoff run signoff/nelvet.toml`` in ``.ci/run`` on a clean clone of commit @CIRUN@
+``signoff run signoff/nelvet.toml`` in ``.ci/run`` on a clean clone of commit 62a2e3c
 (``build/signoff/nelvet/spec/values.csv``).
 
 .. list-table:: STINV_1 thresholds and swing at 0.50 V, extracted
@@ -936,12 +936,13 @@ Build
 -----
 
 ``make check`` prints the time of each stage. The times below are from ``.ci/run`` on
-a clean clone of commit 813f15b, held to two cores with ``taskset -c 0,1``. The
+a clean clone of commit 62a2e3c, held to two cores with ``taskset -c 0,1``. The
 characterisation stage probes and characterises INV_1 and STINV_1 at tt and ss, two
 ngspice processes at once. Most of the sign-off stage is the specification rows
-(428 s), and most of that the 240 mismatch runs of the hysteresis bench. A sampled run
-takes 2.3 to 2.7 s of CPU for INV_1 and 4.1 to 5.9 s for STINV_1 (timed outside
-signoff on twelve and four of them), and STINV_1's supply run at ss takes 45 s.
+(559 s), and most of that the 240 mismatch runs of the hysteresis bench and STINV_1's
+supply run at ss. A sampled run takes 1.6 to 1.7 s of CPU for INV_1 and 4.1 to 4.3 s
+for STINV_1 (four runs at ss and fs_n40 timed outside signoff), and the supply runs at ss take 29 s for INV_1
+and 156 s for STINV_1, whose period needs twelve doublings there.
 
 .. list-table::
    :header-rows: 1
@@ -950,23 +951,23 @@ signoff on twelve and four of them), and STINV_1's supply run at ss takes 45 s.
      - time (s)
      - budget (s)
    * - environment
-     - 32
+     - 29
      - 120
    * - layout, LEF
-     - 30
+     - 32
      - 180 (with extraction)
    * - extraction
-     - 3
+     - 4
      -
    * - characterisation
-     - 52
+     - 74
      - 600
    * - pytest
-     - 64
+     - 119
      - 240
    * - signoff run
-     - 457
+     - 593
      - 1,320
    * - whole run
-     - 638
+     - 852
      - 2,700
