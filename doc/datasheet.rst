@@ -941,8 +941,8 @@ characterisation stage probes and characterises INV_1 and STINV_1 at tt and ss, 
 ngspice processes at once. Most of the sign-off stage is the specification rows
 (559 s), and most of that the 240 mismatch runs of the hysteresis bench and STINV_1's
 supply run at ss. A sampled run takes 1.6 to 1.7 s of CPU for INV_1 and 4.1 to 4.3 s
-for STINV_1 (four runs at ss and fs_n40 timed outside signoff), and the supply runs at ss take 29 s for INV_1
-and 156 s for STINV_1, whose period needs twelve doublings there.
+for STINV_1 (four runs at ss and fs_n40 timed outside signoff), and the supply runs at
+ss take 29 s for INV_1 and 156 s for STINV_1, whose period needs twelve doublings there.
 
 .. list-table::
    :header-rows: 1
