@@ -16,7 +16,8 @@ from char import step_probe
 from char.step_probe import format_time
 from nelvet.cells import NetlistError, Subcircuit, read_schematic
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, option_value, read_corners, spice_options
-from nelvet.ngspice import NgspiceError, Setup, balance, corner_setup, power, printed_values, run_ngspice, supply_volts
+from nelvet.ngspice import (SUPPLIES, NgspiceError, Setup, balance, corner_setup, power, printed_values, run_ngspice,
+                            supply_volts)
 
 # Versions and corners
 CELL = "nelvet__inv_1"
@@ -46,7 +47,7 @@ RAIL_SHARE = 0.02
 LEVELS = ("high", "low")
 # Sources of each held cell, by port, and the name of each in the deck. Leakage is the power of them all,
 # with VPB's current from KCL (nelvet.ngspice.balance).
-STATIC_SOURCES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb", "in": "in"}
+STATIC_SOURCES = {port: port.lower() for port in SUPPLIES} | {"in": "in"}
 NANO = 1e9
 PICO = 1e12
 MILLI = 1e3
@@ -292,7 +293,7 @@ def static_deck(circuit: Subcircuit, cell: BenchCell, version: Version, run: Run
         nodes.update({cell.output: f"y_{level}"})
         nodes.update({port: f"{source}_{level}" for port, source in STATIC_SOURCES.items() if port != "in"})
         for port, source in STATIC_SOURCES.items():
-            volts = held * vdd if port == "in" else runs.SUPPLIES[port] * vdd
+            volts = held * vdd if port == "in" else supply_volts(vdd)[port]
             lines.append(f"v{source}_{level} {source}_{level} 0 {volts:g}")
         lines.append(runs.instance_line(cell, nodes, f"x{level}"))
     lines += [f"vvpwr_plain vpwr_plain 0 {vdd:g}", *plain_lines(circuit, cell, version, "tied", "tied", "vpwr_plain")]

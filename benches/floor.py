@@ -183,28 +183,29 @@ def supply_pair(cell_name: str, configs: tuple[Path, Path], run_dir: Path) -> li
             + bench_moves(cell_name, found, again, WELL_FIGURES, SHARE_OF_CDV_LIMIT, "C dV", label))
 
 
+def measure_pair(cell_name: str, corner: str, configs: tuple[Path, Path], run_dir: Path, measure) -> list[dict]:
+    """One bench's figures with the chosen options and with the finer ones, each in its own folder."""
+    return [measure(cell_name, runs.local_run(cell_name, corner, run_dir / label, config=config))
+            for label, config in zip(("chosen", "finer"), configs)]
+
+
 def threshold_pair(cell_name: str, corner: str, configs: tuple[Path, Path], run_dir: Path) -> list[Move]:
-    found = []
-    for label, config in zip(("chosen", "finer"), configs):
-        run = runs.local_run(cell_name, corner, run_dir / label, config=config)
-        cell = runs.read_cell(cell_name, run.netlist)
-        found.append(hysteresis.measure(cell, run))
-    names = THRESHOLD_FIGURES + (INPUT_THRESHOLD_FIGURES if len(cell.inputs) > 1 else ())
+    found = measure_pair(cell_name, corner, configs, run_dir,
+                         lambda name, run: hysteresis.measure(runs.read_cell(name, run.netlist), run))
+    inputs = read_cell_table(runs.CELL_TABLE)[cell_name]["inputs"]
+    names = THRESHOLD_FIGURES + (INPUT_THRESHOLD_FIGURES if len(inputs) > 1 else ())
     return bench_moves(cell_name, found[0], found[1], names, THRESHOLD_LIMIT_MV, "mV", f"thresholds at {corner}")
 
 
 def swing_pair(cell_name: str, configs: tuple[Path, Path], run_dir: Path) -> list[Move]:
-    found = []
-    for label, config in zip(("chosen", "finer"), configs):
-        run = runs.local_run(cell_name, CORNER, run_dir / label, config=config)
-        found.append(swing.measure(runs.read_cell(cell_name, run.netlist), run)[0])
+    found = measure_pair(cell_name, CORNER, configs, run_dir,
+                         lambda name, run: swing.measure(runs.read_cell(name, run.netlist), run)[0])
     return bench_moves(cell_name, found[0], found[1], SWING_FIGURES, SWING_LIMIT_PCT, "% of Vdd",
                        f"swing at {CORNER}")
 
 
 def no_logic_pair(cell_name: str, configs: tuple[Path, Path], run_dir: Path) -> list[Move]:
-    found = [cells_without_logic.measure(cell_name, runs.local_run(cell_name, CORNER, run_dir / label, config=config))
-             for label, config in zip(("chosen", "finer"), configs)]
+    found = measure_pair(cell_name, CORNER, configs, run_dir, cells_without_logic.measure)
     return bench_moves(cell_name, found[0], found[1], NO_LOGIC_FIGURES, SHARE_LIMIT, "",
                        f"cells_without_logic at {CORNER}")
 

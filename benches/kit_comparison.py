@@ -10,11 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.runs import SUPPLIES, BenchError, first_line, read_run, rst_table
+from benches.runs import BenchError, first_line, read_run, rst_table
 from char.step_probe import crossings, format_time
 from nelvet.cells import NetlistError, read_cell_table, read_schematic, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
-from nelvet.ngspice import PDK_LIBRARY, NgspiceError, balance, corner_setup, power, printed_values, run_ngspice, supply_volts
+from nelvet.ngspice import (PDK_LIBRARY, SUPPLIES, NgspiceError, balance, corner_setup, power, printed_values,
+                            run_ngspice, supply_volts)
 
 # Cells
 CELL = "nelvet__inv_1"
@@ -51,7 +52,7 @@ RAIL_FRACTION = 0.02
 STATES = ("low", "high")
 # Each cell's supplies by port, on sources of its own, so that its leakage can take VPB's current from KCL
 # (nelvet.ngspice.balance)
-SUPPLY_SOURCES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
+SUPPLY_SOURCES = {port: port.lower() for port in SUPPLIES}
 DECK = "deck.spice"
 PICO = 1e12
 FEMTO = 1e15
@@ -394,7 +395,7 @@ def deck_text(corner: Corner, header, cells: list[Cell], runs: dict[tuple[str, i
              *header]
     lines += [f".include {cell.netlist}" for cell in cells]
     for cell in cells:
-        lines += [f"v{source}_{cell.key} {source}_{cell.key} 0 {SUPPLIES[port] * vdd:g}"
+        lines += [f"v{source}_{cell.key} {source}_{cell.key} 0 {supply_volts(vdd)[port]:g}"
                   for port, source in SUPPLY_SOURCES.items()]
         lines += [
             f"va_{cell.key} a_{cell.key} 0 pwl(0 0 1 0)",
@@ -564,8 +565,8 @@ def format_table(results: list[CornerResult], cells: list[Cell], command: str, c
     caption = (f".. table:: {short_name(cell).upper()}, {KIT_CELL} and {plain_name(cell)} at {vdd}, 1 ns input edges "
                f"(``{command}``)")
     notes = ("Delays run from A's 50% point to Y's. The charge is drawn from VPWR over one cycle of A (one rise "
-             "and one fall), less VPWR's standing current over the same time. Leakage is the power of every source at the "
-             "operating point with A held at each rail.")
+             "and one fall), less VPWR's standing current over the same time. Leakage is the power of every "
+             "source at the operating point with A held at each rail.")
     return "\n".join([caption, "", *rst_table(HEADINGS, table_rows(results, cells)), "", notes])
 
 
