@@ -9,11 +9,11 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/nelvet.toml
 CELLINFO = $(PYTHON) -m layout.cellinfo
 
-CELLS := nelvet__inv_1 nelvet__stinv_1 nelvet__tap_1
+CELLS := nelvet__inv_1 nelvet__stinv_1 nelvet__th22_1 nelvet__th23w2_1 nelvet__tap_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/nelvet__site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-LOGIC_CELLS := nelvet__inv_1 nelvet__stinv_1
+LOGIC_CELLS := nelvet__inv_1 nelvet__stinv_1 nelvet__th22_1 nelvet__th23w2_1
 VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 TT_LIB := build/lib/nelvet__tt_025C_0v50.lib
 LIBS := $(TT_LIB) build/lib/nelvet__ss_n40C_0v50.lib
@@ -38,6 +38,11 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/template.py layout/draw.py nelvet/cells.py cells/%.spice cells/cells.toml $(VENV)/.done
 	@mkdir -p $(@D)
 	$(PYTHON) -m layout.$* $@
+
+# The threshold gates are drawn from hand plans (layout/plan_<cell>.py) on the shared group code
+build/gds/nelvet__th%.gds: layout/plan_th%.py layout/gate_groups.py layout/template.py layout/draw.py nelvet/cells.py cells/nelvet__th%.spice cells/cells.toml $(VENV)/.done
+	@mkdir -p $(@D)
+	$(PYTHON) -m layout.plan_th$* $@
 
 lef: $(LEF)
 

@@ -15,7 +15,7 @@ from char import liberty, step_probe
 from char.logic import Arc, Change, Logic, LogicError, State
 from layout import template
 from nelvet.cells import NetlistError, read_cell_table, subckt_ports
-from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, read_corners, spice_options
+from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, cell_steps, read_corners, spice_options
 from nelvet.ngspice import (BODY_PORT, NgspiceError, balance, corner_setup, model_lines, parse_table, power,
                             printed_values, run_ngspice, supply_volts)
 
@@ -36,9 +36,17 @@ LIGHT_PROBE, HEAVY_PROBE = 1e-15, 50e-15
 
 # Time axis of each transient, in units of the expected edge (input ramp, delay and transition)
 RAMP_PER_SLEW = 100 / (liberty.SLEW_UPPER_PCT - liberty.SLEW_LOWER_PCT)
-STEPS_PER_EDGE = 100
+STEPS_PER_EDGE = 20
 SETTLE_EDGES = 4
 LEAD_EDGES = 0.05
+# Each input move of a path is held before the next one or the measured edge, for the cell's step_ns
+# of the sign-off configuration, which is how long signoff's own arcs runs hold each vector, or else
+# for DWELL_EDGES. The core's nodes and the stack nodes that a move shares charge with take many edges
+# to come to rest, and a threshold gate's delay depends on how long they had: TH22_1's A rising with
+# B high at ss took 16.3 ms after a hold of 98 ms, 12.8 ms after 0.78 s and 10.5 ms after 2.9 s (20 fF).
+# The largest time step of a held path is a twentieth of the hold, as in signoff's runs.
+DWELL_EDGES = 40
+DWELL_STEPS = 20
 # An output counts as at its rail within this share of Vdd, the swing specification's margin.
 RAIL_SHARE = 0.02
 
@@ -100,6 +108,7 @@ class CellJob:
     welltap: bool
     folder: Path
     options: str
+    dwell: float | None = None  # hold of each move of a path, from the cell's step_ns
     expected: Expected | None = None
     slews: np.ndarray | None = None
     trials: list[Trial] = field(default_factory=list)
@@ -135,7 +144,7 @@ def expected_from_probe(edges: list[step_probe.Edge]) -> Expected:
 # Trials
 
 def plan_trials(logic: Logic, expected: Expected, slews: np.ndarray, loads: np.ndarray = LOADS,
-                steps_per_edge: int = STEPS_PER_EDGE) -> list[Trial]:
+                steps_per_edge: int = STEPS_PER_EDGE, dwell: float | None = None) -> list[Trial]:
     trials = []
     for arc in logic.arcs():
         for edge, change in arc.changes:
@@ -143,19 +152,21 @@ def plan_trials(logic: Logic, expected: Expected, slews: np.ndarray, loads: np.n
                 for load_index, load in enumerate(loads):
                     name = f"{arc.related}_{_side_label(arc)}_{edge}_{slew_index}_{load_index}"
                     trials.append(make_trial(name, change, float(slew), float(load), expected, float(slews[0]),
-                                             steps_per_edge))
+                                             steps_per_edge, dwell))
     return trials
 
 
 def make_trial(name: str, change: Change, slew: float, load: float, expected: Expected, quick: float,
-               steps_per_edge: int = STEPS_PER_EDGE) -> Trial:
+               steps_per_edge: int = STEPS_PER_EDGE, dwell: float | None = None) -> Trial:
     delay, transition = expected.at(load)
     ramp = slew * RAMP_PER_SLEW
     edge = ramp + delay + transition
-    settle = SETTLE_EDGES * (quick * RAMP_PER_SLEW + delay + transition)
-    start = (len(change.path) - 1) * settle + LEAD_EDGES * edge
+    settle = DWELL_EDGES * (quick * RAMP_PER_SLEW + delay + transition) if dwell is None else dwell
+    moves = len(change.path) - 1
+    start = (moves + (moves > 0)) * settle + LEAD_EDGES * edge
     stop = start + ramp + SETTLE_EDGES * (delay + transition)
-    return Trial(name, change, slew, load, settle, start, ramp, stop, edge / steps_per_edge, quick)
+    largest = edge / steps_per_edge if moves == 0 else max(edge / steps_per_edge, settle / DWELL_STEPS)
+    return Trial(name, change, slew, load, settle, start, ramp, stop, largest, quick)
 
 
 def _side_label(arc: Arc) -> str:
@@ -243,6 +254,8 @@ def deck(job: CellJob, trials: list[Trial | Hold], states: list[State]) -> str:
         f"cload {LOAD_SOURCE} 0 {LOADS[0]:g}",
         ".control",
         "set wr_singlescale",
+        # A held path puts the measured edge hundreds of edges into the run
+        "set numdgt=12",
     ]
     columns = " ".join(probes(logic))
     for index, trial in enumerate(trials):
@@ -454,7 +467,8 @@ def build_view(job: CellJob, results: dict[str, Measured], leakage: list[float],
 
 # Jobs
 
-def prepare(name: str, entry: dict, corner: Corner, options: str, run_dir: Path, netlist_dir: Path = EXTRACTED) -> CellJob:
+def prepare(name: str, entry: dict, corner: Corner, options: str, run_dir: Path, netlist_dir: Path = EXTRACTED,
+            dwell: float | None = None) -> CellJob:
     welltap = entry.get("class") == "welltap"
     area = _area(entry)
     netlist = netlist_dir / f"{name}.spice"
@@ -472,7 +486,8 @@ def prepare(name: str, entry: dict, corner: Corner, options: str, run_dir: Path,
         wanted = set(SUPPLY_PORTS) | set(logic.inputs) | {logic.output}
         if set(ports) != wanted:
             raise CharError(f"{netlist}: ports {' '.join(ports)} are not {' '.join(sorted(wanted))}")
-    return CellJob(name, corner, logic, netlist.resolve(), ports, area, welltap, run_dir / corner.name / name, options)
+    return CellJob(name, corner, logic, netlist.resolve(), ports, area, welltap, run_dir / corner.name / name, options,
+                   dwell)
 
 
 def _area(entry: dict) -> float:
@@ -495,7 +510,7 @@ def run_job(job: CellJob, steps_per_edge: int = STEPS_PER_EDGE) -> liberty.CellV
     job.folder.mkdir(parents=True, exist_ok=True)
     job.expected = probe_job(job)
     job.slews = slew_grid(job.expected)
-    job.trials = plan_trials(job.logic, job.expected, job.slews, steps_per_edge=steps_per_edge)
+    job.trials = plan_trials(job.logic, job.expected, job.slews, steps_per_edge=steps_per_edge, dwell=job.dwell)
     paths = job.logic.states()
     states = [state for state in job.logic.leakage_states() if job.logic.unique(state.vector)]
     holds = [make_hold(f"hold_{index}", state, paths[state], job.expected, float(job.slews[0]), steps_per_edge)
@@ -545,7 +560,9 @@ def characterise(cells: list[str], corners: list[Corner], out_dir: Path, run_dir
         model_lines("tt")
     except NgspiceError as error:
         raise CharError(str(error)) from error
-    jobs = [prepare(name, entries[name], corner, options, run_dir, netlist_dir) for corner in corners for name in cells]
+    steps = cell_steps(config)
+    jobs = [prepare(name, entries[name], corner, options, run_dir, netlist_dir, steps.get(name))
+            for corner in corners for name in cells]
     with ThreadPoolExecutor(max_workers=max(1, cores)) as pool:
         views = list(pool.map(run_job, jobs))
     written = []

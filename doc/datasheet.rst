@@ -48,6 +48,14 @@ which also decide how each mismatch sample is drawn, and the options of ``[spice
 ``signoff/nelvet.toml``: gear integration with tight charge control, gmin 1e-18 S and
 abstol 1e-17 A.
 
+``[spice] init`` adds one start-up command, ``optran 1 1 1 1e-3 1 0``. When Newton's
+method, gmin stepping and source stepping all fail to find an operating point, ngspice
+falls back to a pseudo-transient, which by default stops after 10 us. The extracted
+threshold gates need that fallback at the skewed cold corners, where their stack nodes
+leak only a few aA, and after 10 us their cores were still between states (TH23W2_1
+came up with Y at 0.12 V with every input low). Run to 1 s, the pseudo-transient
+settles them. A circuit that converges by the first three methods never reaches it.
+
 Simulator floors
 ~~~~~~~~~~~~~~~~
 
@@ -446,6 +454,11 @@ transition to the slowest output transition at 50 fF. The load index is the same
 both corners, and 50 fF is the stated max_capacitance. Delays are measured from the
 input's 50% point to the output's, and transitions between 20% and 80% of the swing,
 with a straight input ramp.
+
+The figures of this section come from the Liberty of the CI run of 62a2e3c. Since then
+the largest time step of each transient went from a hundredth to a twentieth of the
+expected edge (``doc/design_review.rst``, L23), which moved INV_1's delays and slews by
+at most 1.3% and STINV_1's by at most 0.85% (committed Liberty against that run's).
 
 .. list-table:: INV_1 index grids
    :header-rows: 1

@@ -184,8 +184,8 @@ Second review
        has the corners sf_n40 and fs_n40, where logic and the hysteresis and swing rows
        must hold too, and the ncl bench will run there.
      - The sizing run of ``benches/core_sweep.py`` (datasheet). signoff's logic check
-       passes at sf_n40 and fs_n40. The hysteresis, swing and ncl benches are not built
-       yet.
+       passes at sf_n40 and fs_n40 for every logic cell, and the hysteresis, swing and
+       ncl rows run there. TH22_1 and TH23W2_1 still miss V_down at sf_n40 (L22).
    * - S2
      - Sweeping a threshold gate with its inputs tied counts the contention of the set
        network against the hold network as hysteresis. One input moving alone against
@@ -194,7 +194,10 @@ Second review
      - The hysteresis bench also sweeps each input alone, with the others at levels
        that let it set and reset the gate, and holds the least V_up - V_down and every
        threshold to the same limits.
-     - Not built yet (hysteresis bench, TH22_1).
+     - The rows ``th22_1_input_hysteresis``, ``th22_1_input_threshold_low`` and
+       ``th22_1_input_threshold_high`` and their TH23W2_1 twins, at every corner, take
+       their figures from the per-input sweeps of ``benches/hysteresis.py``. They pass
+       in CI; the least per-input hysteresis is given in the datasheet.
    * - S3
      - The 20% supply-gain rows cannot tell exchanged slope factors apart when they
        are close. With n_n = 1.30 and n_p = 1.39 the gains of eqs. (8) and (12) are
@@ -287,7 +290,12 @@ Later findings
      - blocks a requirement
      - Each step ends when the output and inner nodes settle, with an upper bound from
        the step response, and the cost per step is measured on TH23W2_1 first.
-     - Not built yet (ncl bench).
+     - ``benches/ncl.py`` runs the netlist in ngspice's shared library and starts each
+       step once Y, yb, g, vmp and vmn have settled, with ten tied step responses as the
+       bound. On the extracted TH23W2_1 a step costs 73 ms of CPU at tt and 95 ms at ss
+       (271 steps, outside signoff), so TH34W2_1's 5,577 steps would take about 16
+       minutes of two cores over four corners. That still breaks the plan, and the
+       projection is carried to the TH34W2_1 issue.
    * - L7
      - At ss -40 C the supply triangle settles at a period of 44,900 s, and the 2-98%
        windows last about 800 s. Over that time the gmin leak of the drain junctions
@@ -425,3 +433,50 @@ Later findings
        use the extracted netlists, which carry their areas.
      - ``tests/test_ngspice.py`` runs one p device with and without the extracted
        areas at ss and holds the first to 1e-14 A within 5% and the second under 0.1 fA.
+   * - L20
+     - (found in the project, issue 9) Newton, gmin stepping and source stepping find
+       no operating point for the extracted TH22_1 at fs -40 C and TH23W2_1 at sf -40 C,
+       because the junctions of their stack nodes leak only a few aA there. ngspice's
+       last resort, a pseudo-transient, stopped after 10 us with the core between its
+       states: TH23W2_1 came up with Y at 0.12 V with every input low and at 0 V with
+       every input high.
+     - fails a check
+     - ``[spice] init`` runs that pseudo-transient for 1 s (``optran 1 1 1 1e-3 1 0``),
+       which settles both gates. Every tool writes it into its runs' start-up file and
+       the ncl bench sends it to the shared library. A circuit that converges by Newton,
+       gmin or source stepping never reaches it.
+     - ``tests/test_ngspice.py`` starts both extracted gates at sf_n40 and fs_n40 with
+       every input low and high and holds Y within 10 mV of its rail.
+   * - L21
+     - (found in the project, issue 9) In a set or reset threshold gate g, vmp and vmn
+       come to rest through a device in weak inversion, away from the rails and slowly:
+       with every input of TH23W2_1 high at sf -40 C, g sits near 0.37 V and still moves
+       after ten step responses. A bench step that waits for every node to stop would
+       always run to its bound there.
+     - degrades a figure
+     - The ncl bench takes a node within 10% of a rail and moving towards it as settled,
+       and counts the steps that reach the bound as ``unsettled`` without judging them;
+       Y is compared with the model at the end of every step either way.
+     - ``tests/test_ncl.py`` (settling cases in both directions). The count is printed
+       in every ncl run.
+   * - L22
+     - (found in the project, issue 9) The threshold gates were sized on their
+       schematics, with about 6 mV of nominal margin at the skewed corners. The extracted
+       layouts move V_down at sf -40 C down by 12 to 16 mV, to 49.4 mV (TH22_1) and
+       40.8 mV (TH23W2_1), as L9 warned for STINV_1.
+     - fails a check
+     - The rows stay on ``signoff/pending`` with their figures. Weaker hold devices moved
+       both skewed thresholds the wrong way on the schematic. The next sizing round runs
+       on extracted candidates, as STINV_1's did.
+     - ``th22_1_v_down`` and ``th23w2_1_v_down`` at sf_n40, listed.
+   * - L23
+     - (found in the project, issue 9) The characteriser moved the measured input one
+       twentieth of an edge after the last move of its path. For a threshold gate that
+       move shares charge with the stack nodes, and the core is still settling: TH22_1's
+       A rising with B high at tt came out at 18.7 us against 14.0 us after a long wait,
+       and signoff's arcs check failed 44 items by up to 37%.
+     - fails a check
+     - Every move of a path, the last one too, is held for 40 expected edges; 4 edges
+       gave 15.4 us and 12 edges 14.3 us. The largest time step went from a hundredth to
+       a twentieth of an edge to pay for it, which moved that delay by under 0.2%.
+     - signoff's arcs check in CI.

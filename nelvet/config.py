@@ -57,6 +57,27 @@ def spice_options(config: Path = SIGNOFF_CONFIG) -> str:
     return options
 
 
+def spice_init(config: Path = SIGNOFF_CONFIG) -> list[str]:
+    """The start-up commands of every simulation, from [spice] init (none where the key is absent)."""
+    lines = read_config(config).get("spice", {}).get("init", [])
+    if not isinstance(lines, list) or not all(isinstance(line, str) and line.strip() for line in lines):
+        raise ConfigError(f"{config}: [spice] init must be a list of ngspice commands")
+    return [line.strip() for line in lines]
+
+
+def cell_steps(config: Path = SIGNOFF_CONFIG) -> dict[str, float]:
+    """Each [[cell]]'s step_ns, in seconds: the least time that signoff holds an input vector."""
+    steps = {}
+    for table in read_config(config).get("cell", []):
+        if "step_ns" not in table:
+            continue
+        value = table["step_ns"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise ConfigError(f"{config}: cell {table.get('name', '?')} has step_ns {value!r}, not a time")
+        steps[str(table.get("name"))] = float(value) * 1e-9
+    return steps
+
+
 OPTION = re.compile(r"(?<![\w.])(?P<name>[a-z]+)\s*=\s*(?P<value>\S+)", re.IGNORECASE)
 
 

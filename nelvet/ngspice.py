@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from nelvet.config import ConfigError, spice_init
+
 PDK_LIBRARY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
                / "libs.tech" / "combined" / "sky130.lib.spice")
 
@@ -203,11 +205,21 @@ def kit_start_up(path: Path | None = None) -> list[str]:
     return lines
 
 
+def start_up() -> list[str]:
+    """Start-up commands of every run: the kit's settings, one thread, and [spice] init of the sign-off
+    configuration. ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, unless its start-up
+    file sets num_threads, and two spinning threads per process on a two-core machine slow every run
+    tenfold."""
+    try:
+        init = spice_init()
+    except ConfigError as error:
+        raise NgspiceError(str(error)) from error
+    return kit_start_up() + ["set num_threads=1"] + init
+
+
 def single_thread(folder: Path) -> None:
-    """Writes the run folder's start-up file: the kit's settings, and one thread. ngspice starts two OpenMP
-    threads whatever OMP_NUM_THREADS says, unless its start-up file sets num_threads, and two spinning
-    threads per process on a two-core machine slow every run tenfold."""
-    (Path(folder) / ".spiceinit").write_text("\n".join(kit_start_up() + ["set num_threads=1"]) + "\n")
+    """Writes the run folder's start-up file (start_up)."""
+    (Path(folder) / ".spiceinit").write_text("\n".join(start_up()) + "\n")
 
 
 def run_ngspice(deck: Path, folder: Path, ngspice: str = "ngspice") -> str:

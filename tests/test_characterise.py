@@ -105,7 +105,7 @@ def test_largest_time_step_is_a_fixed_fraction_of_the_expected_edge():
     trial = ch.make_trial("t", _inverter_change("fall"), 6e-6, 1e-15, TT_EXPECTED, 3e-7)
     edge = 6e-6 / 0.6 + 11.9e-6 + 9.03e-6
     assert trial.ramp == pytest.approx(10e-6)
-    assert trial.max_step == pytest.approx(edge / 100)
+    assert trial.max_step == pytest.approx(edge / ch.STEPS_PER_EDGE)
     assert ch.make_trial("t", _inverter_change("fall"), 6e-6, 1e-15, TT_EXPECTED, 3e-7,
                          steps_per_edge=200).max_step == pytest.approx(edge / 200)
     assert trial.edge_start == pytest.approx(0.05 * edge)
@@ -130,6 +130,31 @@ def test_held_state_is_reached_along_its_path():
     assert points["B"] == [(0.0, VDD), (trial.settle, VDD), (trial.settle + quick, 0.0), (2 * trial.stop, 0.0)]
     assert points["A"][:3] == [(0.0, VDD), (trial.edge_start, VDD), (trial.edge_start + trial.ramp, 0.0)]
     assert trial.edge_start > trial.settle + quick
+
+
+def test_last_move_of_a_path_is_held_before_the_measured_edge():
+    logic = Logic(TH22)
+    (arc,) = [arc for arc in logic.arcs() if (arc.related, arc.when) == ("A", "!B")]
+    ((_, change),) = arc.changes
+    trial = ch.make_trial("t", change, 6e-6, 1e-15, TT_EXPECTED, 3e-7)
+    edge = 6e-6 / 0.6 + 11.9e-6 + 9.03e-6
+    assert trial.settle == pytest.approx(ch.DWELL_EDGES * (3e-7 / 0.6 + 11.9e-6 + 9.03e-6))
+    assert trial.edge_start == pytest.approx(2 * trial.settle + ch.LEAD_EDGES * edge)
+    assert trial.max_step == pytest.approx(max(edge / ch.STEPS_PER_EDGE, trial.settle / ch.DWELL_STEPS))
+
+
+@pytest.mark.parametrize("dwell", [0.05, 0.2])
+def test_dwell_of_the_cell_sets_the_hold_and_the_largest_step(dwell):
+    logic = Logic(TH22)
+    (arc,) = [arc for arc in logic.arcs() if (arc.related, arc.when) == ("A", "!B")]
+    ((_, change),) = arc.changes
+    trial = ch.make_trial("t", change, 6e-6, 1e-15, TT_EXPECTED, 3e-7, dwell=dwell)
+    assert trial.settle == dwell
+    assert trial.max_step == pytest.approx(dwell / ch.DWELL_STEPS)
+    # an inverter's arc has no path to hold, so the dwell changes nothing
+    plain = ch.make_trial("t", _inverter_change("fall"), 6e-6, 1e-15, TT_EXPECTED, 3e-7)
+    held = ch.make_trial("t", _inverter_change("fall"), 6e-6, 1e-15, TT_EXPECTED, 3e-7, dwell=dwell)
+    assert (held.edge_start, held.max_step, held.stop) == (plain.edge_start, plain.max_step, plain.stop)
 
 
 def test_hold_ends_after_its_path_has_settled():

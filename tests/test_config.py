@@ -45,3 +45,19 @@ def test_samples_row_without_every_corner_is_rejected():
 def test_samples_check_fails_on_a_missing_configuration(tmp_path):
     with pytest.raises(config.ConfigError, match="cannot read"):
         config.sampled_rows_missing_corners(tmp_path / "none.toml")
+
+
+# Step times of the cells
+
+def test_cell_steps_are_read_in_seconds():
+    steps = config.cell_steps()
+    assert steps["nelvet__th22_1"] == pytest.approx(120e-3)
+    assert "nelvet__tap_1" not in steps
+
+
+@pytest.mark.parametrize("value", ['"96e6"', "0", "-1", "true"])
+def test_cell_step_that_is_no_time_fails(tmp_path, value):
+    path = tmp_path / "nelvet.toml"
+    path.write_text(f'[[cell]]\nname = "x"\nstep_ns = {value}\n')
+    with pytest.raises(ConfigError, match="step_ns"):
+        config.cell_steps(path)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import kit_comparison as bench
+from char.logic import Logic, State
 from nelvet.cells import read_cell_table, read_schematic, subckt_ports
 from nelvet.config import Corner, read_corners, spice_options
 from nelvet.ngspice import corner_setup, printed_values, run_ngspice
@@ -17,6 +18,8 @@ LIBRARY = CASES / "kit_comparison_library.spice"
 LEF = CASES / "kit_comparison.lef"
 TT = Corner("tt", "tt", VDD, 25.0)
 STINV_1 = "nelvet__stinv_1"
+TH22_1 = "nelvet__th22_1"
+TH23W2_1 = "nelvet__th23w2_1"
 
 
 # Made-up waveforms
@@ -572,7 +575,6 @@ def test_netlist_of_another_cell_fails(capsys, tmp_path):
     (STINV_1, "STINV_1, sky130_fd_sc_hd__inv_1 and plain_stinv_1 at 0.50 V"),
 ])
 def test_run_names_the_cell(capsys, tmp_path, monkeypatch, cell, caption):
-    # the stand-in simulator takes the schematic for the extracted netlist
     ngspice = _fake(tmp_path, monkeypatch)
     monkeypatch.setattr(bench, "measure_corner", functools.partial(bench.measure_corner, ngspice=ngspice))
     status, out, error = _main(capsys, tmp_path, "--cell", cell, "--netlist", str(CELLS / f"{cell}.spice"))
@@ -581,7 +583,7 @@ def test_run_names_the_cell(capsys, tmp_path, monkeypatch, cell, caption):
     assert lines[0].startswith(f".. table:: {caption}, 1 ns input edges (``python -m benches.kit_comparison")
     rows = [[word.strip() for word in line.split("  ") if word.strip()] for line in lines if line.startswith("   tt")]
     short = cell.removeprefix("nelvet__")
-    labels = [f"{cell} (extracted)"] * 2 + [bench.KIT_CELL] * 2 + [f"plain_{short} (M1, M2 only)"] * 2
+    labels = [f"{cell} (schematic)"] * 2 + [bench.KIT_CELL] * 2 + [f"plain_{short} (M1, M2 only)"] * 2
     assert [row[1] for row in rows] == labels
     sites = read_cell_table(CELLS / "cells.toml")[cell]["sites"]
     assert rows[0][-1] == f"{sites * 0.46 * 2.38:.2f}" and rows[-1][-1] == "not drawn"
@@ -610,6 +612,428 @@ def test_table_holds_every_figure(tmp_path):
                        "6.57"]
     assert rows[1][2:7] == ["1 pF", "13.8 us", "4.1 us", "510", "1.020"]
     assert rows[3][-1] == "not drawn"
+
+
+# Threshold gates
+
+def _gate(cell):
+    logic = Logic(read_cell_table(CELLS / "cells.toml")[cell])
+    kit, wired = bench.kit_gate(logic)
+    return logic, kit, wired
+
+
+def _change(changes, pin, vector):
+    return next(change for change in changes if change.pin == pin and change.before.vector == vector)
+
+
+def _th22_cycle(rise=("B", (1, 0)), fall=("B", (0, 1))):
+    logic, _, wired = _gate(TH22_1)
+    changes = bench.shared_changes(logic, wired)
+    return bench.gate_cycle(logic, wired, _change(changes, *rise), _change(changes, *fall))
+
+
+def test_maj3_with_c_on_x_is_a_c_element():
+    logic, kit, wired = _gate(TH22_1)
+    assert kit.cell == "sky130_fd_sc_hd__maj3_1" and wired.holds
+    for vector in bench.input_vectors(2):
+        for before in (0, 1):
+            assert wired.next_output(vector, before) == logic.next_output(vector, before)
+    assert len(bench.shared_changes(logic, wired)) == len(logic.changes()) == 4
+
+
+def test_a21o_shares_only_the_arcs_that_it_switches_too():
+    logic, kit, wired = _gate(TH23W2_1)
+    assert kit.cell == "sky130_fd_sc_hd__a21o_1" and not wired.holds
+    # X = A1 A2 + B1 with B1 on A, A1 on B and A2 on C
+    for a, b, c in bench.input_vectors(3):
+        assert wired.next_output((a, b, c), 0) == wired.next_output((a, b, c), 1) == int(a or (b and c))
+    shared = bench.shared_changes(logic, wired)
+    rises = sorted(bench.arc_text(change, logic.inputs) for change in shared if change.output_rises)
+    falls = [bench.arc_text(change, logic.inputs) for change in shared if not change.output_rises]
+    assert rises == ["A rises with B and C low", "A rises with B high, C low", "A rises with C high, B low",
+                     "B rises with C high, A low", "C rises with B high, A low"]
+    assert falls == ["A falls with B and C low"]
+
+
+def test_gate_without_a_kit_cell_of_its_set_function_is_refused():
+    entry = {"name": "nelvet__th12_1", "function": "", "threshold": 1, "weights": {}, "inputs": ["A", "B"],
+             "outputs": ["Y"], "drive": 1}
+    with pytest.raises(bench.BenchError, match="sets Y on the input states that set nelvet__th12_1"):
+        bench.kit_gate(Logic(entry))
+
+
+@pytest.mark.parametrize("cell, kit_line, plain_line", [
+    (TH22_1, "xkit a_kit b_kit y_kit vgnd_kit vnb_kit vpb_kit vpwr_kit y_kit sky130_fd_sc_hd__maj3_1",
+     "xplain a_plain b_plain vgnd_plain vnb_plain vpb_plain vpwr_plain y_plain plain_th22_1"),
+    (TH23W2_1, "xkit b_kit c_kit a_kit vgnd_kit vnb_kit vpb_kit vpwr_kit y_kit sky130_fd_sc_hd__a21o_1",
+     "xplain a_plain b_plain c_plain vgnd_plain vnb_plain vpb_plain vpwr_plain y_plain plain_th23w2_1"),
+])
+def test_kit_gate_is_wired_by_its_own_ports(tmp_path, monkeypatch, cell, kit_line, plain_line):
+    # maj3_1 has C on its own X, and a21o_1 has B1 on A, A1 on B and A2 on C
+    monkeypatch.setattr(bench, "KIT_SPICE", LIBRARY)
+    logic, kit, wired = _gate(cell)
+    cells = bench.gate_cells(cell, logic, kit, CELLS / f"{cell}.spice", cell, tmp_path)
+    assert cells[1].netlist.read_text().startswith(f"* {kit.cell}, taken from {LIBRARY}\n")
+    changes = bench.shared_changes(logic, wired)
+    cycle = bench.gate_cycle(logic, wired, *bench.choose_changes(TT, cell, logic, changes))
+    lines = bench.gate_deck_text(TT, ("* models",), cells, cycle, {}, False).splitlines()
+    assert kit_line in lines and plain_line in lines
+
+
+def test_gate_deck_prints_each_operating_point_to_its_own_file(tmp_path):
+    logic, kit, _ = _gate(TH22_1)
+    cells = bench.gate_cells(TH22_1, logic, kit, CELLS / f"{TH22_1}.spice", TH22_1, tmp_path)
+    lines = bench.gate_deck_text(TT, ("* models",), cells, _th22_cycle(), {}, True).splitlines()
+    ops = [index for index, line in enumerate(lines) if line == "op"]
+    assert len(ops) == 4
+    prints = [line for line in lines if line.startswith("print ")]
+    assert [line.split()[1] for line in prints] == ["low_vpwr_th22_1", "s01_vpwr_th22_1", "s10_vpwr_th22_1",
+                                                    "high_vpwr_th22_1"]
+    assert all(line.endswith(f">> {bench.STATIC_VALUES}") for line in prints)
+    assert "alter @va_kit[pwl] = [ 0 0.5 1 0.5 ]" in lines[ops[1]:ops[2]]
+    assert "alter @vb_kit[pwl] = [ 0 0 1 0 ]" in lines[ops[1]:ops[2]]
+
+
+def test_kit_gate_with_other_ports_fails():
+    ports = ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X")
+    with pytest.raises(bench.BenchError, match="sky130_fd_sc_hd__a21o_1 has the ports A1 A2 B1"):
+        bench.read_kit_subckt(LIBRARY, "sky130_fd_sc_hd__a21o_1", ports)
+
+
+@pytest.mark.parametrize("cell, kit_size", [
+    (TH22_1, (3.68, 2.72)),
+    (TH23W2_1, (2.76, 2.72)),
+])
+def test_gate_cells_come_from_the_kit_and_the_cell_table(tmp_path, cell, kit_size):
+    sites = read_cell_table(CELLS / "cells.toml")[cell]["sites"]
+    logic, kit, _ = _gate(cell)
+    own, kit_cell, plain = bench.gate_cells(cell, logic, kit, CELLS / f"{cell}.spice", cell, tmp_path)
+    assert kit_cell.ports == (*(port for port, _ in kit.wiring), "VGND", "VNB", "VPB", "VPWR", "X")
+    assert kit_cell.area == pytest.approx(kit_size[0] * kit_size[1], rel=1e-9, abs=0)
+    assert own.area == pytest.approx(sites * 0.46 * 2.38, rel=1e-9, abs=0) and plain.area is None
+    assert bench.kit_area(bench.KIT_LEF, bench.AREA_KIT_CELL) == pytest.approx(10.0, rel=1e-3, abs=0)
+
+
+# Plain static gate
+
+TH22_PLAIN = [
+    "XS1 yb A s1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 m=2",
+    "XS2 s1 B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 m=2",
+    "XR1 VPWR A r1 VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+    "XR2 r1 B yb VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+    "XH1G yb Y h1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18",
+    "XH1A h1 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15",
+    "XH1B h1 B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15",
+    "XH0G VPWR Y h0 VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.18",
+    "XH0A h0 A yb VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15",
+    "XH0B h0 B yb VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15",
+    "XO1 Y yb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.78 l=0.15",
+    "XO2 Y yb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15",
+]
+
+
+def test_plain_gate_is_the_schematic_without_its_core():
+    lines = bench.plain_gate_netlist(CASES / "kit_comparison_th22.spice", TH22_1).splitlines()
+    assert lines[0].startswith("* plain_th22_1:")
+    assert lines[1] == ".subckt plain_th22_1 A B VGND VNB VPB VPWR Y"
+    assert lines[2:-1] == TH22_PLAIN
+    assert lines[-1] == ".ends"
+
+
+def test_plain_gate_takes_the_sizes_of_the_schematic_at_run_time():
+    schematic = read_schematic(CELLS / f"{TH23W2_1}.spice")
+    lines = bench.plain_gate_netlist(cell=TH23W2_1).splitlines()[2:-1]
+    kept = [device for name, device in schematic.devices.items() if name not in ("XM3", "XM4", "XM5", "XM6")]
+    assert len(lines) == len(kept)
+    nets = {"vmp": "VPWR", "vmn": "VGND", "g": "Y"}
+    for line, device in zip(lines, kept):
+        fingers = f" m={device.fingers}" if device.fingers > 1 else ""
+        wiring = " ".join(nets.get(net, net) for net in (device.drain, device.gate, device.source))
+        assert line == (f"{device.name} {wiring} {device.bulk} {device.model} w={device.width:g} "
+                        f"l={device.length:g}{fingers}")
+
+
+def test_plain_gate_of_a_schematic_without_m6_is_refused():
+    with pytest.raises(bench.BenchError, match="nelvet__th22_1 has no XM6"):
+        bench.plain_gate_netlist(CASES / "kit_comparison_th22_no_m6.spice", TH22_1)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XM3 g yb vmp VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n", "", "has no XM3"),
+    ("XM4 g yb vmn VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n", "", "has no XM4"),
+    ("XM5 vmp g VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=3\n", "", "has no XM5"),
+    ("XO2 Y yb VGND", "XQ2 Y yb VGND", "has no XO2"),
+    ("XM5 vmp g VPWR", "XM5 vmp yb VPWR", "XM5 is not the p device from VPWR to vmp with its gate on g"),
+    ("XM4 g yb vmn", "XM4 g yb VGND", "XM4 is not the n device from g to vmn with its gate on yb"),
+    ("XH1G yb g h1", "XH1G g A h1", "XH1G does not fit the core's wiring"),
+    ("XS1 yb A s1", "XS1 yb vmp s1", "XS1 does not fit the core's wiring"),
+])
+def test_plain_gate_of_a_schematic_with_another_core_is_refused(tmp_path, old, new, message):
+    text = (CASES / "kit_comparison_th22.spice").read_text()
+    assert old in text
+    schematic = tmp_path / f"{TH22_1}.spice"
+    schematic.write_text(text.replace(old, new))
+    with pytest.raises(bench.BenchError, match=message):
+        bench.plain_gate_netlist(schematic, TH22_1)
+
+
+# Cycle
+
+def test_default_arcs_are_the_last_input_each_way():
+    logic, _, wired = _gate(TH22_1)
+    changes = bench.shared_changes(logic, wired)
+    rise, fall, liberty = bench.choose_changes(TT, TH22_1, logic, changes)
+    assert liberty is None
+    assert bench.arc_text(rise, logic.inputs) == "B rises with A high"
+    assert bench.arc_text(fall, logic.inputs) == "B falls with A low"
+
+
+def test_th22_cycle_walks_to_each_arc_and_back():
+    cycle = _th22_cycle(rise=("A", (0, 1)), fall=("A", (1, 0)))
+    assert [(move.pin, move.rises, move.half, move.edge) for move in cycle.moves] == [
+        ("B", True, 0, None), ("A", True, 0, "rise"), ("B", False, 1, None), ("A", False, 1, "fall")]
+    assert cycle.moves[1].after == State((1, 1), 1) and cycle.moves[2].after == State((1, 0), 1)
+    assert cycle.moves[-1].after == State((0, 0), 0)
+
+
+def test_th23w2_cycle_keeps_both_outputs_between_its_arcs():
+    logic, _, wired = _gate(TH23W2_1)
+    changes = bench.shared_changes(logic, wired)
+    cycle = bench.gate_cycle(logic, wired, _change(changes, "C", (0, 1, 0)), _change(changes, "A", (1, 0, 0)))
+    assert bench.cycle_text(cycle) == "B up, C up, A up, B down, C down, A down"
+    output = 0
+    for move in cycle.moves:
+        if move.edge is None:
+            vector = move.after.vector
+            assert logic.next_output(vector, output) == wired.next_output(vector, output) == output
+        output = move.after.output
+
+
+def test_gate_points_give_each_move_the_window_of_its_half():
+    cycle = _th22_cycle()
+    windows = (1e-6, 1e-3)
+    points = bench.gate_points(cycle, windows, VDD, marks=100)
+    starts = bench.INPUT_START + np.cumsum([0.0] + [windows[move.half] for move in cycle.moves])
+    for pin, pin_points in points.items():
+        times = np.array([moment for moment, _ in pin_points])
+        assert np.all(np.diff(times) > 0)
+        assert times[-1] == pytest.approx(bench.gate_stop_time(cycle, windows), rel=1e-12, abs=0)
+        assert len(pin_points) < 250
+    for move, start in zip(cycle.moves, starts):
+        levels = dict(points[move.pin])
+        assert levels[start] == (0.0 if move.rises else VDD)
+        assert levels[start + bench.INPUT_EDGE] == (VDD if move.rises else 0.0)
+        window = windows[move.half]
+        marks = [moment for moment in levels if start + bench.INPUT_EDGE < moment < start + window]
+        assert max(np.diff([start + bench.INPUT_EDGE, *marks, start + window])) <= window / 100 * 2.001
+
+
+def _gate_waves(rise, fall):
+    """TH22's default cycle with 300 ns moves from 10 ns: A up, B up, A down, B down, and Y with 2 ns ramps."""
+    time = np.linspace(0, 1210 * NANO, 24201)
+    a = np.interp(time, [0, 10 * NANO, 11 * NANO, 610 * NANO, 611 * NANO, 1210 * NANO], [0, 0, VDD, VDD, 0, 0])
+    b = np.interp(time, [0, 310 * NANO, 311 * NANO, 910 * NANO, 911 * NANO, 1210 * NANO], [0, 0, VDD, VDD, 0, 0])
+    up, down = 310.5 * NANO + rise, 910.5 * NANO + fall
+    y = np.interp(time, [0, up - NANO, up + NANO, down - NANO, down + NANO, 1210 * NANO], [0, 0, VDD, VDD, 0, 0])
+    return time, {"A": a, "B": b}, y
+
+
+@pytest.mark.parametrize("rise, fall", [(30 * NANO, 120 * NANO), (120 * NANO, 30 * NANO)])
+def test_gate_delays_follow_their_own_moves(rise, fall):
+    cycle = _th22_cycle()
+    time, levels, y = _gate_waves(rise, fall)
+    moments = bench.move_moments(time, levels, cycle.moves, VDD)
+    assert moments == pytest.approx([10.5 * NANO, 310.5 * NANO, 610.5 * NANO, 910.5 * NANO], rel=1e-9, abs=0)
+    edges = bench.gate_edges(time, y, moments, cycle.moves, VDD, {"low": 0.0, "high": VDD})
+    assert edges["rise"].delay == pytest.approx(rise, rel=1e-6, abs=0)
+    assert edges["fall"].delay == pytest.approx(fall, rel=1e-6, abs=0)
+    assert edges["rise"].complete and edges["fall"].complete
+
+
+def test_gate_rise_after_the_next_move_is_incomplete():
+    cycle = _th22_cycle()
+    time, levels, y = _gate_waves(400 * NANO, 30 * NANO)
+    moments = bench.move_moments(time, levels, cycle.moves, VDD)
+    edges = bench.gate_edges(time, y, moments, cycle.moves, VDD, {"low": 0.0, "high": VDD})
+    assert edges["rise"] == bench.Edge(None, False)
+    # Y has risen by the end of A's fall, so the fall half stands on its own
+    assert edges["fall"] == bench.Edge(pytest.approx(30 * NANO, rel=1e-6, abs=0), True)
+
+
+def test_gate_inputs_out_of_order_fail():
+    cycle = _th22_cycle()
+    time, levels, _ = _gate_waves(30 * NANO, 30 * NANO)
+    levels["A"], levels["B"] = levels["B"], levels["A"]
+    with pytest.raises(bench.BenchError, match="do not move in the cycle's order"):
+        bench.move_moments(time, levels, cycle.moves, VDD)
+    levels["A"] = np.zeros_like(time)
+    with pytest.raises(bench.BenchError, match="A crosses mid-rail 0 times, expected 2"):
+        bench.move_moments(time, levels, cycle.moves, VDD)
+
+
+def test_gate_charge_takes_off_the_standing_current_of_each_state():
+    cycle = _th22_cycle()
+    time, levels, _ = _gate_waves(30 * NANO, 30 * NANO)
+    moments = bench.move_moments(time, levels, cycle.moves, VDD)
+    # States 00, 10, 11, 01 and 00 again, each with its own standing current, and 1 fC in a triangle
+    # on Y's rise. The held states 10 and 01 have no operating point, so theirs are read from the run.
+    drawn = np.select([time < moment for moment in moments], [1e-10, 4e-10, 2e-10, 6e-10], 1e-10)
+    pulse = np.interp(time, [340 * NANO, 341 * NANO, 342 * NANO], [0, 1e-15 / NANO, 0], left=0, right=0)
+    standing = [1e-10, None, 2e-10, None, 1e-10]
+    charge = bench.gate_charge(time, -(drawn + pulse), moments, standing)
+    assert charge == pytest.approx(1e-15, rel=1e-3, abs=0)
+    with pytest.raises(bench.BenchError, match="4 standing currents for 5 states"):
+        bench.gate_charge(time, -(drawn + pulse), moments, standing[:4])
+
+
+def test_gate_charge_takes_standing_currents_from_the_operating_points():
+    # A tail of 1 pA from the rise is still flowing when A falls, so reading the 11 state's standing
+    # current at the end of its dwell would take the whole tail away
+    cycle = _th22_cycle()
+    time, levels, _ = _gate_waves(30 * NANO, 30 * NANO)
+    moments = bench.move_moments(time, levels, cycle.moves, VDD)
+    tail = np.where((time > moments[1]) & (time < moments[2]), 1e-12, 0.0)
+    standing = [0.0, None, 0.0, None, 0.0]
+    expected = 1e-12 * (moments[2] - moments[1])
+    assert bench.gate_charge(time, -tail, moments, standing) == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def _static_text(cell, cycle, high_y=VDD, held_y=0.25):
+    """VPWR gives 1 pA to VGND in every state; Y sits at its rail, or at held_y in the held states."""
+    lines = []
+    for vector in bench.operating_vectors(cycle):
+        state = bench.state_name(vector)
+        levels = {"vpwr": -1e-12, "vgnd": 1e-12, "y": {"low": 0.0, "high": high_y}.get(state, held_y)}
+        for name in bench.gate_static_names([cell], cycle.inputs, [state]):
+            lines.append(f"{name} = {levels.get(name.split('_')[1], 0.0):.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_gate_static_values_are_read_by_state(tmp_path):
+    logic, _, _ = _gate(TH22_1)
+    cycle = _th22_cycle()
+    cell = bench.write_plain_gate(tmp_path, cell=TH22_1)
+    static = bench.read_gate_static(_static_text(cell, cycle), [cell], cycle, {"plain": logic}, VDD, "static.txt")
+    assert sorted(static["plain"].power) == ["high", "low", "s01", "s10"]
+    assert static["plain"].power["low"] == pytest.approx(0.5e-12, rel=1e-9, abs=0)
+    assert static["plain"].vpwr["s10"] == pytest.approx(1e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("high", "holds Y at 0.25 V with A=1 B=1"),
+    ("garbled", "cannot parse"),
+    ("short", "no value for s10_y_plain"),
+])
+def test_garbled_gate_static_values_fail(tmp_path, change, message):
+    logic, _, _ = _gate(TH22_1)
+    cycle = _th22_cycle()
+    cell = bench.write_plain_gate(tmp_path, cell=TH22_1)
+    text = _static_text(cell, cycle, high_y=0.25 if change == "high" else VDD)
+    if change == "garbled":
+        text = text.replace("s01_vpwr_plain =", "s01_vpwr_plain =Note: Starting dynamic gmin stepping\n")
+    elif change == "short":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("s10_y_plain"))
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_gate_static(text, [cell], cycle, {"plain": logic}, VDD, "static.txt")
+
+
+# Arcs from Liberty
+
+LIBERTY_TH22 = """library (made_up_th22) {
+  time_unit : "1ns" ;
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("1, 100") ;
+    index_2 ("1, 50") ;
+  }
+  cell (nelvet__th22_1) {
+    pin (Y) {
+      direction : output ;
+      timing () {
+        related_pin : "A" ;
+        when : "B" ;
+        cell_rise (delay_2x2) { values ("10, 40", "900, 900") ; }
+      }
+      timing () {
+        related_pin : "B" ;
+        when : "A" ;
+        cell_rise (delay_2x2) { values ("20, 30", "20, 30") ; }
+      }
+      timing () {
+        related_pin : "A" ;
+        when : "!B" ;
+        cell_fall (delay_2x2) { values ("10, 20", "10, 20") ; }
+      }
+      timing () {
+        related_pin : "B" ;
+        when : "!A" ;
+        cell_fall (delay_2x2) { values ("10, 25", "10, 25") ; }
+      }
+    }
+  }
+}
+"""
+
+
+def _liberty_corner(tmp_path, text):
+    path = tmp_path / "nelvet__tt_025C_0v50.lib"
+    path.write_text(text)
+    return Corner("tt", "tt", VDD, 25.0, (str(tmp_path / "missing.lib"), str(path))), path
+
+
+def test_arcs_are_the_slowest_of_the_liberty_at_the_fastest_slew_and_largest_load(tmp_path):
+    corner, path = _liberty_corner(tmp_path, LIBERTY_TH22)
+    logic, _, wired = _gate(TH22_1)
+    rise, fall, liberty = bench.choose_changes(corner, TH22_1, logic, bench.shared_changes(logic, wired))
+    assert liberty == path
+    assert bench.arc_text(rise, logic.inputs) == "A rises with B high"
+    assert bench.arc_text(fall, logic.inputs) == "B falls with A low"
+
+
+def test_liberty_without_the_cell_leaves_the_default_arcs(tmp_path):
+    corner, _ = _liberty_corner(tmp_path, LIBERTY_TH22.replace("nelvet__th22_1", "nelvet__other_1"))
+    logic, _, wired = _gate(TH22_1)
+    rise, fall, liberty = bench.choose_changes(corner, TH22_1, logic, bench.shared_changes(logic, wired))
+    assert liberty is None and bench.arc_text(rise, logic.inputs) == "B rises with A high"
+
+
+def test_liberty_without_an_arc_fails(tmp_path):
+    corner, _ = _liberty_corner(tmp_path, LIBERTY_TH22.replace('when : "!A" ;', 'when : "A" ;'))
+    logic, _, wired = _gate(TH22_1)
+    with pytest.raises(bench.BenchError, match="has no cell_fall as B falls with A low"):
+        bench.choose_changes(corner, TH22_1, logic, bench.shared_changes(logic, wired))
+
+
+# Gate report
+
+def test_gate_table_leads_with_the_rise_and_names_its_arcs(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "KIT_SPICE", LIBRARY)
+    logic, kit, wired = _gate(TH23W2_1)
+    cells = bench.gate_cells(TH23W2_1, logic, kit, CELLS / f"{TH23W2_1}.spice", f"{TH23W2_1} (schematic)", tmp_path)
+    changes = bench.shared_changes(logic, wired)
+    cycle = bench.gate_cycle(logic, wired, *bench.choose_changes(TT, TH23W2_1, logic, changes))
+    static = bench.Static({"low": 2.5e-12, "high": 1e-12}, {"low": 0.0, "high": VDD}, {"low": 0.0, "high": 0.0})
+    figures = {(cell.key, index): bench.Figures(4.5e-6, 14e-6, (3.3e-15, 502e-15)[index], (1e-4, 1e-4))
+               for cell in cells for index in range(2)}
+    result = bench.CornerResult(TT, {cell.key: static for cell in cells}, figures, cycle)
+    text = bench.format_gate_table([result], cells, "python -m benches.kit_comparison", TH23W2_1, kit)
+    lines = text.splitlines()
+    assert lines[0].startswith(".. table:: TH23W2_1, sky130_fd_sc_hd__a21o_1 (B1 on A, A1 on B, A2 on C) and "
+                               "plain_th23w2_1 at 0.50 V")
+    rows = [[word.strip() for word in line.split("  ") if word.strip()] for line in lines if line.startswith("   tt")]
+    area = read_cell_table(CELLS / "cells.toml")[TH23W2_1]["sites"] * 0.46 * 2.38
+    assert rows[0] == ["tt, 25 C", f"{TH23W2_1} (schematic)", "2 fF", "14 us", "4.5 us", "3.3", "2.5", "1", f"{area:.2f}"]
+    assert rows[1][5:7] == ["502", "1.004"]
+    notes = lines[-1]
+    assert "Y rises as C rises with B high, A low and falls as A falls with B and C low" in notes
+    assert "sky130_fd_sc_hd__a21o_1 has no hold" in notes
+    assert "For area, sky130_fd_sc_hd__maj3_1 takes 10.01 um2." in notes
+
+
+def test_gate_with_a_missing_netlist_fails(capsys, tmp_path):
+    status, out, error = _main(capsys, tmp_path, "--cell", TH22_1, "--netlist", str(tmp_path / "th22.spice"))
+    assert status == 1 and not out and "cannot read the netlist" in error
 
 
 # ngspice on the SKY130 models
@@ -674,3 +1098,20 @@ def test_plain_inverter_against_hand_values_at_tt(tmp_path):
     static = result.static["plain"]
     assert static.power["low"] == pytest.approx(off["n_off"] * vdd, rel=0.02, abs=0)
     assert static.power["high"] == pytest.approx(off["p_off"] * vdd, rel=0.02, abs=0)
+
+
+@pytest.mark.ngspice
+def test_plain_gate_draws_c_vdd_per_cycle_at_tt(tmp_path):
+    corner = read_corners()["tt"]
+    logic, _, wired = _gate(TH22_1)
+    changes = bench.shared_changes(logic, wired)
+    cycle = bench.gate_cycle(logic, wired, bench.default_change(changes, True), bench.default_change(changes, False))
+    cell = bench.write_plain_gate(tmp_path / "cells", cell=TH22_1)
+    result = bench.measure_gate_corner([cell], {"plain": logic}, cycle, corner, spice_options(), tmp_path / "tt")
+    load, vdd = max(bench.LOADS), corner.vdd
+    heavy = result.figures["plain", bench.LOADS.index(load)]
+
+    # Y rises once in the cycle, so the supply gives the load C Vdd. The gate's own charge and the
+    # crowbar on each 1 ns input edge come on top, well under 2 % of that with 1 pF.
+    assert heavy.charge == pytest.approx(load * vdd, rel=0.02, abs=0)
+    assert heavy.charge >= load * vdd * (1 - bench.SETTLE_FRACTION)

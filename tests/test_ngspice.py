@@ -1,8 +1,9 @@
 import pytest
 
-from nelvet.config import Corner, read_corners, spice_options
+from nelvet.config import ConfigError, Corner, read_corners, spice_init, spice_options
 from nelvet.ngspice import (NgspiceError, balance, check_log, corner_setup, kit_start_up, model_lines, parse_table, power,
-                            printed_values, read_table, run_ngspice, supply_volts)
+                            printed_values, read_table, run_ngspice, start_up, supply_volts)
+from tests.paths import ROOT
 
 
 def test_missing_simulator_output_raises(tmp_path):
@@ -43,8 +44,25 @@ def test_ngspice_failure_raises(tmp_path):
 
 def test_every_run_is_held_to_one_thread(tmp_path):
     lines = _fake_run(tmp_path, "cat .spiceinit\n").splitlines()
-    assert lines[-1] == "set num_threads=1"
+    assert "set num_threads=1" in lines
     assert "set ngbehavior=hsa" in lines
+
+
+def test_every_run_starts_with_the_configurations_init(tmp_path):
+    lines = _fake_run(tmp_path, "cat .spiceinit\n").splitlines()
+    assert lines[-len(spice_init()):] == spice_init()
+    assert start_up()[-len(spice_init()):] == spice_init()
+    assert any(line.startswith("optran ") for line in spice_init())
+
+
+def test_init_is_optional_and_must_be_commands(tmp_path):
+    config = tmp_path / "nelvet.toml"
+    config.write_text('[spice]\noptions = "gmin=1e-18"\n')
+    assert spice_init(config) == []
+    for value in ('"optran 0 1 1 1e-3 1 0"', '[""]', "[3]"):
+        config.write_text(f'[spice]\noptions = "gmin=1e-18"\ninit = {value}\n')
+        with pytest.raises(ConfigError, match="init"):
+            spice_init(config)
 
 
 def test_kit_start_up_lines_are_read(tmp_path):
@@ -187,3 +205,24 @@ def test_junction_without_area_leaks_bsim4s_default_at_ss(tmp_path):
                             "junction")
     assert -values["i(vb_none)"] == pytest.approx(1e-14, rel=0.05, abs=0)
     assert abs(values["i(vb_extracted)"]) < 1e-16
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner", ["sf_n40", "fs_n40"])
+def test_threshold_gates_start_in_their_state_at_the_skewed_corners(tmp_path, corner):
+    # Newton finds no operating point for the extracted gates here; the start-up's pseudo-transient must
+    # leave Y at VGND with every input low and at VPWR with every input high
+    setup = corner_setup(read_corners()[corner], spice_options())
+    lines = [f"* threshold gates at power-up, {corner}", *setup.header,
+             "vpwr vpwr 0 0.5", "vgnd vgnd 0 0", "vlow low 0 0", "vhigh high 0 0.5"]
+    names = []
+    for cell, count in (("nelvet__th22_1", 2), ("nelvet__th23w2_1", 3)):
+        lines.append(f".include {ROOT / 'build' / 'extracted' / f'{cell}.spice'}")
+        for level in ("low", "high"):
+            lines.append(f"x{cell}_{level} {' '.join([level] * count)} vgnd vgnd vpwr vpwr y_{cell}_{level} {cell}")
+            names.append(f"v(y_{cell}_{level})")
+    lines += [".control", "op", f"print {' '.join(names)}", ".endc", ".end", ""]
+    (tmp_path / "deck.spice").write_text("\n".join(lines))
+    values = printed_values(run_ngspice(tmp_path / "deck.spice", tmp_path), names, "power-up")
+    for name, value in values.items():
+        assert value == pytest.approx(0.5 if name.endswith("high)") else 0.0, abs=0.01), name

@@ -19,7 +19,7 @@ def test_threshold_gate_keys_are_accepted():
     table = read_cell_table(CASES / "cell_table_threshold_gate.toml")
     assert list(table) == ["nelvet__inv_1", "nelvet__th23_1"]
     assert table["nelvet__th23_1"]["threshold"] == 2
-    assert table["nelvet__th23_1"]["weights"] == [1, 1, 1]
+    assert table["nelvet__th23_1"]["weights"] == {}
 
 
 def test_missing_cell_table(tmp_path):

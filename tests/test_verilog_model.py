@@ -32,7 +32,65 @@ def test_threshold_gate_model():
     assert "module nelvet__th23_1 (A, B, C, Y" in lines
     assert [line for line in lines if line.startswith("    input ")] == \
         ["    input A;", "    input B;", "    input C;"]
-    assert "    assign Y = (A & B) | (A & C) | (B & C);" in lines
+    assert "        if (A + B + C >= 2)" in lines
+    assert "        else if (!(A | B | C))" in lines
+    assert "    assign Y = state;" in lines
+
+
+def test_weighted_gate_model():
+    lines = model(read_cell_table(CELLS / "cells.toml")["nelvet__th23w2_1"]).splitlines()
+    assert "        if (2 * A + B + C >= 2)" in lines
+    assert "    always @(A or B or C)" in lines
+
+
+def _gate(**changes):
+    entry = {"name": "nelvet__th22_1", "function": "", "inputs": ["A", "B"], "outputs": ["Y"], "drive": 1,
+             "threshold": 2, "weights": {}}
+    return entry | changes
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"threshold": 3}, "can never reach the threshold 3"),
+    ({"threshold": 0}, "whole number of 1 or more"),
+    ({"threshold": True}, "whole number of 1 or more"),
+    ({"weights": {"A": 0}}, "weight of A"),
+    ({"weights": {"C": 2}}, "weights must name inputs"),
+    ({"function": "A & B"}, "not both"),
+    ({"outputs": ["Y", "Z"]}, "one output"),
+])
+def test_threshold_gate_refused(changes, message):
+    with pytest.raises(NetlistError, match=message):
+        model(_gate(**changes))
+
+
+def test_weight_just_reaching_the_threshold_is_written():
+    assert "        if (2 * A + B >= 3)" in model(_gate(threshold=3, weights={"A": 2})).splitlines()
+
+
+@pytest.mark.parametrize("weights, vectors", [
+    ({}, {"00": 0, "10": None, "01": None, "11": 1}),
+    ({"A": 2}, {"00": 0, "10": 1, "01": None, "11": 1}),
+])
+def test_model_runs_in_icarus(tmp_path, weights, vectors):
+    # Each vector is reached from the other output level; None is a held state
+    entry = _gate(weights=weights)
+    (tmp_path / "model.v").write_text(model(entry))
+    lines = ["`timescale 1ns / 1ps", "module bench;", "    reg A, B;", "    wire Y;",
+             "    nelvet__th22_1 dut (.A(A), .B(B), .Y(Y));", "    initial begin"]
+    for vector in vectors:
+        for before in ("00", "11"):
+            lines += [f"        #1 {{A, B}} = 2'b{before};", f"        #1 {{A, B}} = 2'b{vector};",
+                      f'        #1 $display("{before} {vector} %b", Y);']
+    lines += ["        $finish;", "    end", "endmodule", ""]
+    (tmp_path / "bench.v").write_text("\n".join(lines))
+    subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "model.v"),
+                    str(tmp_path / "bench.v")], check=True, timeout=60)
+    output = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True,
+                            check=True, timeout=60).stdout
+    found = {tuple(line.split()[:2]): line.split()[2] for line in output.splitlines() if len(line.split()) == 3}
+    for vector, level in vectors.items():
+        for before, held in (("00", "0"), ("11", "1")):
+            assert found[(before, vector)] == (held if level is None else str(level))
 
 
 def test_unused_input_is_allowed():

@@ -15,6 +15,6 @@ module nelvet__inv_1 (A, Y
     assign Y = !A;
 
     specify
-        (A => Y) = (12643.2, 29775.1);
+        (A => Y) = (12581.3, 29516.4);
     endspecify
 endmodule

@@ -15,6 +15,6 @@ module nelvet__stinv_1 (A, Y
     assign Y = !A;
 
     specify
-        (A => Y) = (1800.27, 9873.75);
+        (A => Y) = (1800.44, 9820.29);
     endspecify
 endmodule

@@ -8,9 +8,9 @@ sites = 6
 
 [[cell]]
 name = "nelvet__th23_1"
-function = "(A & B) | (A & C) | (B & C)"
+function = ""
 inputs = ["A", "B", "C"]
 outputs = ["Y"]
 drive = 1
 threshold = 2
-weights = [1, 1, 1]
+weights = {}

@@ -1,6 +1,6 @@
 # nelvet
 
-nelvet is an open standard-cell library for clockless null-convention logic (NCL) on SKY130, built to run from 0.5 V to 0.6 V. Its row is 2.38 um high (seven 0.34 um tracks) on a site of its own, `nelvet7t`. Every logic cell switches through the six-transistor inverting Schmitt trigger by Al-Sarawi, so each gate has voltage hysteresis as well as the logic hysteresis of NCL threshold gates. The trigger's weak-inversion thresholds follow the closed forms of "Analysis of a Low Power Inverting CMOS Schmitt Trigger Operating in Weak Inversion" (Section II). The library so far holds INV_1 (the compact Schmitt inverter), STINV_1 (the Schmitt inverter with wide feedback) and TAP. Everything still to be built is listed in `signoff/pending`.
+nelvet is an open standard-cell library for clockless null-convention logic (NCL) on SKY130, built to run from 0.5 V to 0.6 V. Its row is 2.38 um high (seven 0.34 um tracks) on a site of its own, `nelvet7t`. Every logic cell switches through the six-transistor inverting Schmitt trigger by Al-Sarawi, so each gate has voltage hysteresis as well as the logic hysteresis of NCL threshold gates. The trigger's weak-inversion thresholds follow the closed forms of "Analysis of a Low Power Inverting CMOS Schmitt Trigger Operating in Weak Inversion" (Section II). The library so far holds INV_1 (the compact Schmitt inverter), STINV_1 (the Schmitt inverter with wide feedback), the threshold gates TH22_1 (the C-element) and TH23W2_1 (set on A + BC), and TAP. Everything still to be built is listed in `signoff/pending`.
 
 ## Commands
 
@@ -21,17 +21,17 @@ CI runs `.ci/run`, which installs what the machine image lacks, checks the tools
 
 ## Tools
 
-The build needs these from the machine: ngspice, Magic, Netgen, KLayout, OpenROAD and OpenSTA, Yosys, Icarus Verilog, GNU make, Python 3.11 or newer, the SKY130 PDK under `PDK_ROOT` (sky130A), and `signoff`. `signoff` is the project's sign-off command. It runs DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs, the specification rows and the faults, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
+The build needs these from the machine: ngspice with its shared library (libngspice), Magic, Netgen, KLayout, OpenROAD and OpenSTA, Yosys, Icarus Verilog, GNU make, Python 3.11 or newer, the SKY130 PDK under `PDK_ROOT` (sky130A), and `signoff`. `signoff` is the project's sign-off command. It runs DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs, the specification rows and the faults, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
 
 The Python packages are pinned in `requirements.txt` and come from PyPI.
 
 ## Layout generation
 
-Each cell has a generator, `layout/<cell>.py`, that reads the device sizes from the cell's schematic in `cells/`. A schematic gives fingers with `m` (for example `w=0.78 l=0.15 m=10`), and the generator draws one gate per finger. The generators use laygo2 for the design database and for the row's routing grid (li1 columns at 0.46 um and met1 tracks at 0.34 um), on which every pin is placed and checked. laygo2 ships no SKY130 transistor templates, and its GDS export goes through gdspy, which we do not install, so the transistors, contacts and row background are drawn as laygo2 rectangles by our own helpers (`layout/draw.py`) and the GDS is written with gdstk. LEF is written by Magic's `lef write` from that GDS (`layout/lef.tcl`).
+Each cell has a generator, `layout/<cell>.py`, that reads the device sizes from the cell's schematic in `cells/`. A schematic gives fingers with `m` (for example `w=0.78 l=0.15 m=10`), and the generator draws one gate per finger. The generators use laygo2 for the design database and for the row's routing grid (li1 columns at 0.46 um and met1 tracks at 0.34 um), on which every pin is placed and checked. laygo2 ships no SKY130 transistor templates, and its GDS export goes through gdspy, which we do not install, so the transistors, contacts and row background are drawn as laygo2 rectangles by our own helpers (`layout/draw.py`) and the GDS is written with gdstk. LEF is written by Magic's `lef write` from that GDS (`layout/lef.tcl`). The threshold gates are drawn from hand plans instead (`layout/plan_th22_1.py`, `layout/plan_th23w2_1.py`) on shared group code (`layout/gate_groups.py`): each plan lists the columns, the gate of every finger, the pads and the track of every net, and the code draws it and checks it against the schematic and the spacing rules. A plan is tied to the finger counts of its schematic, so a new sizing needs a new plan. Over the input groups every met1 track is taken, so a few stack nodes (h0, h1, h2, s1) and part of vmp in TH22_1 run on met2 inside the cell, under OBS in the LEF.
 
 ## Characterisation
 
-`char/characterise.py` writes `build/lib/nelvet__tt_025C_0v50.lib` and `build/lib/nelvet__ss_n40C_0v50.lib` from the extracted netlists that signoff simulates. For each cell and corner it first probes the step response at 1 fF and 50 fF (`char/step_probe.py`), because the Schmitt core's edges take microseconds at tt and milliseconds at ss. The slew index runs from a twentieth of the fastest unloaded output edge to the slowest output edge at 50 fF, and the load index from 1 fF to 50 fF, the stated max_capacitance. One ngspice process per cell and corner then runs every arc, side state, slew and load in its `.control` block, with the largest time step at a hundredth of the expected edge, followed by one operating point per input state for leakage. Delays use the 50% points and slews the 20% and 80% points with a straight input ramp, as signoff does, and the Verilog models take their specify delays from the tt Liberty.
+`char/characterise.py` writes `build/lib/nelvet__tt_025C_0v50.lib` and `build/lib/nelvet__ss_n40C_0v50.lib` from the extracted netlists that signoff simulates. For each cell and corner it first probes the step response at 1 fF and 50 fF (`char/step_probe.py`), because the Schmitt core's edges take microseconds at tt and milliseconds at ss. The slew index runs from a twentieth of the fastest unloaded output edge to the slowest output edge at 50 fF, and the load index from 1 fF to 50 fF, the stated max_capacitance. One ngspice process per cell and corner then runs every arc, side state, slew and load in its `.control` block, with the largest time step at a twentieth of the expected edge, followed by one operating point per input state for leakage. A threshold gate reaches the state before an arc by moving one input at a time, and each move is held for 40 expected edges before the next one, because the stack nodes that a move shares charge with keep the core's nodes moving for tens of edges. Delays use the 50% points and slews the 20% and 80% points with a straight input ramp, as signoff does, and the Verilog models take their specify delays from the tt Liberty.
 
 ## Benches
 
@@ -42,7 +42,8 @@ and `--seed N` gives one mismatch sample as signoff numbers them. Every time axi
 - `hysteresis.py` ramps the inputs up and down over 16,000 step delays, one cell per simulation, and prints V_up, V_down and their difference. A threshold gate is also swept one input at a time outside the mismatch samples.
 - `swing.py` walks through every static and hold state and prints the greatest distance of the output from its rail, in % of Vdd.
 - `supply.py` puts 1 pF on the output and a triangle on the tied inputs, doubles the period until both VPWR peaks move by less than 2%, and prints the peaks and the charge of each rail over each edge.
-- `kit_comparison.py` runs a Schmitt inverter (`--cell`, INV_1 by default), the kit's sky130_fd_sc_hd__inv_1 (read from `PDK_ROOT` at run time) and a two-device inverter of the cell's M1 and M2 on one deck for the datasheet.
+- `ncl.py` runs a threshold gate through every DATA/NULL sequence: from NULL, every set of inputs is raised in every order and lowered again in every order, one input at a time (52 sequences and 271 steps for TH23W2_1). The netlist runs in ngspice's shared library, which lets the bench start each step as soon as Y and the core's nodes (yb, g, vmp, vmn) have stopped moving, with ten times the tied step response as the bound, and Y is compared after each step with the cell's Verilog model run in Icarus Verilog on the same steps. It prints the number of disagreements, of steps that reached the bound, and the first disagreement.
+- `kit_comparison.py` runs a library cell (`--cell`, INV_1 by default), the kit's cell of the nearest function (read from `PDK_ROOT` at run time) and a plain static cell with the same input devices on one deck for the datasheet. An inverter is set beside sky130_fd_sc_hd__inv_1 and a two-device inverter of its M1 and M2. A threshold gate is set beside the kit cell that sets on the same inputs (sky130_fd_sc_hd__maj3_1 with C tied to X for TH22, sky130_fd_sc_hd__a21o_1 wired as A + BC for TH23W2) and beside its own schematic without the Schmitt core, which is the usual static NCL gate. Its rise and fall are the slowest arcs of its Liberty when the corner's library holds the cell, and the table's note names them.
 - `floor.py` cuts gmin or abstol of `[spice] options` tenfold and compares every Liberty figure at ss, the supply bench's figures at ss at the period found with today's options, the thresholds at every corner and the swing at ss, for example `.venv/bin/python -m benches.floor --floor gmin --run-dir build/floor/gmin`. It chose today's gmin and abstol.
 - `device_choice.py` runs a cell's schematic core three ways at tt and ss for the datasheet: as drawn, with every pfet_01v8 replaced by pfet_01v8_hvt, and with the hvt devices given the fingers that restore the tt on-current. It prints V_up, V_down, the step delays at 2 fF, leakage and the switching point of M1 and M2 alone, for example `.venv/bin/python -m benches.device_choice --run-dir build/device_choice`.
 
@@ -55,8 +56,8 @@ The characteriser and the supply bench take VPB's current from KCL, as what the 
 | `cells/` | the cell table `cells.toml` and one schematic per cell |
 | `layout/` | the row template, drawing helpers and one generator per cell |
 | `char/` | step-response probe, characteriser, Liberty writer and the Verilog model writer |
-| `nelvet/` | readers and the ngspice runner shared by `layout/`, `char/` and `benches/` |
-| `benches/` | bench programs: `hysteresis.py`, `swing.py` and `supply.py` for every logic cell, `cells_without_logic.py` for TAP, `kit_comparison.py` and `device_choice.py` for the datasheet, `floor.py` for the simulator options and `core_sweep.py` for sizing |
+| `nelvet/` | readers, the ngspice runner and the binding to ngspice's shared library (`ngshared.py`), shared by `layout/`, `char/` and `benches/` |
+| `benches/` | bench programs: `hysteresis.py`, `swing.py` and `supply.py` for every logic cell, `ncl.py` for the threshold gates, `cells_without_logic.py` for TAP, `kit_comparison.py` and `device_choice.py` for the datasheet, `floor.py` for the simulator options and `core_sweep.py` for sizing |
 | `lef/`, `lib/`, `verilog/` | committed views, copied from `build/` by `make views` |
 | `signoff/` | `nelvet.toml` and the pending list |
 | `doc/` | template, datasheet, the design review table and the floor study's reports (`doc/floor/`) |
