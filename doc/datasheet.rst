@@ -933,6 +933,582 @@ A group in a copy of the generator, which leaves the sources of M2 floating. In 
 signoff catches it twice: LVS finds the extra net, and the hysteresis bench prints no
 number for V_up at all four corners, which fails ``stinv_1_v_up``.
 
+TH22_1 and TH23W2_1
+-------------------
+
+``nelvet__th22_1`` (TH22, the C-element) and ``nelvet__th23w2_1`` (TH23W2) are the
+library's first threshold gates. Each is the Schmitt core with its input devices
+replaced by networks. The set network (n devices from the core output yb to vmn)
+stands where M2 stands in INV_1 and conducts when the weighted inputs reach the
+threshold. The reset network (p devices in series from vmp to yb) stands where M1
+stands and conducts when every input is low. Two hold networks keep the state in
+between: Hold1 (an n device for each input, in parallel, in series with an n device
+on g) holds yb low, and Hold0 (p devices that conduct while the set condition is
+false, in series with a p device on g) holds it high. g is the core's own inverted
+output, so M3 to M6 give the hysteresis and the hold together. An output inverter
+gives Y = !yb and keeps the load off the core.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - TH22_1
+     - TH23W2_1
+   * - A
+     - input
+     - input, weight 2
+   * - B
+     - input
+     - input
+   * - C
+     - 
+     - input
+   * - Y
+     - output
+     - output
+   * - VPWR, VGND, VPB, VNB
+     - supplies and wells
+     - supplies and wells
+
+The function comes from the threshold and weights in ``cells/cells.toml``. Y rises
+when the weighted inputs reach the threshold, falls when every input is low, and
+holds its level otherwise, so a gate only changes on a complete DATA or a complete
+NULL wavefront.
+
+.. list-table:: Function, Y after the inputs settle (Y- is the level before)
+   :header-rows: 1
+
+   * - inputs
+     - TH22_1 (A B)
+     - TH23W2_1 (A B C)
+   * - every input low
+     - 0
+     - 0
+   * - every input high
+     - 1
+     - 1
+   * - A high, others mixed
+     - Y- (A B = 1 0)
+     - 1
+   * - B high, A low
+     - Y- (A B = 0 1)
+     - 1 if C is high, else Y-
+   * - C high, A and B low
+     - 
+     - Y-
+
+.. list-table:: Device sizes, every L 0.15 um (``cells/nelvet__th22_1.spice``, ``cells/nelvet__th23w2_1.spice``), fingers x W (um)
+   :header-rows: 1
+
+   * - network
+     - devices
+     - TH22_1
+     - TH23W2_1
+   * - set (n)
+     - XS1, XS2 / XSA; XSB, XSC
+     - 5 x 0.53 each
+     - 4 x 0.53; 2 x 0.53 each
+   * - reset (p)
+     - XR1, XR2 / XRA, XRB, XRC
+     - 4 x 0.78 each
+     - 4 x 0.78 each
+   * - Hold1 (n)
+     - XH1G and one per input
+     - 1 x 0.53 each
+     - 1 x 0.53 each
+   * - Hold0 (p)
+     - XH0G and one per input
+     - 1 x 0.78 each
+     - 1 x 0.78 each
+   * - feedback M3 (p), M4 (n)
+     - XM3, XM4
+     - 2 x 0.42, 2 x 0.42
+     - 2 x 0.42, 4 x 0.42
+   * - feedback M5 (p), M6 (n)
+     - XM5, XM6
+     - 2 x 0.78, 2 x 0.53
+     - 2 x 0.78, 2 x 0.53
+   * - output (p, n)
+     - XO1, XO2
+     - 1 x 0.42, 1 x 0.42
+     - 1 x 0.42, 1 x 0.42
+
+Sizing
+~~~~~~
+
+Both gates were sized on their schematics at all four corners with the hysteresis and
+swing benches (tied and per-input sweeps). As in INV_1, the skewed cold corners bind:
+V_up at fs -40 C and V_down at sf -40 C, tied and per input. Scaling every device
+together leaves them almost where they are, because they follow current ratios. Two
+ratios trade one corner against the other: the set network against the reset network,
+and M3 against M4 (doubling M3 moved TH22_1's V_up at fs by -11 mV and V_down at sf by
+-7 mV, doubling M4 by +10 mV and +8 mV). Growing the input networks against M3 and M4
+raises both margins together, but levels off at four or five fingers, after which the
+per-input hysteresis at fs shrinks. Every finger is as wide as the template allows.
+
+.. list-table:: Sizings tried on the schematics, least nominal spare over sf_n40 and fs_n40 (mV)
+   :header-rows: 1
+
+   * - gate
+     - sizing
+     - least spare
+   * - TH22_1
+     - every device 1 x 0.42 um
+     - -45 (V_up at fs)
+   * - TH22_1
+     - set 2 x 0.53, reset 2 x 0.78, Hold0 2 x 0.78
+     - -9
+   * - TH22_1
+     - set and reset 3 fingers
+     - +4.1
+   * - TH22_1
+     - set and reset 6 fingers
+     - -15 (per-input hysteresis at fs)
+   * - TH22_1
+     - set 5, reset 4, M3 and M4 4 fingers
+     - +6.6
+   * - TH22_1
+     - set 5, reset 4, M3, M4, M5 and M6 2 fingers (chosen)
+     - +6.1 (per-input hysteresis at fs)
+   * - TH23W2_1
+     - every device 1 x 0.42 um
+     - -41 (per-input V_up at fs)
+   * - TH23W2_1
+     - XSA 4, XSB and XSC 3, reset 4 fingers
+     - -2.5
+   * - TH23W2_1
+     - XSA 3, XSB and XSC 3, reset 7, M3 and M4 4 fingers
+     - +6.3 at sf and fs, fails at ss (V_up 497 mV)
+   * - TH23W2_1
+     - XSA 4, XSB and XSC 2, reset 4, M4 4 fingers (chosen)
+     - +5.6 (per-input hysteresis at ss)
+
+The extracted layouts then moved V_down at sf -40 C down by 12 to 16 mV, past the limit
+for both gates (Thresholds and swing below), as the review of STINV_1 had warned
+(``doc/design_review.rst``, L9 and L22). Halving the hold devices' width moved both
+skewed thresholds the wrong way on the schematic (TH22_1: V_up at fs 454 mV, V_down at
+sf 59.7 mV). The next sizing round will run on extracted candidates, and each new
+sizing needs a new layout plan (Layout).
+
+NCL behaviour
+~~~~~~~~~~~~~
+
+``benches/ncl.py`` checks each gate's truth and hold over every DATA/NULL sequence.
+From NULL it raises every set of inputs in every order and lowers them again in every
+order, one input at a time, so that the charge left on the stacks by each order is
+exercised as well as every hold state: 7 sequences and 21 steps for TH22_1, 52
+sequences and 271 steps for TH23W2_1 (each count includes the NULL state at power-up).
+The extracted netlist runs in ngspice's shared library with 2 fF on Y, and the bench
+starts each step as soon as Y and the core's nodes yb, g, vmp and vmn have settled
+(moved less than 1 mV over half a step delay, or within 10% of a rail and moving towards
+it), with ten tied step responses as the bound. After each step Y is compared with the
+cell's Verilog model, run in Icarus Verilog on the same steps, within 10% of Vdd of the
+model's level.
+
+In the CI run of c62a489 the bench found no disagreement in any step at any corner.
+
+.. list-table:: ncl bench (CI run of c62a489)
+   :header-rows: 1
+
+   * - gate
+     - steps
+     - disagreements (tt, ss, sf_n40, fs_n40)
+     - steps that reached the bound
+     - CPU per step (ms)
+   * - TH22_1
+     - 21
+     - 0, 0, 0, 0
+     - 0, 4, 0, 0
+     - 166, 136, 97, 139
+   * - TH23W2_1
+     - 271
+     - 0, 0, 0, 0
+     - 0, 14, 0, 0
+     - 84, 105, 83, 81
+
+The steps that reach the bound are counted but not judged. In them Y has long settled,
+but g, vmp or vmn is still creeping to a level off the rail through a device in weak
+inversion (``doc/design_review.rst``, L21). At 81 to 105 ms of CPU per step on the
+extracted TH23W2_1, TH34W2_1's 5,577 steps will need about 17 minutes of two cores over
+the four corners, which the CI plan cannot carry as it stands.
+
+Thresholds and swing
+~~~~~~~~~~~~~~~~~~~~
+
+The hysteresis bench sweeps the tied inputs, as for INV_1, and then each input alone
+(review case S2): every side state that lets the input set the gate on its rise and
+reset it on its fall is swept, and the bench gives the least V_up - V_down of any one
+input and the lowest and highest threshold of all. The figures below are signoff's, on
+the extracted layouts, from the CI run of c62a489. Swing is the greatest distance of Y
+from its rail over every static and hold state, in % of Vdd.
+
+.. list-table:: TH22_1, mV (limits: hysteresis at least 50, thresholds 50 to 450, swing at most 2%)
+   :header-rows: 1
+
+   * - corner
+     - V_up
+     - V_down
+     - V_up - V_down
+     - least per-input hysteresis
+     - per-input thresholds
+     - swing low / high (%)
+   * - tt
+     - 423.2
+     - 205.4
+     - 217.8
+     - 123.1
+     - 257.9 to 385.5
+     - 0.0008 / 0.0001
+   * - ss
+     - 387.0
+     - 171.7
+     - 215.4
+     - 143.3
+     - 208.9 to 354.9
+     - 0.000005 / 0.000003
+   * - sf_n40
+     - 236.6
+     - **49.4**
+     - 187.2
+     - 117.1
+     - 71.8 to 202.6
+     - 0.000000005 / 0.0056
+   * - fs_n40
+     - 441.1
+     - 307.5
+     - 133.6
+     - 58.0
+     - 348.8 to 416.1
+     - 0.038 / 0.0000002
+
+.. list-table:: TH23W2_1, mV (same limits)
+   :header-rows: 1
+
+   * - corner
+     - V_up
+     - V_down
+     - V_up - V_down
+     - least per-input hysteresis
+     - per-input thresholds
+     - swing low / high (%)
+   * - tt
+     - 396.2
+     - 181.9
+     - 214.3
+     - 147.8
+     - 210.7 to 422.7
+     - 0.0008 / 0.0001
+   * - ss
+     - 364.1
+     - 153.7
+     - 210.4
+     - 156.4
+     - 175.1 to 386.3
+     - 0.000003 / 0.000002
+   * - sf_n40
+     - 208.4
+     - **40.8**
+     - 167.6
+     - 123.4
+     - 57.6 to 233.6
+     - 0.00000001 / 0.0057
+   * - fs_n40
+     - 425.7
+     - 287.2
+     - 138.5
+     - 91.7
+     - 310.6 to 448.4
+     - 0.038 / 0.0000008
+
+V_down at sf -40 C misses its limit in both gates (bold), and stays on
+``signoff/pending``. The least per-input hysteresis is far above the limit at every
+corner, and lowest at fs -40 C (58.0 mV for TH22_1). TH23W2_1's highest per-input
+threshold at fs -40 C, 448.4 mV, is A rising alone, 1.6 mV inside the limit.
+
+Mismatch
+~~~~~~~~
+
+Thirty fixed-seed samples at each corner, from the tied sweep as for INV_1 (CI run of
+c62a489):
+
+.. list-table:: Range over 30 samples (mV) and samples outside the limit
+   :header-rows: 1
+
+   * - gate
+     - corner
+     - V_up
+     - V_down
+     - V_up - V_down
+   * - TH22_1
+     - tt
+     - 407.5 to 439.5
+     - 190.3 to 217.7
+     - 199.3 to 249.2
+   * - TH22_1
+     - ss
+     - 372.3 to 406.6
+     - 151.1 to 185.5
+     - 194.8 to 255.5
+   * - TH22_1
+     - sf_n40
+     - 221.2 to 255.5
+     - 40.3 to 76.0, 16 below 50
+     - 162.1 to 211.5
+   * - TH22_1
+     - fs_n40
+     - 420.3 to 465.3, 8 above 450
+     - 296.2 to 323.5
+     - 114.7 to 163.5
+   * - TH23W2_1
+     - tt
+     - 370.2 to 409.5
+     - 164.1 to 189.3
+     - 206.0 to 230.5
+   * - TH23W2_1
+     - ss
+     - 339.1 to 378.7
+     - 136.8 to 160.9
+     - 199.6 to 229.1
+   * - TH23W2_1
+     - sf_n40
+     - 183.5 to 220.0
+     - 11.8 to 58.0, 25 below 50
+     - 143.2 to 195.5
+   * - TH23W2_1
+     - fs_n40
+     - 396.0 to 445.6
+     - 267.4 to 295.8
+     - 115.4 to 161.1
+
+The hysteresis holds in every sample. The threshold rows that fail are listed on
+``signoff/pending``.
+
+Timing and power
+~~~~~~~~~~~~~~~~
+
+Liberty gives each gate a statetable and arcs with their side states (``when``), plus a
+default arc for each input that takes, at each grid point, the slowest side state. The
+characteriser reaches the state before each arc by moving one input at a time from a
+state that the inputs alone decide, and holds each move for the cell's ``step_ns`` of
+``signoff/nelvet.toml`` (120 ms for TH22_1, 160 ms for TH23W2_1), the same hold that
+signoff's arcs check gives each vector. The hold matters: the stack nodes that a move
+shares charge with keep the core moving long after Y has settled, so at ss the delay of
+TH22_1's A rising with B high falls from 16.3 ms after a hold of 0.1 s to 10.5 ms after
+2.9 s (``doc/design_review.rst``, L23). A design that changes a gate's inputs faster than
+that sees delays up to that much longer than Liberty's at ss.
+
+.. list-table:: Default arcs at the fastest slew of each grid, 1 fF and 50 fF (committed Liberty)
+   :header-rows: 1
+
+   * - gate
+     - input
+     - tt rise (us)
+     - tt fall (us)
+     - ss rise (ms)
+     - ss fall (ms)
+   * - TH22_1
+     - A
+     - 13.1, 14.7
+     - 6.66, 8.04
+     - 16.1, 16.8
+     - 7.32, 7.88
+   * - TH22_1
+     - B
+     - 20.3, 21.8
+     - 6.38, 7.80
+     - 18.3, 19.0
+     - 10.1, 10.7
+   * - TH23W2_1
+     - A
+     - 21.7, 23.3
+     - 8.32, 9.94
+     - 24.9, 25.7
+     - 9.89, 10.6
+   * - TH23W2_1
+     - B
+     - 17.8, 19.1
+     - 7.70, 9.32
+     - 15.0, 15.6
+     - 10.4, 11.1
+   * - TH23W2_1
+     - C
+     - 26.7, 28.1
+     - 6.54, 8.15
+     - 20.4, 21.0
+     - 8.91, 9.61
+
+The cell leakage is 4.35 pW (TH22_1) and 3.77 pW (TH23W2_1) at tt, averaged over the
+leakage states, and 0.41 fW and 0.31 fW at ss. In CI signoff's arcs check agrees with
+every table at tt. At ss it disagrees on eight delay points of TH23W2_1's B rising with
+C high (Liberty 8% fast) and on four leakage states of a fraction of an aW, where the
+operating point comes from ngspice's pseudo-transient; they are listed on
+``signoff/pending``.
+
+Supply current
+~~~~~~~~~~~~~~
+
+The supply bench puts 1 pF on Y and a triangle on the tied inputs, as for INV_1. The
+output inverter drives the load and keeps it off the core, so the periods that the
+doubling settles on are far shorter than STINV_1's (CI run of c62a489).
+
+.. list-table:: Supply bench, 1 pF on Y
+   :header-rows: 1
+
+   * - gate
+     - corner
+     - period (s)
+     - rise peak (nA)
+     - fall peak (nA)
+     - charge ratio rise / fall
+     - rise peak ratio
+   * - TH22_1
+     - tt
+     - 0.0141
+     - 19.3
+     - 1.52
+     - 1.003 / 1.000
+     - 1.006
+   * - TH22_1
+     - ss
+     - 66.5
+     - 0.154
+     - 0.0060
+     - 1.002 / 1.000
+     - 1.001
+   * - TH23W2_1
+     - tt
+     - 0.00672
+     - 19.3
+     - 1.62
+     - 1.003 / 1.000
+     - 1.005
+   * - TH23W2_1
+     - ss
+     - 2.05
+     - 0.153
+     - 0.0066
+     - 1.001 / 0.999
+     - 1.001
+
+Comparison with the kit
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/kit_comparison.py`` sets each gate beside the kit's cell of the nearest
+function at the same 0.50 V, and beside the plain static NCL gate made of the cell's own
+networks without the Schmitt core (vmp on VPWR, vmn on VGND, g replaced by Y, M3 to M6
+removed). TH22_1 meets sky130_fd_sc_hd__maj3_1 with its C input tied to its output, the
+usual C-element from a majority cell. TH23W2_1 meets sky130_fd_sc_hd__a21o_1 wired as
+A + BC, its set function, which has no hold. The kit's netlists are read from
+``PDK_ROOT`` at run time, and the figures below were run on the extracted gates and the
+committed Liberty of c62a489.
+
+.. table:: TH22_1, sky130_fd_sc_hd__maj3_1 (C tied to X) and plain_th22_1 at 0.50 V, 1 ns input edges (``python -m benches.kit_comparison --cell nelvet__th22_1 --run-dir build/kit_comparison_th22_1``)
+
+   =========  =====================================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+   corner     cell                                   load  Y rise delay  Y fall delay  charge (fC)  charge / C Vdd  leakage, Y low (pW)  leakage, Y high (pW)  area (um2)
+   =========  =====================================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+   tt, 25 C   nelvet__th22_1 (extracted)             2 fF  19.9 us       6.83 us       11.9                         3.96                 2.62                  31.75
+   tt, 25 C   nelvet__th22_1 (extracted)             1 pF  34.7 us       13.9 us       510          1.021           3.96                 2.62                  31.75
+   tt, 25 C   sky130_fd_sc_hd__maj3_1 (C tied to X)  2 fF  1.54 us       2.76 us       3.66                         0.0275               0.0335                10.01
+   tt, 25 C   sky130_fd_sc_hd__maj3_1 (C tied to X)  1 pF  167 us        23.9 us       503          1.006           0.0275               0.0335                10.01
+   tt, 25 C   plain_th22_1 (static NCL)              2 fF  76.3 ns       79.3 ns       5.08                         1.81                 4.87                  not drawn
+   tt, 25 C   plain_th22_1 (static NCL)              1 pF  14.2 us       6.2 us        505          1.010           1.81                 4.87                  not drawn
+   ss, -40 C  nelvet__th22_1 (extracted)             2 fF  18.7 ms       10 ms         5.98                         0.000172             0.00017               31.75
+   ss, -40 C  nelvet__th22_1 (extracted)             1 pF  20.9 ms       11.1 ms       504          1.009           0.000172             0.00017               31.75
+   ss, -40 C  sky130_fd_sc_hd__maj3_1 (C tied to X)  2 fF  2.61 ms       7.35 ms       3.02                         0.02                 0.02                  10.01
+   ss, -40 C  sky130_fd_sc_hd__maj3_1 (C tied to X)  1 pF  540 ms        11.1 ms       489          0.977           0.02                 0.02                  10.01
+   ss, -40 C  plain_th22_1 (static NCL)              2 fF  7.87 us       6.22 us       3.71                         0.0353               0.0364                not drawn
+   ss, -40 C  plain_th22_1 (static NCL)              1 pF  1.71 ms       570 us        503          1.006           0.0353               0.0364                not drawn
+   =========  =====================================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+
+At tt, Y rises as B rises with A high and falls as A falls with B low, in the input cycle A up, B up, B down, A down from every input low. These are the slowest arcs at the fastest slew and largest load of nelvet__tt_025C_0v50.lib. At ss, Y rises as B rises with A high and falls as B falls with A low, in the input cycle A up, B up, A down, B down from every input low. These are the slowest arcs at the fastest slew and largest load of nelvet__ss_n40C_0v50.lib. Delays run from that input's 50% point to Y's. The charge is drawn from VPWR over the whole cycle, less the standing current of each state, from its operating point or, in a held state, at the end of its dwell. Leakage is the power of every source at the operating point with every input low (Y low) and every input high (Y high).
+
+.. table:: TH23W2_1, sky130_fd_sc_hd__a21o_1 (B1 on A, A1 on B, A2 on C) and plain_th23w2_1 at 0.50 V, 1 ns input edges (``python -m benches.kit_comparison --cell nelvet__th23w2_1 --run-dir build/kit_comparison_th23w2_1``)
+
+   =========  ===================================================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+   corner     cell                                                 load  Y rise delay  Y fall delay  charge (fC)  charge / C Vdd  leakage, Y low (pW)  leakage, Y high (pW)  area (um2)
+   =========  ===================================================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+   tt, 25 C   nelvet__th23w2_1 (extracted)                         2 fF  26.8 us       8.57 us       14.4                         3.97                 1.94                  39.41
+   tt, 25 C   nelvet__th23w2_1 (extracted)                         1 pF  41.3 us       16 us         513          1.025           3.97                 1.94                  39.41
+   tt, 25 C   sky130_fd_sc_hd__a21o_1 (B1 on A, A1 on B, A2 on C)  2 fF  842 ns        1.48 us       2.93                         0.034                0.0228                7.51
+   tt, 25 C   sky130_fd_sc_hd__a21o_1 (B1 on A, A1 on B, A2 on C)  1 pF  166 us        22.3 us       502          1.004           0.034                0.0228                7.51
+   tt, 25 C   plain_th23w2_1 (static NCL)                          2 fF  102 ns        115 ns        5.53                         2.24                 2.76                  not drawn
+   tt, 25 C   plain_th23w2_1 (static NCL)                          1 pF  14.2 us       6.24 us       505          1.011           2.24                 2.76                  not drawn
+   ss, -40 C  nelvet__th23w2_1 (extracted)                         2 fF  25.3 ms       10.2 ms       13.5                         0.000185             0.000155              39.41
+   ss, -40 C  nelvet__th23w2_1 (extracted)                         1 pF  27.6 ms       11.5 ms       513          1.025           0.000185             0.000155              39.41
+   ss, -40 C  sky130_fd_sc_hd__a21o_1 (B1 on A, A1 on B, A2 on C)  2 fF  1.6 ms        3.73 ms       2.51                         0.015                0.01                  7.51
+   ss, -40 C  sky130_fd_sc_hd__a21o_1 (B1 on A, A1 on B, A2 on C)  1 pF  535 ms        6.16 ms       488          0.976           0.015                0.01                  7.51
+   ss, -40 C  plain_th23w2_1 (static NCL)                          2 fF  7.25 us       10.4 us       5.26                         0.0403               0.0364                not drawn
+   ss, -40 C  plain_th23w2_1 (static NCL)                          1 pF  1.71 ms       575 us        505          1.009           0.0403               0.0364                not drawn
+   =========  ===================================================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
+
+At tt, Y rises as C rises with B high, A low and falls as A falls with B and C low, in the input cycle B up, C up, A up, B down, C down, A down from every input low. These are the slowest arcs at the fastest slew and largest load of nelvet__tt_025C_0v50.lib. At ss, Y rises as A rises with B and C low and falls as A falls with B and C low, in the input cycle A up, A down from every input low. These are the slowest arcs at the fastest slew and largest load of nelvet__ss_n40C_0v50.lib. Delays run from that input's 50% point to Y's. The charge is drawn from VPWR over the whole cycle, less the standing current of each state, from its operating point or, in a held state, at the end of its dwell. Leakage is the power of every source at the operating point with every input low (Y low) and every input high (Y high). sky130_fd_sc_hd__a21o_1 has no hold, so only arcs where both cells switch from the same input state are compared. For area, sky130_fd_sc_hd__maj3_1 takes 10.01 um2.
+
+The core costs TH22_1 a factor of about 260 on the rising edge and 86 on the falling
+edge at tt and 2 fF against the plain NCL gate with the same networks, and about 2,400
+and 1,600 at ss, the same price that INV_1 pays for its hysteresis. Against maj3_1 as a
+C-element TH22_1 is 13 times slower on the rising edge at tt and 2 fF, but with 1 pF
+its output inverter makes it faster than maj3_1 on the rising edge at both corners
+(34.7 us against 167 us at tt), because maj3_1's output stage is weaker at 0.50 V. At tt
+the gates leak 100 times more than the kit's cells, which use hvt pull-ups and standard
+n devices. At ss they leak 0.16 to 0.19 fW against 10 to 40 fW for the kit's cells and
+the plain gates, most of which is the 1e-14 A that BSIM4 gives a junction without area
+(Device choice). TH22_1 takes 3.2 times the area of maj3_1 and TH23W2_1 5.2 times that
+of a21o_1 (3.9 times that of maj3_1).
+
+Layout
+~~~~~~
+
+.. list-table:: Size against the kit's sky130_fd_sc_hd__maj3_1 (10.0 um2), which has neither hold nor hysteresis
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - size (um)
+     - area (um2)
+     - against maj3_1
+   * - TH22_1
+     - 29
+     - 13.34 x 2.38
+     - 31.75
+     - 3.2 times
+   * - TH23W2_1
+     - 36
+     - 16.56 x 2.38
+     - 39.41
+     - 3.9 times
+
+Each gate is drawn from a hand plan (``layout/plan_th22_1.py``, ``layout/plan_th23w2_1.py``)
+on shared code (``layout/gate_groups.py``). The plan lists, column by column, the node
+that each n and p contact carries, the gate net and fingers of each gate slot, the pads,
+and the track of each net. The code checks the plan against the schematic (every finger
+placed once, neighbouring fingers sharing a node and a width), against li.3 and the mcon
+spacing in each column and against met1 and met2 spacing, and then draws it. Left to
+right, the groups are yb (the output inverter, then M3 over M4), g (M5 over M6, then the
+hold devices on g) and one group per input, each holding that input's set, reset and
+hold fingers. All gates of an input share one poly bar and one pad, which is also the
+pin, so A, B and C each have one pin on li1. Fingers of 0.42 um and of 0.53 or 0.78 um
+cannot share a diffusion strip at this gate pitch (poly.7), so the yb and g groups stand
+apart, which costs width.
+
+Over the input groups every met1 track is taken, so the stack nodes that only pass over
+them run on horizontal met2 inside the cell (h0, h1 and part of vmp in TH22_1; h1, h2 and
+s1 in TH23W2_1). The LEF covers that met2 with OBS, which takes met2 from the block router
+over the middle of each cell; that and the area are listed on ``signoff/pending``. A placer
+and router on li1 and met1 alone (branch ``threshold-router``) draws both gates at
+today's sizes without met2, in 31 and 41 sites, and is not in the build yet. The
+pins sit on li1 at x = 11.73 um (A), 7.59 um (B) and 0.69 um (Y) in TH22_1, and at
+9.89 um (A), 12.65 um (B), 15.41 um (C) and 0.69 um (Y) in TH23W2_1.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/th23w2_inputs_swapped.patch`` exchanges A and B in a copy of TH23W2_1's
+schematic and in its hand plan together, so that the copy sets on B + AC and still
+passes LVS. The copy is rebuilt alone (``make cell CELL=nelvet__th23w2_1``), and
+signoff must then fail both its logic check (``logic:nelvet__th23w2_1/tt/verilog/Y``)
+and the ncl row ``th23w2_1_ncl_disagreements``.
+
 TAP
 ---
 
@@ -949,13 +1525,15 @@ Build
 -----
 
 ``make check`` prints the time of each stage. The times below are from ``.ci/run`` on
-a clean clone of commit 62a2e3c, held to two cores with ``taskset -c 0,1``. The
-characterisation stage probes and characterises INV_1 and STINV_1 at tt and ss, two
+a clean clone of commit c62a489, held to two cores with ``taskset -c 0,1``. The
+characterisation stage probes and characterises the four logic cells at tt and ss, two
 ngspice processes at once. Most of the sign-off stage is the specification rows
-(559 s), and most of that the 240 mismatch runs of the hysteresis bench and STINV_1's
-supply run at ss. A sampled run takes 1.6 to 1.7 s of CPU for INV_1 and 4.1 to 4.3 s
-for STINV_1 (four runs at ss and fs_n40 timed outside signoff), and the supply runs at
-ss take 29 s for INV_1 and 156 s for STINV_1, whose period needs twelve doublings there.
+(1,678 s), and most of that the 480 mismatch runs of the hysteresis bench. A sampled run
+takes 1.6 to 1.7 s of CPU for INV_1, 4.1 to 4.3 s for STINV_1, about 3.4 s for TH22_1
+and 5.5 to 10 s for TH23W2_1 (runs at tt and sf_n40 timed outside signoff), so the
+threshold gates alone add about 11 minutes of two cores. The four planted faults take
+161 s. The sign-off stage is now well past its budget of 22 minutes, and the whole run
+takes 39 of the planned 45 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -964,23 +1542,23 @@ ss take 29 s for INV_1 and 156 s for STINV_1, whose period needs twelve doubling
      - time (s)
      - budget (s)
    * - environment
-     - 29
+     - 37
      - 120
    * - layout, LEF
-     - 32
+     - 65
      - 180 (with extraction)
    * - extraction
      - 4
      -
    * - characterisation
-     - 74
+     - 228
      - 600
    * - pytest
-     - 119
+     - 186
      - 240
    * - signoff run
-     - 593
+     - 1,842
      - 1,320
    * - whole run
-     - 852
+     - 2,362
      - 2,700

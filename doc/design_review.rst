@@ -292,10 +292,10 @@ Later findings
        the step response, and the cost per step is measured on TH23W2_1 first.
      - ``benches/ncl.py`` runs the netlist in ngspice's shared library and starts each
        step once Y, yb, g, vmp and vmn have settled, with ten tied step responses as the
-       bound. On the extracted TH23W2_1 a step costs 73 ms of CPU at tt and 95 ms at ss
-       (271 steps, outside signoff), so TH34W2_1's 5,577 steps would take about 16
-       minutes of two cores over four corners. That still breaks the plan, and the
-       projection is carried to the TH34W2_1 issue.
+       bound. On the extracted TH23W2_1 a step costs 81 to 105 ms of CPU over the four
+       corners (271 steps each, CI run of c62a489), so TH34W2_1's 5,577 steps would take
+       about 17 minutes of two cores. That still breaks the plan, and the projection is
+       carried to the TH34W2_1 issue.
    * - L7
      - At ss -40 C the supply triangle settles at a period of 44,900 s, and the 2-98%
        windows last about 800 s. Over that time the gmin leak of the drain junctions

@@ -1,15 +1,11 @@
 """Gate groups on the nelvet row: drawing and plan checks for the hand-planned cells."""
 
+import argparse
 from dataclasses import dataclass, field
-from pathlib import Path
-
-import gdstk
-import numpy as np
-from laygo2.object.physical import Text
 
 from layout import template as tp
-from layout.draw import CellLayout, _flatten
-from nelvet.cells import read_schematic
+from layout.draw import CellLayout
+from nelvet.cells import read_cell_table, read_schematic
 
 RAILS = {"n": "VGND", "p": "VPWR"}
 STRIP_END = tp.rule("licon_size") // 2 + tp.rule("diff_over_licon_one_way")
@@ -40,7 +36,6 @@ VIA_ALONG = VIA_SIZE // 2 + 85
 VIA_ACROSS = VIA_SIZE // 2 + 55
 MET2_HALF = 70
 MET2_SPACE = 140
-LAYERS = {**tp.LAYERS, ("via", "drawing"): (68, 44), ("met2", "drawing"): (69, 20)}
 
 
 @dataclass(frozen=True)
@@ -428,28 +423,6 @@ def column_x(plan, index):
 
 # Drawing
 
-class GateGroupLayout(CellLayout):
-    def write_gds(self, path):
-        library = gdstk.Library(name="nelvet", unit=1e-6, precision=1e-9)
-        cell = library.new_cell(self.name)
-        scale = 1.0 / tp.DBU_PER_UM
-        for _, item in self.design.items():
-            for shape, (layer, purpose) in _flatten(item):
-                number, datatype = LAYERS[(layer, purpose)]
-                if isinstance(shape, Text):
-                    x, y = np.asarray(shape.xy) * scale
-                    cell.add(gdstk.Label(shape.text, (x, y), layer=number, texttype=datatype))
-                    continue
-                (x0, y0), (x1, y1) = np.asarray(shape.xy)
-                x0, x1 = x0 - shape.hextension, x1 + shape.hextension
-                y0, y1 = y0 - shape.vextension, y1 + shape.vextension
-                cell.add(gdstk.rectangle((x0 * scale, y0 * scale), (x1 * scale, y1 * scale),
-                                         layer=number, datatype=datatype))
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        library.write_gds(str(path))
-        return cell
-
-
 def build(plan, schematic):
     widths = check_devices(plan, schematic)
     runs = islands(plan, widths)
@@ -465,7 +438,7 @@ def build(plan, schematic):
     check_spacing(met1, tp.rule("met1_space"), "met1")
     check_spacing(met2, MET2_SPACE, "met2")
     check_landed(plan, found)
-    cell = GateGroupLayout(plan.name, plan.sites)
+    cell = CellLayout(plan.name, plan.sites)
     if column_x(plan, len(plan.columns) - 1) + STRIP_END + tp.SIDE_MARGIN["diff"] > cell.width:
         raise PlanError("the last column is too close to the cell edge")
 
@@ -543,3 +516,19 @@ def report(plan):
             text += f"   | {gate.net}: {gate.n or '.'} / {gate.p or '.'}"
         lines.append(text)
     return "\n".join(lines)
+
+
+def main(plan, schematic, cells_table, argv=None):
+    """Command line of a plan module: the GDS path, --schematic and --report."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--schematic", default=schematic)
+    parser.add_argument("--report", action="store_true", help="print the plan column by column")
+    arguments = parser.parse_args(argv)
+    sites = read_cell_table(cells_table)[plan.name]["sites"]
+    if sites != plan.sites:
+        raise SystemExit(f"{plan.name}: the plan takes {plan.sites} sites, the cell table gives {sites}")
+    cell = build(plan, arguments.schematic)
+    if arguments.report:
+        print(report(plan))
+    cell.write_gds(arguments.gds)

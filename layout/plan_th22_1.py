@@ -1,10 +1,8 @@
 """TH22_1: the hand plan of the C-element's gate groups and routes."""
 
-import argparse
 from pathlib import Path
 
 from layout import gate_groups as gg
-from nelvet.cells import read_cell_table
 
 NAME = "nelvet__th22_1"
 PORTS = ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y")
@@ -94,19 +92,9 @@ PINS = {"Y": (0, 3), "B": (15, 3), "A": (24, 2)}
 PLAN = gg.Plan(NAME, PORTS, COLUMNS, GATES, ROUTES, PINS)
 
 
+
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("--schematic", default=ROOT / "cells" / f"{NAME}.spice")
-    parser.add_argument("--report", action="store_true", help="print the plan column by column")
-    arguments = parser.parse_args()
-    sites = read_cell_table(ROOT / "cells" / "cells.toml")[NAME]["sites"]
-    if sites != PLAN.sites:
-        raise SystemExit(f"{NAME}: the plan takes {PLAN.sites} sites, the cell table gives {sites}")
-    cell = gg.build(PLAN, arguments.schematic)
-    if arguments.report:
-        print(gg.report(PLAN))
-    cell.write_gds(arguments.gds)
+    gg.main(PLAN, ROOT / "cells" / f"{NAME}.spice", ROOT / "cells" / "cells.toml")
 
 
 if __name__ == "__main__":

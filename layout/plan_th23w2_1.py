@@ -1,10 +1,8 @@
 """TH23W2_1: the hand plan of the weighted threshold gate's gate groups and routes."""
 
-import argparse
 from pathlib import Path
 
 from layout import gate_groups as gg
-from nelvet.cells import read_cell_table
 
 NAME = "nelvet__th23w2_1"
 PORTS = ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y")
@@ -109,19 +107,9 @@ PINS = {"Y": (0, 3), "A": (20, 3), "B": (26, 3), "C": (32, 2)}
 PLAN = gg.Plan(NAME, PORTS, COLUMNS, GATES, ROUTES, PINS, landings=LANDINGS)
 
 
+
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("--schematic", default=ROOT / "cells" / f"{NAME}.spice")
-    parser.add_argument("--report", action="store_true", help="print the plan column by column")
-    arguments = parser.parse_args()
-    sites = read_cell_table(ROOT / "cells" / "cells.toml")[NAME]["sites"]
-    if sites != PLAN.sites:
-        raise SystemExit(f"{NAME}: the plan takes {PLAN.sites} sites, the cell table gives {sites}")
-    cell = gg.build(PLAN, arguments.schematic)
-    if arguments.report:
-        print(gg.report(PLAN))
-    cell.write_gds(arguments.gds)
+    gg.main(PLAN, ROOT / "cells" / f"{NAME}.spice", ROOT / "cells" / "cells.toml")
 
 
 if __name__ == "__main__":

@@ -47,6 +47,8 @@ LAYERS = {
     ("met1", "drawing"): (68, 20),
     ("met1", "label"): (68, 5),
     ("met1", "pin"): (68, 16),
+    ("via", "drawing"): (68, 44),
+    ("met2", "drawing"): (69, 20),
     ("areaid", "standardc"): (81, 4),
 }
 
