@@ -476,7 +476,11 @@ Later findings
        A rising with B high at tt came out at 18.7 us against 14.0 us after a long wait,
        and signoff's arcs check failed 44 items by up to 37%.
      - fails a check
-     - Every move of a path, the last one too, is held for 40 expected edges; 4 edges
-       gave 15.4 us and 12 edges 14.3 us. The largest time step went from a hundredth to
-       a twentieth of an edge to pay for it, which moved that delay by under 0.2%.
-     - signoff's arcs check in CI.
+     - Every move of a path, the last one too, is held for the cell's ``step_ns``
+       (120 ms for TH22_1, 160 ms for TH23W2_1), the hold that signoff's own arcs runs
+       give each vector, with the largest step of a held path at a twentieth of the hold.
+       At tt a hold of 4 edges gave 15.4 us, 12 edges 14.3 us and 40 edges 14.0 us; at ss
+       the delay still falls with the hold (16.3 ms after 0.1 s, 10.5 ms after 2.9 s). The
+       largest step of every transient went from a hundredth to a twentieth of an edge.
+     - signoff's arcs check in CI (c62a489, 48a1d8e): every tt arc passes; the ss misses
+       that remain are listed on ``signoff/pending``.
