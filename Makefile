@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/nelvet.toml
 CELLINFO = $(PYTHON) -m layout.cellinfo
 
-CELLS := nelvet__inv_1 nelvet__stinv_1 nelvet__th22_1 nelvet__th23w2_1 nelvet__tap_1
+CELLS := nelvet__inv_1 nelvet__stinv_1 nelvet__th22_1 nelvet__th23w2_1 nelvet__tap_1 nelvet__fill1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/nelvet__site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -18,13 +18,20 @@ VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 TT_LIB := build/lib/nelvet__tt_025C_0v50.lib
 LIBS := $(TT_LIB) build/lib/nelvet__ss_n40C_0v50.lib
 CORES ?= 2
+FLOW_HOME ?= /opt/orfs/flow
+SKY130HD := $(FLOW_HOME)/platforms/sky130hd
+PLATFORM_DIR := build/platform/nelvet
+PLATFORM_SOURCES := $(wildcard block/platform/*)
+BLOCK_WORK := build/block/work
+BLOCK_RESULTS := $(BLOCK_WORK)/results/nelvet/nelvet_block/base
+BLOCK_SOURCES := block/config.mk block/nelvet_block.v block/nelvet_block.sdc block/as_written.tcl block/dont_touch.tcl block/no_clock.tcl
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout lef verilog extract cell-layout cell lib views test signoff check clean
+.PHONY: all venv layout lef verilog extract cell-layout cell lib views platform block test signoff check clean
 .DELETE_ON_ERROR:
 
-all: layout lef extract lib verilog
+all: layout lef extract lib verilog block
 
 venv: $(VENV)/.done
 
@@ -93,6 +100,39 @@ lib: $(LIBS)
 $(LIBS) &: $(EXTRACTED) $(wildcard char/*.py) $(wildcard nelvet/*.py) layout/template.py cells/cells.toml $(CONFIG) $(VENV)/.done
 	$(PYTHON) -m char.characterise --cores $(CORES)
 
+# The block's platform for OpenROAD-flow-scripts: our rules, tracks, taps and grid, the kit's
+# sky130hd technology LEF, RC settings and KLayout layer map, and the cells as now built
+platform: $(PLATFORM_DIR)/.done
+
+$(PLATFORM_DIR)/.done: $(PLATFORM_SOURCES) layout/platform_tracks.py layout/merge_lef.py layout/template.py $(LEF) $(GDS) $(TT_LIB) $(VENV)/.done
+	rm -rf $(PLATFORM_DIR)
+	mkdir -p $(PLATFORM_DIR)/lef $(PLATFORM_DIR)/lib $(PLATFORM_DIR)/gds
+	cp $(PLATFORM_SOURCES) $(PLATFORM_DIR)/
+	$(PYTHON) -m layout.platform_tracks $(PLATFORM_DIR)/make_tracks.tcl
+	cp $(SKY130HD)/lef/sky130_fd_sc_hd.tlef $(PLATFORM_DIR)/lef/
+	cp $(SKY130HD)/setRC.tcl $(SKY130HD)/rcx_patterns.rules $(PLATFORM_DIR)/
+	sed -e 's|<base-path>.*</base-path>|<base-path>$(CURDIR)/$(PLATFORM_DIR)</base-path>|' \
+	  -e 's|sky130hd.lyp|nelvet.lyp|' $(SKY130HD)/sky130hd.lyt > $(PLATFORM_DIR)/nelvet.lyt
+	cp $(SKY130HD)/sky130hd.lyp $(PLATFORM_DIR)/nelvet.lyp
+	$(PYTHON) -m layout.merge_lef $(PLATFORM_DIR)/lef/nelvet.lef build/lef/nelvet__site.lef $(CELLS:%=build/lef/%.lef)
+	cp $(TT_LIB) $(PLATFORM_DIR)/lib/
+	cp $(GDS) $(PLATFORM_DIR)/gds/
+	touch $@
+
+# The routed block. The flow runs in its own folder with the make variables of this one
+# cleared; a failed step or a detailed route that leaves a violation stops the build.
+block: build/block/6_final.gds
+
+build/block/6_final.gds build/block/6_final.odb build/block/6_final.v &: $(PLATFORM_DIR)/.done $(BLOCK_SOURCES)
+	rm -rf $(BLOCK_WORK) build/block/6_final.*
+	mkdir -p $(BLOCK_WORK)
+	cd $(BLOCK_WORK) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk PLATFORM_DIR=$(CURDIR)/$(PLATFORM_DIR) \
+	  WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(CORES) finish > flow.log 2>&1 \
+	  || { tail -n 40 flow.log; echo "the block flow failed; its log is $(BLOCK_WORK)/flow.log"; exit 1; }
+	$(PYTHON) -m nelvet.route_report $(BLOCK_WORK)/reports/nelvet/nelvet_block/base/5_route_drc.rpt
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
+
 views: lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
@@ -114,6 +154,7 @@ check:
 	@$(call STAGE,layout and LEF,$(MAKE) --no-print-directory layout lef)
 	@$(call STAGE,extraction,$(MAKE) --no-print-directory extract)
 	@$(call STAGE,characterisation,$(MAKE) --no-print-directory lib verilog)
+	@$(call STAGE,block,$(MAKE) --no-print-directory block)
 	@$(call STAGE,pytest,$(PYTHON) -m pytest -q tests)
 	@t0=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
 	  echo "== stage signoff: $$(( $$(date +%s) - t0 )) s"; \

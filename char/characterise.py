@@ -14,7 +14,7 @@ import numpy as np
 from char import liberty, step_probe
 from char.logic import Arc, Change, Logic, LogicError, State
 from layout import template
-from nelvet.cells import NetlistError, read_cell_table, subckt_ports
+from nelvet.cells import PHYSICAL_CLASSES, NetlistError, read_cell_table, subckt_ports
 from nelvet.config import ROOT, SIGNOFF_CONFIG, ConfigError, Corner, cell_steps, read_corners, spice_options
 from nelvet.ngspice import (BODY_PORT, NgspiceError, balance, corner_setup, model_lines, parse_table, power,
                             printed_values, run_ngspice, supply_volts)
@@ -105,7 +105,7 @@ class CellJob:
     netlist: Path
     ports: tuple[str, ...]
     area: float
-    welltap: bool
+    physical_only: bool
     folder: Path
     options: str
     dwell: float | None = None  # hold of each move of a path, from the cell's step_ns
@@ -469,10 +469,10 @@ def build_view(job: CellJob, results: dict[str, Measured], leakage: list[float],
 
 def prepare(name: str, entry: dict, corner: Corner, options: str, run_dir: Path, netlist_dir: Path = EXTRACTED,
             dwell: float | None = None) -> CellJob:
-    welltap = entry.get("class") == "welltap"
+    physical_only = entry.get("class") in PHYSICAL_CLASSES
     area = _area(entry)
     netlist = netlist_dir / f"{name}.spice"
-    logic = None if welltap or not entry["inputs"] else Logic(entry)
+    logic = None if physical_only or not entry["inputs"] else Logic(entry)
     ports: tuple[str, ...] = ()
     if logic is not None:
         try:
@@ -486,7 +486,7 @@ def prepare(name: str, entry: dict, corner: Corner, options: str, run_dir: Path,
         wanted = set(SUPPLY_PORTS) | set(logic.inputs) | {logic.output}
         if set(ports) != wanted:
             raise CharError(f"{netlist}: ports {' '.join(ports)} are not {' '.join(sorted(wanted))}")
-    return CellJob(name, corner, logic, netlist.resolve(), ports, area, welltap, run_dir / corner.name / name, options,
+    return CellJob(name, corner, logic, netlist.resolve(), ports, area, physical_only, run_dir / corner.name / name, options,
                    dwell)
 
 
@@ -506,7 +506,7 @@ def probe_job(job: CellJob) -> Expected:
 
 def run_job(job: CellJob, steps_per_edge: int = STEPS_PER_EDGE) -> liberty.CellView:
     if job.logic is None:
-        return liberty.CellView(job.name, job.area, welltap=job.welltap)
+        return liberty.CellView(job.name, job.area, physical_only=job.physical_only)
     job.folder.mkdir(parents=True, exist_ok=True)
     job.expected = probe_job(job)
     job.slews = slew_grid(job.expected)

@@ -50,7 +50,7 @@ class CellView:
     timings: list[Timing] = field(default_factory=list)
     powers: list[Power] = field(default_factory=list)
     leakage: list[tuple[str, float]] = field(default_factory=list)  # (when, watts)
-    welltap: bool = False
+    physical_only: bool = False  # taps and fillers
 
 
 @dataclass
@@ -176,7 +176,7 @@ def _pg_pins() -> list[str]:
 
 def _cell(cell: CellView) -> list[str]:
     lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)} ;"]
-    if cell.welltap:
+    if cell.physical_only:
         lines += ["    dont_touch : true ;", "    dont_use : true ;", "    is_physical_only : true ;"]
     lines += _pg_pins()
     if not cell.output:

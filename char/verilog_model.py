@@ -6,7 +6,7 @@ import sys
 from decimal import Decimal
 from pathlib import Path
 
-from nelvet.cells import NetlistError, read_cell_table
+from nelvet.cells import PHYSICAL_CLASSES, NetlistError, read_cell_table
 from nelvet.liberty import LibertyError, read_liberty, table, time_unit
 
 OPERATORS = re.compile(r"^[A-D!&|^() ]+$")
@@ -181,7 +181,7 @@ def main():
 
     try:
         entries = [entry for entry in read_cell_table(arguments.table).values()
-                   if entry.get("class") != "welltap" and entry["inputs"]]
+                   if entry.get("class") not in PHYSICAL_CLASSES and entry["inputs"]]
         delays = liberty_delays(entries, arguments.liberty)
         models = {entry["name"]: model(entry, delays[entry["name"]], (arguments.table, arguments.liberty))
                   for entry in entries}

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from layout import template as tp
-from nelvet.cells import read_cell_table
+from nelvet.cells import LEF_CLASSES, read_cell_table
 
 table = read_cell_table(Path(__file__).resolve().parent.parent / "cells" / "cells.toml")
 cell, field = sys.argv[1], sys.argv[2]
@@ -18,6 +18,6 @@ elif field == "site":
 elif field in ("inputs", "outputs"):
     print(" ".join(entry.get(field, [])))
 elif field == "lef_class":
-    print("CORE WELLTAP" if entry.get("class") == "welltap" else "CORE")
+    print(LEF_CLASSES.get(entry.get("class"), "CORE"))
 else:
     raise SystemExit(f"unknown field {field}")

@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # gates), B and A. The hold gates of g, B and A sit at the ends of their groups, and
 # XH0G reaches XH0B through plain p diffusion over two bare slots. Widths of 0.42 um and
 # 0.53 um cannot share an island on this pitch (poly.7), so the yb group stands alone.
+# The B and A pads sit on bare columns, so that the router's contact on each pin has
+# room on met1 between the tracks above and below it.
 COLUMNS = gg.columns_from([
     # n      p       pad
     ("Y",    "Y",    "."),   # 0
@@ -29,17 +31,19 @@ COLUMNS = gg.columns_from([
     ("h1",   "h0",   "."),
     ("vmn",  "yb",   "."),
     ("s1",   "r1",   "."),
-    ("vmn",  "yb",   "B"),   # 15
+    ("vmn",  "yb",   "."),   # 15
     ("s1",   "r1",   "."),
     ("vmn",  "yb",   "."),
     ("s1",   ".",    "."),
-    ("yb",   "r1",   "."),
-    ("s1",   "vmp",  "."),   # 20
+    (".",    ".",    "B"),
+    ("s1",   ".",    "."),   # 20
     ("yb",   "r1",   "."),
     ("s1",   "vmp",  "."),
     ("yb",   "r1",   "."),
+    ("s1",   "vmp",  "."),
+    ("yb",   "r1",   "."),   # 25
     (".",    ".",    "A"),
-    ("vmn",  "yb",   "."),   # 25
+    ("vmn",  "yb",   "."),
     ("h1",   "h0",   "."),
 ])
 
@@ -63,31 +67,33 @@ GATES = gg.gates_from([
     ("B",  "XS2",  "XR2"),   # 15
     ("B",  "XS2",  "XR2"),
     ("B",  "XS2",  "."),
-    ("A",  "XS1",  "."),
-    ("A",  "XS1",  "XR1"),
-    ("A",  "XS1",  "XR1"),   # 20
-    ("A",  "XS1",  "XR1"),
-    ("A",  "XS1",  "XR1"),
     (".",  ".",    "."),
     (".",  ".",    "."),
-    ("A",  "XH1A", "XH0A"),  # 25
+    ("A",  "XS1",  "."),     # 20
+    ("A",  "XS1",  "XR1"),
+    ("A",  "XS1",  "XR1"),
+    ("A",  "XS1",  "XR1"),
+    ("A",  "XS1",  "XR1"),
+    (".",  ".",    "."),     # 25
+    (".",  ".",    "."),
+    ("A",  "XH1A", "XH0A"),
 ])
 
 # Every track carries five nets over B and A, so the nets that only pass (h1, h0 and
-# vmp towards XR1) go up to met2. yb leaves track 4 for track 3 at column 18, where it
+# vmp towards XR1) go up to met2. yb leaves track 4 for track 3 at column 20, where it
 # changes from the p drains of XR2 to the n drains of XS1.
 ROUTES = {
-    "vmn": "m1 1 3-25",
+    "vmn": "m1 1 3-27",
     "g": "m1 2 4-10",
-    "s1": "m1 2 14-22",
-    "yb": "m1 4 2-18, m1 col 18 3-4, m1 3 18-25",
-    "r1": "m1 5 14-23",
-    "vmp": "m1 3 3-9, via 9 3, m2 col 9 3-4, m2 4 9-22, via 20 4, via 22 4",
-    "h1": "via 12 2, m2 2 12-26, m2 col 26 1-2, via 26 1",
-    "h0": "via 12 5, m2 5 12-26, m2 col 26 3-5, via 26 3",
+    "s1": "m1 2 14-24",
+    "yb": "m1 4 2-20, m1 col 20 3-4, m1 3 20-27",
+    "r1": "m1 5 14-25",
+    "vmp": "m1 3 3-9, via 9 3, m2 col 9 3-4, m2 4 9-24, via 22 4, via 24 4",
+    "h1": "via 12 2, m2 2 12-28, m2 col 28 1-2, via 28 1",
+    "h0": "via 12 5, m2 5 12-28, m2 col 28 3-5, via 28 3",
 }
 
-PINS = {"Y": (0, 3), "B": (15, 3), "A": (24, 2)}
+PINS = {"Y": (0, 3), "B": (19, 3), "A": (26, 2)}
 
 PLAN = gg.Plan(NAME, PORTS, COLUMNS, GATES, ROUTES, PINS)
 

@@ -97,12 +97,12 @@ ROUTES = {
     "vmp": "m1 5 3-20",
     "r2": "m1 5 22-32",
     "h1": "via 14 3, m2 col 14 2-3, m2 2 14-28, via 28 2",
-    "h2": "via 15 3, m2 col 15 3-4, m2 4 15-28, via 28 4",
+    "h2": "via 15 3, m2 col 15 3-5, m2 5 15-28, m2 col 28 4-5, via 28 4",
     "s1": "via 24 3, m2 3 24-30, m2 col 30 2-3, via 30 2",
 }
 
 LANDINGS = {(27, "p"): 3}
-PINS = {"Y": (0, 3), "A": (20, 3), "B": (26, 3), "C": (32, 2)}
+PINS = {"Y": (0, 3), "A": (20, 3), "B": (26, 4), "C": (32, 2)}
 
 PLAN = gg.Plan(NAME, PORTS, COLUMNS, GATES, ROUTES, PINS, landings=LANDINGS)
 

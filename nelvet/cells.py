@@ -6,6 +6,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 CELL_KEYS = {"name": str, "function": str, "inputs": list, "drive": int}
+# Cells with no logic, by their class in cells.toml, with their LEF class
+LEF_CLASSES = {"welltap": "CORE WELLTAP", "filler": "CORE SPACER"}
+PHYSICAL_CLASSES = frozenset(LEF_CLASSES)
 DEVICE_MODELS = {
     "sky130_fd_pr__nfet_01v8_lvt": "n",
     "sky130_fd_pr__pfet_01v8": "p",
@@ -71,6 +74,9 @@ def read_cell_table(path):
         unknown = set(entry) - set(CELL_KEYS) - {"outputs", "class", "sites", "threshold", "weights"}
         if unknown:
             raise NetlistError(f"{path}: cell {entry['name']} has unknown keys {sorted(unknown)}")
+        if "class" in entry and entry["class"] not in PHYSICAL_CLASSES:
+            raise NetlistError(f"{path}: cell {entry['name']} has the class {entry['class']!r}, "
+                               f"not one of {sorted(PHYSICAL_CLASSES)}")
         if entry["name"] in table:
             raise NetlistError(f"{path}: cell {entry['name']} is listed twice")
         table[entry["name"]] = entry

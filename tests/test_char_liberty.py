@@ -40,7 +40,7 @@ def _library(tmp_path, corner=TT):
     logic = Logic(TH22)
     rows = liberty.statetable_rows(["A", "B"], logic.next_output)
     cells = [_view("inv", ["A"], function="!A"), _view("th22", ["A", "B"], statetable=(["A", "B"], rows)),
-             liberty.CellView("tap", 1.0948, welltap=True)]
+             liberty.CellView("tap", 1.0948, physical_only=True)]
     path = tmp_path / f"{liberty.library_name(corner)}.lib"
     path.write_text(liberty.write(corner, cells, "tests/test_char_liberty.py"))
     return path

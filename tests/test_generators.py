@@ -2,6 +2,7 @@ import gdstk
 import numpy as np
 import pytest
 
+from layout import nelvet__fill1 as fill
 from layout import nelvet__inv_1 as inv
 from layout import nelvet__stinv_1 as stinv
 from layout import nelvet__tap_1 as tap
@@ -162,6 +163,28 @@ def test_tap_layout(tmp_path):
     assert np.allclose(boundary.bounding_box(), ((0.0, 0.0), (0.46, 2.38)))
     for polygon in cell.polygons:
         assert _on_manufacturing_grid(polygon.points)
+
+
+# FILL1
+
+def test_fill_layout_is_the_row_background_alone(tmp_path):
+    cell = _read_back(fill.build(), tmp_path / "nelvet__fill1.gds")
+    for layer in ("diff", "tap", "poly", "licon1"):
+        assert not _shapes(cell, layer, "drawing"), layer
+    (boundary,) = _shapes(cell, "areaid", "standardc")
+    assert np.allclose(boundary.bounding_box(), ((0.0, 0.0), (0.46, 2.38)))
+
+    # the same wells and implants as a logic cell, so that it closes any gap between two of them
+    logic = _read_back(inv.build(INV_SCHEMATIC), tmp_path / "nelvet__inv_1.gds")
+    for layer in ("nwell", "nsdm", "psdm", "lvtn"):
+        (shape,) = _shapes(cell, layer, "drawing")
+        (x0, y0), (x1, y1) = shape.bounding_box()
+        reference = [polygon.bounding_box() for polygon in _shapes(logic, layer, "drawing")]
+        assert any(np.isclose(y0, ry0) and np.isclose(y1, ry1) for (_, ry0), (_, ry1) in reference), layer
+    labels = _labels(cell)
+    met1_label = tp.LAYERS[("met1", "label")]
+    assert labels[("VGND", *met1_label)] == pytest.approx((0.23, 0.0))
+    assert labels[("VPWR", *met1_label)] == pytest.approx((0.23, 2.38))
 
 
 # STINV_1

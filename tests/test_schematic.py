@@ -35,6 +35,7 @@ def test_missing_cell_table(tmp_path):
     ("cell_table_string_inputs", "needs inputs as list"),
     ("cell_table_duplicate", "listed twice"),
     ("cell_table_unknown_key", "unknown keys"),
+    ("cell_table_unknown_class", "has the class 'decap', not one of"),
 ])
 def test_garbled_cell_table(case, message):
     with pytest.raises(NetlistError, match=message):
@@ -149,3 +150,9 @@ def test_fingers_from_m():
 def test_fingers_refused(case, message):
     with pytest.raises(NetlistError, match=message):
         read_schematic(CASES / f"{case}.spice")
+
+
+def test_filler_schematic_has_no_devices():
+    circuit = read_schematic(CELLS / "nelvet__fill1.spice", "nelvet__fill1")
+    assert not circuit.devices
+    assert sorted(circuit.ports) == ["VGND", "VNB", "VPB", "VPWR"]

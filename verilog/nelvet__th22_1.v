@@ -24,7 +24,7 @@ module nelvet__th22_1 (A, B, Y
     assign Y = state;
 
     specify
-        (A => Y) = (13307.0, 7520.47);
-        (B => Y) = (20680.7, 7272.0);
+        (A => Y) = (13113.1, 7582.9);
+        (B => Y) = (21111.7, 7309.53);
     endspecify
 endmodule

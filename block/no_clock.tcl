@@ -1,0 +1,9 @@
+# Sourced before clock tree synthesis. The block has no clock, and clock_tree_synthesis
+# stops at once on a library with no clock buffer (RSZ-0110) before it finds that out.
+if { [llength [all_clocks]] != 0 } {
+  error "the block has a clock, so clock tree synthesis can't be skipped"
+}
+rename clock_tree_synthesis ""
+proc clock_tree_synthesis { args } {
+  puts "clock_tree_synthesis skipped: the block has no clock"
+}

@@ -1,6 +1,6 @@
 # nelvet
 
-nelvet is an open standard-cell library for clockless null-convention logic (NCL) on SKY130, built to run from 0.5 V to 0.6 V. Its row is 2.38 um high (seven 0.34 um tracks) on a site of its own, `nelvet7t`. Every logic cell switches through the six-transistor inverting Schmitt trigger by Al-Sarawi, so each gate has voltage hysteresis as well as the logic hysteresis of NCL threshold gates. The trigger's weak-inversion thresholds follow the closed forms of "Analysis of a Low Power Inverting CMOS Schmitt Trigger Operating in Weak Inversion" (Section II). The library so far holds INV_1 (the compact Schmitt inverter), STINV_1 (the Schmitt inverter with wide feedback), the threshold gates TH22_1 (the C-element) and TH23W2_1 (set on A + BC), and TAP. Everything still to be built is listed in `signoff/pending`.
+nelvet is an open standard-cell library for clockless null-convention logic (NCL) on SKY130, built to run from 0.5 V to 0.6 V. Its row is 2.38 um high (seven 0.34 um tracks) on a site of its own, `nelvet7t`. Every logic cell switches through the six-transistor inverting Schmitt trigger by Al-Sarawi, so each gate has voltage hysteresis as well as the logic hysteresis of NCL threshold gates. The trigger's weak-inversion thresholds follow the closed forms of "Analysis of a Low Power Inverting CMOS Schmitt Trigger Operating in Weak Inversion" (Section II). The library so far holds INV_1 (the compact Schmitt inverter), STINV_1 (the Schmitt inverter with wide feedback), the threshold gates TH22_1 (the C-element) and TH23W2_1 (set on A + BC), TAP and FILL1. The routed block in `block/` places and routes them with OpenROAD. Everything still to be built is listed in `signoff/pending`.
 
 ## Commands
 
@@ -9,6 +9,7 @@ nelvet is an open standard-cell library for clockless null-convention logic (NCL
 | `make` | sets up `.venv` from `requirements.txt` and builds every view into `build/` (GDS, LEF, extracted netlists, Liberty, Verilog) |
 | `make lib` | characterises every cell at the corners that carry Liberty, `CORES` ngspice processes at once (default 2) |
 | `make check` | the test command: runs `make`, pytest and `signoff run signoff/nelvet.toml`, then prints `signoff/pending` |
+| `make block` | assembles the OpenROAD-flow-scripts platform in `build/platform/nelvet/` (`make platform`) and places and routes the block into `build/block/` |
 | `make views` | copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` |
 | `make cell CELL=<cell>` | remakes one cell's GDS, LEF and extracted netlist; `make cell-layout` stops before the extraction, for a planted layout fault that the extraction would refuse |
 
@@ -21,13 +22,24 @@ CI runs `.ci/run`, which installs what the machine image lacks, checks the tools
 
 ## Tools
 
-The build needs these from the machine: ngspice with its shared library (libngspice), Magic, Netgen, KLayout, OpenROAD and OpenSTA, Yosys, Icarus Verilog, GNU make, Python 3.11 or newer, the SKY130 PDK under `PDK_ROOT` (sky130A), and `signoff`. `signoff` is the project's sign-off command. It runs DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs, the specification rows and the faults, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
+The build needs these from the machine: ngspice with its shared library (libngspice), Magic, Netgen, KLayout, OpenROAD and OpenSTA, OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), Yosys, Icarus Verilog, GNU make, Python 3.11 or newer, the SKY130 PDK under `PDK_ROOT` (sky130A), and `signoff`. `signoff` is the project's sign-off command. It runs DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs, the specification rows and the faults, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
 
 The Python packages are pinned in `requirements.txt` and come from PyPI.
 
 ## Layout generation
 
-Each cell has a generator, `layout/<cell>.py`, that reads the device sizes from the cell's schematic in `cells/`. A schematic gives fingers with `m` (for example `w=0.78 l=0.15 m=10`), and the generator draws one gate per finger. The generators use laygo2 for the design database and for the row's routing grid (li1 columns at 0.46 um and met1 tracks at 0.34 um), on which every pin is placed and checked. laygo2 ships no SKY130 transistor templates, and its GDS export goes through gdspy, which we do not install, so the transistors, contacts and row background are drawn as laygo2 rectangles by our own helpers (`layout/draw.py`) and the GDS is written with gdstk. LEF is written by Magic's `lef write` from that GDS (`layout/lef.tcl`). The threshold gates are drawn from hand plans instead (`layout/plan_th22_1.py`, `layout/plan_th23w2_1.py`) on shared group code (`layout/gate_groups.py`): each plan lists the columns, the gate of every finger, the pads and the track of every net, and the code draws it and checks it against the schematic and the spacing rules. A plan is tied to the finger counts of its schematic, so a new sizing needs a new plan. Over the input groups every met1 track is taken, so a few stack nodes (h0, h1, h2, s1) and part of vmp in TH22_1 run on met2 inside the cell, under OBS in the LEF.
+Each cell has a generator, `layout/<cell>.py`, that reads the device sizes from the cell's schematic in `cells/`. A schematic gives fingers with `m` (for example `w=0.78 l=0.15 m=10`), and the generator draws one gate per finger. The generators use laygo2 for the design database and for the row's routing grid (li1 columns at 0.46 um and met1 tracks at 0.34 um), on which every pin is placed and checked. laygo2 ships no SKY130 transistor templates, and its GDS export goes through gdspy, which we do not install, so the transistors, contacts and row background are drawn as laygo2 rectangles by our own helpers (`layout/draw.py`) and the GDS is written with gdstk. LEF is written by Magic's `lef write` from that GDS (`layout/lef.tcl`). The threshold gates are drawn from hand plans instead (`layout/plan_th22_1.py`, `layout/plan_th23w2_1.py`) on shared group code (`layout/gate_groups.py`): each plan lists the columns, the gate of every finger, the pads and the track of every net, and the code draws it and checks it against the schematic and the spacing rules. A plan is tied to the finger counts of its schematic, so a new sizing needs a new plan. Over the input groups every met1 track is taken, so a few stack nodes (h0, h1, h2, s1) and part of vmp in TH22_1 run on met2 inside the cell, under OBS in the LEF. The plans leave every input pin room on met1 for the router's contact and a way out to the router's own layers (design review L24).
+
+## Routed block
+
+`block/nelvet_block.v` is a mapped netlist of our cells, written by hand, and `block/README.md` gives its ports, function and handshake. `make block` builds an OpenROAD-flow-scripts platform in `build/platform/nelvet/` from our own files in `block/platform/` (flow settings, tap and power grid scripts), the track file written from the row template (`layout/platform_tracks.py`), the cells as now built (one merged LEF, the tt Liberty and the GDS) and, from `$FLOW_HOME/platforms/sky130hd`, the kit's technology LEF, RC settings and KLayout layer map. It then runs the flow on `block/config.mk` in `build/block/work/` and copies `6_final.odb`, `6_final.gds` and `6_final.v` to `build/block/`, where signoff's `routed` check reads them. The same platform serves any other design:
+
+    make platform
+    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk PLATFORM_DIR=$PWD/build/platform/nelvet
+
+The netlist is not synthesised, and nothing in it may be buffered, resized or removed, because the gates hold their state through their own feedback. Every instance and net is dont_touch from the power grid on (`block/dont_touch.tcl`). The library has no buffer yet, and the flow's resizer and clock tree steps stop at once without one, so `block/as_written.tcl` and `block/no_clock.tcl` replace them with a message. Taps are placed at the kit's latch-up distance and FILL1 closes every gap in the rows. A detailed route that leaves a violation stops the build (`nelvet/route_report.py`).
+
+`benches/block_netlist.py` compares the routed netlist with the written one, and `benches/handshake.py` runs the routed netlist in Icarus Verilog with the cells' models through every input value under the four-phase handshake, against the written netlist evaluated gate by gate and against the block's function (`block/function.toml`).
 
 ## Characterisation
 
@@ -57,7 +69,8 @@ The characteriser and the supply bench take VPB's current from KCL, as what the 
 | `layout/` | the row template, drawing helpers and one generator per cell |
 | `char/` | step-response probe, characteriser, Liberty writer and the Verilog model writer |
 | `nelvet/` | readers, the ngspice runner and the binding to ngspice's shared library (`ngshared.py`), shared by `layout/`, `char/` and `benches/` |
-| `benches/` | bench programs: `hysteresis.py`, `swing.py` and `supply.py` for every logic cell, `ncl.py` for the threshold gates, `cells_without_logic.py` for TAP, `kit_comparison.py` and `device_choice.py` for the datasheet, `floor.py` for the simulator options and `core_sweep.py` for sizing |
+| `block/` | the routed block's netlist, function, flow configuration and platform files |
+| `benches/` | bench programs: `hysteresis.py`, `swing.py` and `supply.py` for every logic cell, `ncl.py` for the threshold gates, `cells_without_logic.py` for TAP and FILL1, `block_netlist.py` and `handshake.py` for the routed block, `kit_comparison.py` and `device_choice.py` for the datasheet, `floor.py` for the simulator options and `core_sweep.py` for sizing |
 | `lef/`, `lib/`, `verilog/` | committed views, copied from `build/` by `make views` |
 | `signoff/` | `nelvet.toml` and the pending list |
 | `doc/` | template, datasheet, the design review table and the floor study's reports (`doc/floor/`) |
