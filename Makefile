@@ -28,7 +28,7 @@ BLOCK_SOURCES := block/config.mk block/nelvet_block.v block/nelvet_block.sdc blo
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout lef verilog extract cell-layout cell lib views platform block test signoff check clean
+.PHONY: all venv layout lef verilog extract cell-layout cell lib views platform block block-picture test signoff check clean
 .DELETE_ON_ERROR:
 
 all: layout lef extract lib verilog block
@@ -132,6 +132,11 @@ build/block/6_final.gds build/block/6_final.odb build/block/6_final.v &: $(PLATF
 	  || { tail -n 40 flow.log; echo "the block flow failed; its log is $(BLOCK_WORK)/flow.log"; exit 1; }
 	$(PYTHON) -m nelvet.route_report $(BLOCK_WORK)/reports/nelvet/nelvet_block/base/5_route_drc.rpt
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
+	$(PYTHON) -m nelvet.block_figures --odb build/block/6_final.odb --work $(BLOCK_WORK) --out build/block/figures.txt
+
+# The datasheet's picture of the routed block (committed, so not part of `make`)
+block-picture: build/block/6_final.gds
+	klayout -zz -r layout/block_picture.py -rd gds=build/block/6_final.gds -rd png=doc/block/nelvet_block.png
 
 views: lef lib verilog
 	cp build/lef/*.lef lef/

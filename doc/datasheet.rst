@@ -1400,23 +1400,23 @@ removed). TH22_1 meets sky130_fd_sc_hd__maj3_1 with its C input tied to its outp
 usual C-element from a majority cell. TH23W2_1 meets sky130_fd_sc_hd__a21o_1 wired as
 A + BC, its set function, which has no hold. The kit's netlists are read from
 ``PDK_ROOT`` at run time, and the figures below were run on the extracted gates and the
-committed Liberty of c62a489.
+committed Liberty of a7f37f3, with the layouts of the routed block (design review L24).
 
 .. table:: TH22_1, sky130_fd_sc_hd__maj3_1 (C tied to X) and plain_th22_1 at 0.50 V, 1 ns input edges (``python -m benches.kit_comparison --cell nelvet__th22_1 --run-dir build/kit_comparison_th22_1``)
 
    =========  =====================================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
    corner     cell                                   load  Y rise delay  Y fall delay  charge (fC)  charge / C Vdd  leakage, Y low (pW)  leakage, Y high (pW)  area (um2)
    =========  =====================================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
-   tt, 25 C   nelvet__th22_1 (extracted)             2 fF  19.9 us       6.83 us       11.9                         3.96                 2.62                  31.75
-   tt, 25 C   nelvet__th22_1 (extracted)             1 pF  34.7 us       13.9 us       510          1.021           3.96                 2.62                  31.75
+   tt, 25 C   nelvet__th22_1 (extracted)             2 fF  20.2 us       6.89 us       12.1                         3.96                 2.62                  33.94
+   tt, 25 C   nelvet__th22_1 (extracted)             1 pF  35 us         14 us         511          1.021           3.96                 2.62                  33.94
    tt, 25 C   sky130_fd_sc_hd__maj3_1 (C tied to X)  2 fF  1.54 us       2.76 us       3.66                         0.0275               0.0335                10.01
    tt, 25 C   sky130_fd_sc_hd__maj3_1 (C tied to X)  1 pF  167 us        23.9 us       503          1.006           0.0275               0.0335                10.01
    tt, 25 C   plain_th22_1 (static NCL)              2 fF  76.3 ns       79.3 ns       5.08                         1.81                 4.87                  not drawn
    tt, 25 C   plain_th22_1 (static NCL)              1 pF  14.2 us       6.2 us        505          1.010           1.81                 4.87                  not drawn
-   ss, -40 C  nelvet__th22_1 (extracted)             2 fF  18.7 ms       10 ms         5.98                         0.000172             0.00017               31.75
-   ss, -40 C  nelvet__th22_1 (extracted)             1 pF  20.9 ms       11.1 ms       504          1.009           0.000172             0.00017               31.75
+   ss, -40 C  nelvet__th22_1 (extracted)             2 fF  18.8 ms       10 ms         10.5                         0.000172             0.00017               33.94
+   ss, -40 C  nelvet__th22_1 (extracted)             1 pF  21.1 ms       11.1 ms       505          1.009           0.000172             0.00017               33.94
    ss, -40 C  sky130_fd_sc_hd__maj3_1 (C tied to X)  2 fF  2.61 ms       7.35 ms       3.02                         0.02                 0.02                  10.01
-   ss, -40 C  sky130_fd_sc_hd__maj3_1 (C tied to X)  1 pF  540 ms        11.1 ms       489          0.977           0.02                 0.02                  10.01
+   ss, -40 C  sky130_fd_sc_hd__maj3_1 (C tied to X)  1 pF  540 ms        11.1 ms       296          0.593           0.02                 0.02                  10.01
    ss, -40 C  plain_th22_1 (static NCL)              2 fF  7.87 us       6.22 us       3.71                         0.0353               0.0364                not drawn
    ss, -40 C  plain_th22_1 (static NCL)              1 pF  1.71 ms       570 us        503          1.006           0.0353               0.0364                not drawn
    =========  =====================================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
@@ -1428,14 +1428,14 @@ At tt, Y rises as B rises with A high and falls as A falls with B low, in the in
    =========  ===================================================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
    corner     cell                                                 load  Y rise delay  Y fall delay  charge (fC)  charge / C Vdd  leakage, Y low (pW)  leakage, Y high (pW)  area (um2)
    =========  ===================================================  ====  ============  ============  ===========  ==============  ===================  ====================  ==========
-   tt, 25 C   nelvet__th23w2_1 (extracted)                         2 fF  26.8 us       8.57 us       14.4                         3.97                 1.94                  39.41
+   tt, 25 C   nelvet__th23w2_1 (extracted)                         2 fF  26.7 us       8.6 us        14.4                         3.97                 1.94                  39.41
    tt, 25 C   nelvet__th23w2_1 (extracted)                         1 pF  41.3 us       16 us         513          1.025           3.97                 1.94                  39.41
    tt, 25 C   sky130_fd_sc_hd__a21o_1 (B1 on A, A1 on B, A2 on C)  2 fF  842 ns        1.48 us       2.93                         0.034                0.0228                7.51
    tt, 25 C   sky130_fd_sc_hd__a21o_1 (B1 on A, A1 on B, A2 on C)  1 pF  166 us        22.3 us       502          1.004           0.034                0.0228                7.51
    tt, 25 C   plain_th23w2_1 (static NCL)                          2 fF  102 ns        115 ns        5.53                         2.24                 2.76                  not drawn
    tt, 25 C   plain_th23w2_1 (static NCL)                          1 pF  14.2 us       6.24 us       505          1.011           2.24                 2.76                  not drawn
-   ss, -40 C  nelvet__th23w2_1 (extracted)                         2 fF  25.3 ms       10.2 ms       13.5                         0.000185             0.000155              39.41
-   ss, -40 C  nelvet__th23w2_1 (extracted)                         1 pF  27.6 ms       11.5 ms       513          1.025           0.000185             0.000155              39.41
+   ss, -40 C  nelvet__th23w2_1 (extracted)                         2 fF  25.4 ms       10.3 ms       13.6                         0.000185             0.000156              39.41
+   ss, -40 C  nelvet__th23w2_1 (extracted)                         1 pF  27.7 ms       11.5 ms       512          1.024           0.000185             0.000156              39.41
    ss, -40 C  sky130_fd_sc_hd__a21o_1 (B1 on A, A1 on B, A2 on C)  2 fF  1.6 ms        3.73 ms       2.51                         0.015                0.01                  7.51
    ss, -40 C  sky130_fd_sc_hd__a21o_1 (B1 on A, A1 on B, A2 on C)  1 pF  535 ms        6.16 ms       488          0.976           0.015                0.01                  7.51
    ss, -40 C  plain_th23w2_1 (static NCL)                          2 fF  7.25 us       10.4 us       5.26                         0.0403               0.0364                not drawn
@@ -1453,8 +1453,12 @@ its output inverter makes it faster than maj3_1 on the rising edge at both corne
 the gates leak 100 times more than the kit's cells, which use hvt pull-ups and standard
 n devices. At ss they leak 0.16 to 0.19 fW against 10 to 40 fW for the kit's cells and
 the plain gates, most of which is the 1e-14 A that BSIM4 gives a junction without area
-(Device choice). TH22_1 takes 3.2 times the area of maj3_1 and TH23W2_1 5.2 times that
-of a21o_1 (3.9 times that of maj3_1).
+(Device choice). TH22_1 takes 3.4 times the area of maj3_1 and TH23W2_1 5.2 times that
+of a21o_1 (3.9 times that of maj3_1). Note that the charge of maj3_1 at ss with 1 pF came
+out at 296 fC (0.59 C Vdd) in this run and at 489 fC in the run on c62a489, with the same
+kit netlist, and TH22_1's at ss with 2 fF went from 5.98 fC to 10.5 fC after a change of
+layout that moved its delays by 1%. We have not found the cause, so the charges at ss
+are not to be trusted until it is found.
 
 Layout
 ~~~~~~
@@ -1468,10 +1472,10 @@ Layout
      - area (um2)
      - against maj3_1
    * - TH22_1
-     - 29
-     - 13.34 x 2.38
-     - 31.75
-     - 3.2 times
+     - 31
+     - 14.26 x 2.38
+     - 33.94
+     - 3.4 times
    * - TH23W2_1
      - 36
      - 16.56 x 2.38
@@ -1496,9 +1500,19 @@ them run on horizontal met2 inside the cell (h0, h1 and part of vmp in TH22_1; h
 s1 in TH23W2_1). The LEF covers that met2 with OBS, which takes met2 from the block router
 over the middle of each cell; that and the area are listed on ``signoff/pending``. A placer
 and router on li1 and met1 alone (branch ``threshold-router``) draws both gates at
-today's sizes without met2, in 31 and 41 sites, and is not in the build yet. The
-pins sit on li1 at x = 11.73 um (A), 7.59 um (B) and 0.69 um (Y) in TH22_1, and at
-9.89 um (A), 12.65 um (B), 15.41 um (C) and 0.69 um (Y) in TH23W2_1.
+today's sizes without met2, in 31 and 41 sites, and is not in the build yet.
+
+The routed block showed that the router needs room at each input pin (design review
+L24). The pin's column must carry no contact of another net on the tracks just above and
+below the pin, so that the router's contact fits on met1, and the met2 above the pin must
+leave 0.54 um between the cell's own wires for the router's via, which fits the kit's
+M1M2_PR_M (0.26 um of met2 across the row) that the platform makes the router's first
+choice. TH22_1's B pad therefore
+sits on a bare column of its own between the B and A groups, which made the cell two
+sites wider, and TH23W2_1 runs h2 on met2 track 5 so that B can take its via on track 4.
+The pins sit on li1 at x = 12.65 um (A, track 2), 9.43 um (B, track 3) and 0.69 um (Y)
+in TH22_1, and at 9.89 um (A, track 3), 12.65 um (B, track 4), 15.41 um (C, track 2) and
+0.69 um (Y) in TH23W2_1.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -1520,6 +1534,63 @@ logic and arcs, ``benches/cells_without_logic.py`` holds the static current of e
 its four supply ports to within 1 pA and their total power below 1 pW at every corner,
 and its extracted netlist (one 0.30 fF capacitor between VPWR and VGND) gives 0 for
 each.
+
+FILL1
+-----
+
+``nelvet__fill1`` is one site of the row's background: the wells, the implants (nsdm,
+psdm and lvtn, as in a logic cell) and the rails, with no device. Its LEF class is
+``CORE SPACER``, and the block flow places it in every gap that placement leaves, because
+a gap of one to three sites would leave the nwells of its neighbours 0.08 to 1.00 um
+apart (nwell.2a asks 1.27 um) and a wider one an nwell island with no tap (design review
+L12). Its Liberty entry gives its area and power pins only. ``benches/cells_without_logic.py``
+holds its four supply currents within 1 pA and their total power below 1 pW at every
+corner, as for TAP. Its extracted netlist has only the capacitances between the rails and
+the wells, so each figure is 0.
+
+Routed block
+------------
+
+The block in ``block/`` is placed and routed by OpenROAD-flow-scripts on the
+``nelvet7t`` rows, so that every row cell is shown to abut, tap, fill and route in a
+real layout. Its first stage is the adder's input register: a 2-bit dual-rail NCL
+register of four TH22_1, per-bit completion by TH23W2_1 with B and C tied (A + B), a
+TH22_1 joining the two bits, INV_1 giving the acknowledge out and STINV_1 conditioning
+the acknowledge that comes in. ``block/README.md`` gives its ports, function and
+handshake. The figures below are ``build/block/figures.txt`` (``nelvet/block_figures.py``)
+from ``make block`` on a7f37f3, which routed the same cells as the commit of the Build
+section's run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - logic cells
+     - 9 (5 TH22_1, 2 TH23W2_1, 1 STINV_1, 1 INV_1)
+   * - taps, fillers
+     - 20 TAP, 681 FILL1
+   * - die, core
+     - 60.26 x 23.80 um (1,434 um2), 55.66 x 19.04 um (8 rows of 121 sites, 1,060 um2)
+   * - utilisation of the core
+     - 27.6% by the logic cells (292.3 um2), 29.7% with the taps
+   * - wire length
+     - 303 um: 0 on li1, 165 on met1, 107 on met2, 30 on met3, 0 on met4 and met5
+   * - vias
+     - 80
+   * - detailed router's violations
+     - 0
+
+The die is sized for the taps rather than for the cells (design review L25). The kit's
+tap distance gives the first and last rows a tap every 30 sites, and the eight wide cells
+(31 to 36 sites) fit only between the taps of the inner rows. signoff's routed check runs
+Magic's and KLayout's DRC on the merged GDS and LVS of all 132 devices.
+
+.. figure:: block/nelvet_block.png
+
+   The routed block (``make block-picture``, ``layout/block_picture.py``, from the GDS of
+   the same run). The met4 power straps run across the rows. The cells' outline layer
+   (areaid.standardc) is hidden, because it would frame each of the 681 fillers.
 
 Build
 -----

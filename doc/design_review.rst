@@ -133,7 +133,13 @@ First review
      - degrades a figure
      - The block is placed as written, every instance dont_touch, and its routed
        netlist is compared with the written one.
-     - Not built yet (routed adder).
+     - The block's first stage (issue 15). Timing-driven placement and port buffering are
+       off (``GPL_TIMING_DRIVEN = 0``, ``DONT_BUFFER_PORTS = 1``), the resizer's repair
+       steps are replaced by ``block/as_written.tcl``, and ``block/dont_touch.tcl`` marks
+       every instance and net dont_touch from the power grid on. In CI,
+       ``tests/test_block_netlist.py`` compares ``build/block/6_final.v``, written from the
+       final odb, with ``block/nelvet_block.v`` instance by instance and net by net. BUF_2 is
+       not drawn yet, so the deletion itself has not been tried on this flow.
    * - R11
      - Two bistable cells in one DC sweep disturb each other when ngspice restarts at
        one cell's jump.
@@ -374,6 +380,16 @@ Later findings
        options give a mean of 67.4 mV, a sigma of 7.7 mV and a mean less three sigma of
        44.4 mV, with one sample at 49.5 mV (datasheet, STINV_1). It waits for the
        STINV_1 feedback study.
+   * - L12
+     - With no filler the flow leaves gaps in the rows. Every cell's nwell reaches 0.19 um
+       past its side edges, so a gap of one to three sites leaves the nwells of its
+       neighbours closer than nwell.2a, and a wider gap leaves an nwell island with no tap.
+     - fails a check
+     - FILL1 (one site of the row's wells, implants and rails) is drawn with the block's
+       first stage and is the platform's ``FILL_CELLS``. The netlist comparison leaves
+       taps and fillers out.
+     - signoff's routed check in CI: Magic's and KLayout's DRC of the block's GDS, and LVS
+       of all 132 devices. FILL1's own drc, abutment, lvs, lef and leakage rows.
    * - L15
      - The supply bench's period stops on a 2% test and the falling edge's VPWR charge
        grows with the period, so a change of gmin that moves the stop by one doubling
@@ -484,3 +500,40 @@ Later findings
        largest step of every transient went from a hundredth to a twentieth of an edge.
      - signoff's arcs check in CI (c62a489, 48a1d8e): every tt arc passes; the ss misses
        that remain are listed on ``signoff/pending``.
+   * - L24
+     - (found in the project, issue 15) The block router could not reach two input pins of
+       the hand-planned gates. OpenROAD found no access point on TH22_1's B (DRT-0073): the
+       pin's column carried contacts of other nets on the tracks above and below it, which
+       leaves 0.215 um of met1 where the router's contact needs 0.23 um. TH23W2_1's B sat
+       under the cell's own met2 on three tracks, so the detailed router still shorted q0_f
+       to the cell's met1 after eleven iterations, and once B had room, the router's via put
+       0.32 um of met2 across the row between the cell's met2 wires, 0.11 um from each.
+     - blocks a requirement
+     - TH22_1's B pad moved to a bare column of its own between the B and A groups, which
+       widens the cell from 29 to 31 sites. TH23W2_1's h2 runs on met2 track 5 and its B pin
+       on track 4, which leaves met2 free above B. The platform sets the kit's M1M2_PR_M
+       (met2 along the row) as the router's default via1.
+     - ``make block`` in CI, which stops on a detailed route with any violation
+       (``nelvet/route_report.py``, ``tests/test_route_report.py``), and signoff's routed
+       check.
+   * - L25
+     - (found in the project, issue 15) The kit's tap distance, in OpenROAD's checkerboard,
+       puts a tap every 13.8 um (30 sites) in the first and last rows, narrower than
+       TH22_1, STINV_1 and TH23W2_1 (31 to 36 sites), so detailed placement failed. Taps
+       every 27.6 um placed them, but left cells farther than 15 um from a tap, which
+       Magic's LU.2 and LU.3 rules refused (45 errors).
+     - fails a check
+     - The kit's distance stays, and the die is 8 rows of 121 sites, so that the inner rows
+       hold the eight wide cells between their taps.
+     - signoff's routed check in CI (Magic's DRC, LU rules included).
+   * - L26
+     - (found in the project, issue 15) The flow's resizer (repair_design, repair_timing)
+       and clock tree synthesis stop at once on a library with no buffer (RSZ-0022,
+       RSZ-0110), and global_connect skips every dont_touch instance (ODB-0383), which
+       would leave the cells' supply pins off the grid.
+     - blocks a requirement
+     - ``block/as_written.tcl`` and ``block/no_clock.tcl`` replace those steps with a
+       message (``no_clock.tcl`` refuses a design that has a clock), and dont_touch is set
+       after the power grid.
+     - LVS of the routed block in signoff's routed check, which matches the supply pins
+       of every device, and the netlist comparison.
