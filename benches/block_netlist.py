@@ -143,7 +143,7 @@ def main(argv: list[str] | None = None) -> int:
                     "and each pin's net by the pins and ports it joins, leaving out taps and fillers. Also fails on "
                     "unknown cells, open logic inputs, undriven nets and nets with two drivers. Exit status 1 on "
                     "any difference or error.")
-    parser.add_argument("--written", type=Path, required=True, help="the hand-written netlist (block/nelvet_block.v)")
+    parser.add_argument("--written", type=Path, required=True, help="the written netlist (block/nelvet_block.v)")
     parser.add_argument("--routed", type=Path, required=True, help="the routed netlist (build/block/6_final.v)")
     parser.add_argument("--cells", type=Path, default=CELL_TABLE, help="cell table (default cells/cells.toml)")
     args = parser.parse_args(argv)

@@ -520,7 +520,7 @@ def main(argv: list[str] | None = None) -> int:
                     "The netlist comparison of benches.block_netlist runs first. Exit status 1 unless every "
                     "phase agrees.")
     parser.add_argument("--netlist", type=Path, required=True, help="the netlist to simulate (build/block/6_final.v)")
-    parser.add_argument("--written", type=Path, required=True, help="the hand-written netlist (block/nelvet_block.v)")
+    parser.add_argument("--written", type=Path, required=True, help="the written netlist (block/nelvet_block.v)")
     parser.add_argument("--cells", type=Path, default=CELL_TABLE, help="cell table (default cells/cells.toml)")
     parser.add_argument("--function", type=Path, default=FUNCTION,
                         help="the block's function (default block/function.toml)")

@@ -1,5 +1,5 @@
 # OpenROAD-flow-scripts design configuration of the nelvet block. `make block` runs it
-# with PLATFORM_DIR and WORK_HOME set; block/README.md says how to run it by hand.
+# with PLATFORM_DIR and WORK_HOME set; the README says how to run it outside make.
 export PLATFORM = nelvet
 export DESIGN_NAME = nelvet_block
 export DESIGN_NICKNAME = nelvet_block

@@ -1,5 +1,5 @@
 // nelvet routed block, first stage: the 2-bit dual-rail NCL input register of the adder.
-// Written by hand as a mapped netlist of nelvet cells; the flow does not synthesise it
+// Written directly as a mapped netlist of nelvet cells; the flow does not synthesise it
 // (SYNTH_NETLIST_FILES) and every instance is dont_touch. Ports and handshake: block/README.md.
 module nelvet_block (
     input  d0_t, d0_f, d1_t, d1_f,  // data in, one rail pair per bit

@@ -1,4 +1,4 @@
-"""Reader for a flat structural Verilog netlist of one module, as written by hand or by OpenROAD."""
+"""Reader for a flat structural Verilog netlist of one module, as written in block/ or by OpenROAD."""
 
 from __future__ import annotations
 

@@ -11,7 +11,7 @@ export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds)) $(ADDITIONAL_GD
 export DONT_USE_CELLS ?=
 export FILL_CELLS = nelvet__fill1
 
-# The netlist is written by hand, so the synthesis settings are never used; the flow
+# The netlist is mapped already, so the synthesis settings are never used; the flow
 # still reads them.
 export TIEHI_CELL_AND_PORT = nelvet__inv_1 Y
 export TIELO_CELL_AND_PORT = nelvet__inv_1 Y

@@ -9,7 +9,8 @@ nelvet is an open standard-cell library for clockless null-convention logic (NCL
 | `make` | sets up `.venv` from `requirements.txt` and builds every view into `build/` (GDS, LEF, extracted netlists, Liberty, Verilog) |
 | `make lib` | characterises every cell at the corners that carry Liberty, `CORES` ngspice processes at once (default 2) |
 | `make check` | the test command: runs `make`, pytest and `signoff run signoff/nelvet.toml`, then prints `signoff/pending` |
-| `make block` | assembles the OpenROAD-flow-scripts platform in `build/platform/nelvet/` (`make platform`) and places and routes the block into `build/block/` |
+| `make block` | assembles the OpenROAD-flow-scripts platform in `build/platform/nelvet/` (`make platform`) and places and routes the block into `build/block/`, with its figures in `build/block/figures.txt` |
+| `make block-picture` | redraws the datasheet's picture of the routed block, `doc/block/nelvet_block.png` |
 | `make views` | copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` |
 | `make cell CELL=<cell>` | remakes one cell's GDS, LEF and extracted netlist; `make cell-layout` stops before the extraction, for a planted layout fault that the extraction would refuse |
 
@@ -32,10 +33,13 @@ Each cell has a generator, `layout/<cell>.py`, that reads the device sizes from 
 
 ## Routed block
 
-`block/nelvet_block.v` is a mapped netlist of our cells, written by hand, and `block/README.md` gives its ports, function and handshake. `make block` builds an OpenROAD-flow-scripts platform in `build/platform/nelvet/` from our own files in `block/platform/` (flow settings, tap and power grid scripts), the track file written from the row template (`layout/platform_tracks.py`), the cells as now built (one merged LEF, the tt Liberty and the GDS) and, from `$FLOW_HOME/platforms/sky130hd`, the kit's technology LEF, RC settings and KLayout layer map. It then runs the flow on `block/config.mk` in `build/block/work/` and copies `6_final.odb`, `6_final.gds` and `6_final.v` to `build/block/`, where signoff's `routed` check reads them. The same platform serves any other design:
+`block/nelvet_block.v` is a mapped netlist of our cells, written directly rather than synthesised, and `block/README.md` gives its ports, function and handshake. `make block` builds an OpenROAD-flow-scripts platform in `build/platform/nelvet/` from our own files in `block/platform/` (flow settings, tap and power grid scripts), the track file written from the row template (`layout/platform_tracks.py`), the cells as now built (one merged LEF, the tt Liberty and the GDS) and, from `$FLOW_HOME/platforms/sky130hd`, the kit's technology LEF, RC settings and KLayout layer map. It then runs the flow on `block/config.mk` in `build/block/work/` and copies `6_final.odb`, `6_final.gds` and `6_final.v` to `build/block/`, where signoff's `routed` check reads them. The same platform serves any other design. For the block itself, from the repository's root:
 
     make platform
-    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk PLATFORM_DIR=$PWD/build/platform/nelvet
+    mkdir -p build/flow && make -C build/flow -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk \
+        PLATFORM_DIR=$PWD/build/platform/nelvet
+
+The flow writes its logs, reports and results under the folder it runs in (`build/flow/` here), and gives the same block as `make block`.
 
 The netlist is not synthesised, and nothing in it may be buffered, resized or removed, because the gates hold their state through their own feedback. Every instance and net is dont_touch from the power grid on (`block/dont_touch.tcl`). The library has no buffer yet, and the flow's resizer and clock tree steps stop at once without one, so `block/as_written.tcl` and `block/no_clock.tcl` replace them with a message. Taps are placed at the kit's latch-up distance and FILL1 closes every gap in the rows. A detailed route that leaves a violation stops the build (`nelvet/route_report.py`).
 

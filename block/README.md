@@ -1,6 +1,6 @@
 # nelvet routed block
 
-The block is where the cells are placed and routed together, and it grows with the library until it is the 2-bit dual-rail NCL ripple adder. Its first stage is the adder's input register: a 2-bit dual-rail NCL register with its completion and handshake, built from the cells drawn so far. `nelvet_block.v` is the netlist, written by hand in our cells, and `make block` places and routes it with OpenROAD-flow-scripts on the `nelvet7t` rows (the repository's README says how).
+The block is where the cells are placed and routed together, and it grows with the library until it is the 2-bit dual-rail NCL ripple adder. Its first stage is the adder's input register: a 2-bit dual-rail NCL register with its completion and handshake, built from the cells drawn so far. `nelvet_block.v` is the netlist, written directly in our cells rather than synthesised, and `make block` places and routes it with OpenROAD-flow-scripts on the `nelvet7t` rows (the repository's README says how).
 
 ## Ports
 
