@@ -1139,7 +1139,7 @@ The hysteresis bench sweeps the tied inputs, as for INV_1, and then each input a
 (review case S2): every side state that lets the input set the gate on its rise and
 reset it on its fall is swept, and the bench gives the least V_up - V_down of any one
 input and the lowest and highest threshold of all. The figures below are signoff's, on
-the extracted layouts, from the CI run of c62a489. Swing is the greatest distance of Y
+the extracted layouts, from the CI run of a7f37f3. Swing is the greatest distance of Y
 from its rail over every static and hold state, in % of Vdd.
 
 .. list-table:: TH22_1, mV (limits: hysteresis at least 50, thresholds 50 to 450, swing at most 2%)
@@ -1160,26 +1160,26 @@ from its rail over every static and hold state, in % of Vdd.
      - 257.9 to 385.5
      - 0.0008 / 0.0001
    * - ss
-     - 387.0
+     - 386.7
      - 171.7
-     - 215.4
-     - 143.3
-     - 208.9 to 354.9
-     - 0.000005 / 0.000003
+     - 215.1
+     - 143.5
+     - 208.7 to 354.9
+     - 0.000004 / 0.000005
    * - sf_n40
-     - 236.6
+     - 236.5
      - **49.4**
-     - 187.2
-     - 117.1
+     - 187.1
+     - 117.3
      - 71.8 to 202.6
-     - 0.000000005 / 0.0056
+     - 0.00000006 / 0.0056
    * - fs_n40
-     - 441.1
-     - 307.5
-     - 133.6
+     - 440.9
+     - 307.8
+     - 133.1
      - 58.0
      - 348.8 to 416.1
-     - 0.038 / 0.0000002
+     - 0.038 / 0.0000003
 
 .. list-table:: TH23W2_1, mV (same limits)
    :header-rows: 1
@@ -1229,7 +1229,7 @@ Mismatch
 ~~~~~~~~
 
 Thirty fixed-seed samples at each corner, from the tied sweep as for INV_1 (CI run of
-c62a489):
+a7f37f3):
 
 .. list-table:: Range over 30 samples (mV) and samples outside the limit
    :header-rows: 1
@@ -1241,24 +1241,24 @@ c62a489):
      - V_up - V_down
    * - TH22_1
      - tt
-     - 407.5 to 439.5
-     - 190.3 to 217.7
-     - 199.3 to 249.2
+     - 409.8 to 434.6
+     - 188.5 to 214.6
+     - 198.2 to 233.5
    * - TH22_1
      - ss
-     - 372.3 to 406.6
-     - 151.1 to 185.5
-     - 194.8 to 255.5
+     - 372.3 to 399.4
+     - 153.9 to 182.7
+     - 193.5 to 235.4
    * - TH22_1
      - sf_n40
-     - 221.2 to 255.5
-     - 40.3 to 76.0, 16 below 50
-     - 162.1 to 211.5
+     - 219.9 to 249.3
+     - 28.2 to 64.0, 23 below 50
+     - 162.0 to 212.2
    * - TH22_1
      - fs_n40
-     - 420.3 to 465.3, 8 above 450
-     - 296.2 to 323.5
-     - 114.7 to 163.5
+     - 418.0 to 457.1, 2 above 450
+     - 288.3 to 316.7
+     - 110.5 to 148.1
    * - TH23W2_1
      - tt
      - 370.2 to 409.5
@@ -1268,20 +1268,24 @@ c62a489):
      - ss
      - 339.1 to 378.7
      - 136.8 to 160.9
-     - 199.6 to 229.1
+     - 199.8 to 229.1
    * - TH23W2_1
      - sf_n40
-     - 183.5 to 220.0
+     - 183.6 to 220.0
      - 11.8 to 58.0, 25 below 50
-     - 143.2 to 195.5
+     - 143.6 to 195.6
    * - TH23W2_1
      - fs_n40
-     - 396.0 to 445.6
+     - 396.0 to 445.8
      - 267.4 to 295.8
-     - 115.4 to 161.1
+     - 115.4 to 161.0
 
 The hysteresis holds in every sample. The threshold rows that fail are listed on
-``signoff/pending``.
+``signoff/pending``. TH22_1's samples moved from the CI run of c62a489 (V_down at sf -40 C
+40.3 to 76.0 mV, 16 below 50; V_up at fs -40 C 420.3 to 465.3 mV, 8 above 450) although its
+nominal thresholds moved by less than 0.5 mV with the wider layout, and TH23W2_1's, whose
+layout changed only in its met2, moved by less than 0.5 mV. We have not traced which
+device's draw changed.
 
 Timing and power
 ~~~~~~~~~~~~~~~~
