@@ -97,7 +97,10 @@ cell: cell-layout
 # One ngspice process per cell and corner, CORES of them at once
 lib: $(LIBS)
 
-$(LIBS) &: $(EXTRACTED) $(wildcard char/*.py) $(wildcard nelvet/*.py) layout/template.py cells/cells.toml $(CONFIG) $(VENV)/.done
+# The modules of nelvet/ that char/ imports
+CHAR_SHARED := nelvet/cells.py nelvet/config.py nelvet/liberty.py nelvet/ngspice.py
+
+$(LIBS) &: $(EXTRACTED) $(wildcard char/*.py) $(CHAR_SHARED) layout/template.py cells/cells.toml $(CONFIG) $(VENV)/.done
 	$(PYTHON) -m char.characterise --cores $(CORES)
 
 # The block's platform for OpenROAD-flow-scripts: our rules, tracks, taps and grid, the kit's
@@ -121,10 +124,10 @@ $(PLATFORM_DIR)/.done: $(PLATFORM_SOURCES) layout/platform_tracks.py layout/merg
 
 # The routed block. The flow runs in its own folder with the make variables of this one
 # cleared; a failed step or a detailed route that leaves a violation stops the build.
-block: build/block/6_final.gds
+block: build/block/6_final.gds build/block/figures.txt
 
 build/block/6_final.gds build/block/6_final.odb build/block/6_final.v &: $(PLATFORM_DIR)/.done $(BLOCK_SOURCES)
-	rm -rf $(BLOCK_WORK) build/block/6_final.*
+	rm -rf $(BLOCK_WORK) build/block/6_final.* build/block/figures.txt
 	mkdir -p $(BLOCK_WORK)
 	cd $(BLOCK_WORK) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/block/config.mk PLATFORM_DIR=$(CURDIR)/$(PLATFORM_DIR) \
@@ -132,7 +135,9 @@ build/block/6_final.gds build/block/6_final.odb build/block/6_final.v &: $(PLATF
 	  || { tail -n 40 flow.log; echo "the block flow failed; its log is $(BLOCK_WORK)/flow.log"; exit 1; }
 	$(PYTHON) -m nelvet.route_report $(BLOCK_WORK)/reports/nelvet/nelvet_block/base/5_route_drc.rpt
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
-	$(PYTHON) -m nelvet.block_figures --odb build/block/6_final.odb --work $(BLOCK_WORK) --out build/block/figures.txt
+
+build/block/figures.txt: build/block/6_final.odb nelvet/block_figures.py nelvet/route_report.py cells/cells.toml
+	$(PYTHON) -m nelvet.block_figures --odb build/block/6_final.odb --work $(BLOCK_WORK) --out $@
 
 # The datasheet's picture of the routed block (committed, so not part of `make`)
 block-picture: build/block/6_final.gds

@@ -104,12 +104,13 @@ def value_name(value: dict[str, int]) -> str:
 def plan(stems: list[str]) -> list[Phase]:
     """The register has no reset, so it is cleared with NULL at its inputs and ack_in high, as a next
     stage that holds DATA would leave it. Every DATA value then goes round the four phases: DATA in
-    until ack_out falls, ack_in high, NULL in until ack_out rises, ack_in low. Three orderings follow
-    for the register's hold and the completion:
+    until ack_out falls, ack_in high, NULL in until ack_out rises, ack_in low. Orderings follow for
+    the register's hold and the completion:
 
-    - NULL arrives before ack_in rises, so the outputs must hold DATA until it does.
-    - DATA arrives before ack_in falls, so the outputs must hold NULL until it does.
-    - NULL and then DATA arrive on the first pair alone, so ack_out must wait for the other pairs.
+    - With every true rail and then every false rail: NULL arrives before ack_in rises, so the outputs
+      must hold DATA until it does, and DATA arrives before ack_in falls, so they must hold NULL.
+    - For each pair in turn: DATA and then NULL arrive on every other pair first, so ack_out must wait
+      for the last pair each time.
     """
     levels = {**null(stems), ACK_IN: 0}
     phases = []
@@ -126,24 +127,33 @@ def plan(stems: list[str]) -> list[Phase]:
 
     values = data_values(stems)
     first, last = values[0], values[-1]
-    part = {stems[0]: last[stems[0]]}
     apply("clear", {**null(stems), ACK_IN: 1})
     apply("request", {ACK_IN: 0})
     for value in values:
         cycle(value)
 
-    apply(f"data {value_name(last)}", rail_levels(last))
-    apply("null before taken", null(stems))
-    apply("taken", {ACK_IN: 1})
-    apply(f"data {value_name(first)} before request", rail_levels(first))
-    apply("request", {ACK_IN: 0})
-    apply("taken", {ACK_IN: 1})
+    # Hold
+    for value, other in ((last, first), (first, last)):
+        apply(f"data {value_name(value)}", rail_levels(value))
+        apply("null before taken", null(stems))
+        apply("taken", {ACK_IN: 1})
+        apply(f"data {value_name(other)} before request", rail_levels(other))
+        apply("request", {ACK_IN: 0})
+        apply("taken", {ACK_IN: 1})
+        apply("null", null(stems))
+        apply("request", {ACK_IN: 0})
 
-    apply(f"null {stems[0]}", null(stems[:1]))
-    apply("null", null(stems))
-    apply("request", {ACK_IN: 0})
-    apply(f"data {value_name(part)}", rail_levels(part))
-    cycle(last)
+    # Completion waits for every pair
+    for late in stems:
+        early = [stem for stem in stems if stem != late]
+        value = {stem: last[stem] if index % 2 else first[stem] for index, stem in enumerate(stems)}
+        apply(f"data {value_name({stem: value[stem] for stem in early})}",
+              rail_levels({stem: value[stem] for stem in early}))
+        apply(f"data {late}={value[late]}", rail_levels({late: value[late]}))
+        apply("taken", {ACK_IN: 1})
+        apply(f"null {' '.join(early)}", null(early))
+        apply(f"null {late}", null([late]))
+        apply("request", {ACK_IN: 0})
     return phases
 
 
@@ -220,6 +230,11 @@ OPERATORS = (ast.Expression, ast.BoolOp, ast.And, ast.Or, ast.UnaryOp, ast.Not, 
 
 def read_function(path: Path, stems: list[str], outputs: list[str]) -> dict[str, object]:
     """Each output pair's expression, compiled, from a function file such as block/function.toml."""
+    pairs = sorted({port[:-2] for port in outputs if port.endswith(RAILS)})
+    partner = {"_t": "_f", "_f": "_t"}
+    unpaired = sorted(port for port in outputs if port.endswith(RAILS) and port[:-2] + partner[port[-2:]] not in outputs)
+    if unpaired:
+        raise BenchError(f"the netlist's outputs {', '.join(unpaired)} have no partner rail")
     try:
         text = Path(path).read_text()
         table = tomllib.loads(text)["outputs"]
@@ -227,7 +242,7 @@ def read_function(path: Path, stems: list[str], outputs: list[str]) -> dict[str,
         raise BenchError(f"cannot read the block function {path}: {error.strerror or error}") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise BenchError(f"{path}: no [outputs] table of expressions ({error})") from None
-    pairs = sorted({port[:-2] for port in outputs if port.endswith(RAILS)})
+
     if sorted(table) != pairs:
         raise BenchError(f"{path}: gives {', '.join(sorted(table)) or 'nothing'}, the netlist's output pairs are "
                          f"{', '.join(pairs) or 'none'}")
@@ -276,7 +291,10 @@ def contract(phases: list[Phase], outputs_after: list[dict[str, int]], function:
                 problems.append(f"{where}: {stem}_t and {stem}_f are both high")
                 continue
             if value is not None:
-                want = int(bool(eval(function[stem], {"__builtins__": {}}, dict(latest))))
+                try:
+                    want = int(bool(eval(function[stem], {"__builtins__": {}}, dict(latest))))
+                except NameError as error:
+                    raise BenchError(f"{where}: {stem} holds DATA before its inputs have had any ({error})") from None
                 if value != want:
                     problems.append(f"{where}: {stem} holds {value}, the block's function gives {want}")
             if stem in before and before[stem] != value:

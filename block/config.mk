@@ -12,7 +12,6 @@ export SYNTH_NETLIST_FILES = $(BLOCK_DIR)nelvet_block.v
 export SDC_FILE = $(BLOCK_DIR)nelvet_block.sdc
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)as_written.tcl
 export PRE_RESIZE_TCL = $(BLOCK_DIR)as_written.tcl
-export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(BLOCK_DIR)as_written.tcl
 export POST_PDN_TCL = $(BLOCK_DIR)dont_touch.tcl
 export PRE_CTS_TCL = $(BLOCK_DIR)no_clock.tcl
 export DONT_BUFFER_PORTS = 1

@@ -1511,9 +1511,9 @@ L24). The pin's column must carry no contact of another net on the tracks just a
 below the pin, so that the router's contact fits on met1, and the met2 above the pin must
 leave 0.54 um between the cell's own wires for the router's via, which fits the kit's
 M1M2_PR_M (0.26 um of met2 across the row) that the platform makes the router's first
-choice. TH22_1's B pad therefore
-sits on a bare column of its own between the B and A groups, which made the cell two
-sites wider, and TH23W2_1 runs h2 on met2 track 5 so that B can take its via on track 4.
+choice. TH22_1's B pad therefore sits on a bare column of its own between the B and A
+groups, which made the cell two sites wider, and TH23W2_1 runs h2 on met2 track 5 so
+that B can take its via on track 4.
 The pins sit on li1 at x = 12.65 um (A, track 2), 9.43 um (B, track 3) and 0.69 um (Y)
 in TH22_1, and at 9.89 um (A, track 3), 12.65 um (B, track 4), 15.41 um (C, track 2) and
 0.69 um (Y) in TH23W2_1.

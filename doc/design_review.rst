@@ -529,11 +529,16 @@ Later findings
    * - L26
      - (found in the project, issue 15) The flow's resizer (repair_design, repair_timing)
        and clock tree synthesis stop at once on a library with no buffer (RSZ-0022,
-       RSZ-0110), and global_connect skips every dont_touch instance (ODB-0383), which
-       would leave the cells' supply pins off the grid.
+       RSZ-0110). global_connect skips every dont_touch instance (ODB-0383), which would
+       leave the cells' supply pins off the grid, and every dont_touch net (ODB-0379),
+       which left all 681 fillers' supply pins open in the odb while the GDS still passed
+       DRC and LVS, because a filler has no device.
      - blocks a requirement
-     - ``block/as_written.tcl`` and ``block/no_clock.tcl`` replace those steps with a
-       message (``no_clock.tcl`` refuses a design that has a clock), and dont_touch is set
-       after the power grid.
+     - ``block/as_written.tcl`` replaces the repair steps with a check that no net breaks
+       its slew or capacitance limit, ``block/no_clock.tcl`` replaces clock tree synthesis
+       (and refuses an SDC with a clock), and dont_touch is set after the power grid, on the
+       instances and the signal nets only.
      - LVS of the routed block in signoff's routed check, which matches the supply pins
-       of every device, and the netlist comparison.
+       of every device, and the netlist comparison. The fillers' supply pins were read
+       from ``build/block/6_final.odb`` with openroad once (0 of 681 open); no test holds
+       them.

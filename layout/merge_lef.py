@@ -12,6 +12,9 @@ class LefError(ValueError):
 
 def macro_text(path: Path) -> str:
     text = path.read_text()
+    count = len(re.findall(r"^MACRO ", text, re.MULTILINE))
+    if count > 1:
+        raise LefError(f"{path}: {count} MACRO blocks, a cell LEF holds one")
     found = re.search(r"^MACRO (\S+)\s*$.*?^END \1\s*$", text, re.MULTILINE | re.DOTALL)
     if found is None:
         raise LefError(f"{path}: no MACRO ... END block")

@@ -19,7 +19,6 @@ FLOW_FOLDER = Path("nelvet") / "nelvet_block" / "base"
 ROUTE_LOG = Path("logs") / FLOW_FOLDER / "5_2_route.log"
 ROUTE_REPORT = Path("reports") / FLOW_FOLDER / "5_route_drc.rpt"
 LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
-OPENROAD_TIMEOUT = 300
 
 BEGIN = "nelvet_block_figures begin"
 END = "nelvet_block_figures end"
@@ -34,6 +33,11 @@ foreach {{name box}} [list die [$block getDieArea] core [$block getCoreArea]] {{
 foreach inst [$block getInsts] {{
   set box [$inst getBBox]
   puts "instance [$inst getName] [[$inst getMaster] getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
+  foreach pin [$inst getITerms] {{
+    if {{ [$pin getNet] eq "NULL" }} {{
+      puts "open [$inst getName] [[$pin getMTerm] getName]"
+    }}
+  }}
 }}
 puts "{END}"
 """
@@ -67,6 +71,7 @@ class Listing:
     die: tuple
     core: tuple
     instances: tuple
+    open_pins: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -87,11 +92,9 @@ def run_openroad(odb, folder):
     environment = dict(os.environ, NELVET_ODB=str(odb.resolve()))
     try:
         result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], env=environment, capture_output=True,
-                                text=True, timeout=OPENROAD_TIMEOUT)
+                                text=True)
     except FileNotFoundError:
         raise FiguresError("openroad is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise FiguresError(f"openroad took more than {OPENROAD_TIMEOUT} s to list {odb}") from None
     if result.returncode:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-10:])
         raise FiguresError(f"openroad failed ({result.returncode}) listing {odb}:\n{tail}")
@@ -115,6 +118,7 @@ def read_listing(text, source):
     first = lines.index(BEGIN) + 1
     found = {}
     instances = []
+    opens = []
     for number, line in enumerate(lines[first:lines.index(END)], first + 1):
         where = f"{source}:{number}"
         words = line.split()
@@ -123,6 +127,8 @@ def read_listing(text, source):
         kind = words[0]
         if kind == "instance" and len(words) == 7:
             instances.append(Instance(words[1], words[2], _box(words[3:], where)))
+        elif kind == "open" and len(words) == 3 and instances and instances[-1].name == words[1]:
+            opens.append(f"{words[1]}/{words[2]}")
         elif kind in ("die", "core") and kind not in found:
             found[kind] = _box(words[1:], where)
         elif kind == "dbu" and kind not in found and len(words) == 2 and INTEGER.match(words[1]):
@@ -136,7 +142,7 @@ def read_listing(text, source):
         raise FiguresError(f"{source}: {found['dbu']} database units per um")
     if not instances:
         raise FiguresError(f"{source}: the listing has no instances")
-    return Listing(found["dbu"], found["die"], found["core"], tuple(instances))
+    return Listing(found["dbu"], found["die"], found["core"], tuple(instances), tuple(opens))
 
 
 def read_routing(text, source):
@@ -194,7 +200,10 @@ def _number(value):
 
 
 def figures(listing, cells, routing, route_violations):
-    """(name, value, unit) in report order."""
+    """(name, value, unit) in report order. A pin on no net, supply pins included, is an error."""
+    if listing.open_pins:
+        shown = ", ".join(listing.open_pins[:5])
+        raise FiguresError(f"{len(listing.open_pins)} pins are on no net, among them {shown}")
     classes = {}
     for instance in listing.instances:
         if instance.master not in cells:

@@ -315,3 +315,19 @@ def test_openroad_lists_the_built_block(tmp_path):
         x0, y0, x1, y1 = instance.box
         assert x1 - x0 == CELL_TABLE[instance.master]["sites"] * 460, instance
         assert y1 - y0 == 2380, instance
+
+
+def test_open_pin_is_listed_and_fails():
+    text = LISTING.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("instance ") and "nelvet__fill1" in line)
+    name = line.split()[1]
+    listing = read_listing(text.replace(line, f"{line}\nopen {name} VPWR", 1), "listing")
+    assert listing.open_pins == (f"{name}/VPWR",)
+    with pytest.raises(FiguresError, match=f"1 pins are on no net, among them {name}/VPWR"):
+        block_figures.figures(listing, CELL_TABLE, read_routing(ROUTE_END.read_text(), "log"), 0)
+
+
+def test_open_pin_must_follow_its_instance():
+    text = LISTING.read_text()
+    with pytest.raises(FiguresError, match="cannot read"):
+        read_listing(text.replace("dbu 1000", "dbu 1000\nopen u_ack A", 1), "listing")

@@ -42,7 +42,12 @@ def test_plan_covers_every_value_and_the_orderings():
     labels = [phase.label for phase in phases]
     assert labels[:3] == ["clear", "request", "data d0=0 d1=0"]
     assert {"data d0=0 d1=1", "data d0=1 d1=0", "data d0=1 d1=1", "null before taken",
-            "data d0=0 d1=0 before request", "null d0", "data d0=1"} <= set(labels)
+            "data d0=0 d1=0 before request", "data d0=1 d1=1 before request", "null d0", "null d1",
+            "data d0=0", "data d1=1"} <= set(labels)
+    # every pair is once the last to arrive and the last to leave
+    assert labels.count("null before taken") == 2
+    assert [label for label in labels if label in ("data d0=0", "data d1=1")] == [
+        "data d1=1", "data d0=0", "data d0=0", "data d1=1"]
     assert dict(phases[0].levels) == {"d0_t": 0, "d0_f": 0, "d1_t": 0, "d1_f": 0, "ack_in": 1}
     assert dict(phases[-1].levels)["ack_in"] == 0
 
@@ -74,7 +79,7 @@ def _gates():
     return handshake.Network(read_netlist(CASES / "handshake_gates.v"), block_netlist.load_table())
 
 
-def test_evaluator_holds_and_weighs_as_worked_by_hand():
+def test_evaluator_holds_and_weighs_as_in_a_worked_table():
     # (a, b, c) -> (TH22 of a and b, TH23W2 with a of weight 2)
     table = [
         ((0, 0, 0), (0, 0)),
@@ -180,8 +185,8 @@ def test_acknowledge_just_inside_the_bound_passes_and_just_past_fails(tmp_path, 
 def test_written_netlist_passes(tmp_path):
     result = handshake.check(WRITTEN, WRITTEN, tmp_path)
     assert result.passed, _lines(result)
-    assert len(result.phases) == 32
-    assert _lines(result).endswith("handshake: PASS, all 32 phases agree")
+    assert len(result.phases) == 46
+    assert _lines(result).endswith("handshake: PASS, all 46 phases agree")
 
 
 def test_routed_case_with_taps_fillers_and_renamed_nets_passes(tmp_path):
@@ -229,13 +234,13 @@ def test_unknown_output_disagrees(level):
 
 @pytest.mark.parametrize("fault, line", [
     ("block_register_ignores_request.patch", "19 null before taken: no ack_out edge expected, outputs q0_t=0 q0_f=0"),
-    ("block_or_completion.patch", "27 data d0=1: no ack_out edge expected, outputs q0_t=1 q0_f=0 q1_t=0 q1_f=0 "
+    ("block_or_completion.patch", "40 data d0=0: no ack_out edge expected, outputs q0_t=0 q0_f=1 q1_t=0 q1_f=0 "
                                   "ack_out=0, DISAGREES"),
 ])
 def test_orderings_catch_what_the_normal_cycle_misses(tmp_path, fault, line):
     result = handshake.check(_patched(tmp_path, fault), WRITTEN, tmp_path / "work", compare=False)
     failing = [phase.line for phase in result.phases if not phase.agrees]
-    assert len(failing) == 1 and failing[0].startswith(line), failing
+    assert failing and any(found.startswith(line) for found in failing), failing
 
 
 def test_comparison_runs_first_and_stops_the_check(tmp_path):
@@ -275,7 +280,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 def test_command_passes_on_the_written_netlist(capsys):
     assert handshake.main(["--netlist", str(WRITTEN), "--written", str(WRITTEN)]) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "handshake: PASS, all 32 phases agree"
+    assert capsys.readouterr().out.splitlines()[-1] == "handshake: PASS, all 46 phases agree"
 
 
 def test_routed_block_handshake():
@@ -388,3 +393,28 @@ def test_patched_written_netlist_breaks_the_contract(tmp_path, capsys, fault, me
     patched = _patched(tmp_path, fault)
     assert handshake.main(["--netlist", str(patched), "--written", str(patched)]) == 1
     assert message in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case, message", [
+    ("handshake_completion_one_bit.v", "ack_out is 1"),
+    ("handshake_true_rail_without_request.v", "q1 took DATA while ack_in asked for NULL"),
+])
+def test_faults_that_the_orderings_reach(tmp_path, capsys, case, message):
+    # Each passed the first plan, which moved one pair ahead of the others and held with one value only
+    netlist = CASES / case
+    assert handshake.main(["--netlist", str(netlist), "--written", str(netlist)]) == 1
+    assert message in capsys.readouterr().out
+    result = handshake.check(netlist, WRITTEN, tmp_path, compare=False)
+    assert not result.passed and any(not phase.agrees for phase in result.phases)
+
+
+def test_output_data_before_any_input_data_fails(tmp_path):
+    function = handshake.read_function(_function(tmp_path, REGISTER), ["d0"], ["q0_t", "q0_f", "ack_out"])
+    phases = [_phase("clear", **NULL_IN, ack_in=1)]
+    with pytest.raises(BenchError, match="q0 holds DATA before its inputs have had any"):
+        handshake.contract(phases, [{"q0_t": 1, "q0_f": 0, "ack_out": 0}], function)
+
+
+def test_output_rail_without_partner_fails(tmp_path):
+    with pytest.raises(BenchError, match="q1_t have no partner rail"):
+        handshake.read_function(_function(tmp_path, REGISTER), ["d0"], ["q0_t", "q0_f", "q1_t", "ack_out"])

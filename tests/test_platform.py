@@ -59,6 +59,7 @@ def test_merge_of_the_committed_lefs_has_every_cell():
 @pytest.mark.parametrize("site, cell, message", [
     (SITE, "VERSION 5.7 ;\nEND LIBRARY\n", "no MACRO"),
     (SITE, "MACRO cell_a\n  CLASS CORE ;\nEND cell_b\n", "no MACRO"),
+    (SITE, _macro("cell_a") + _macro("cell_b"), "2 MACRO blocks"),
     (SITE.replace("SITE nelvet7t", "SITE_X"), _macro("cell_a"), "no SITE"),
     (SITE.replace("END LIBRARY\n", ""), _macro("cell_a"), "one END LIBRARY line, found 0"),
     (SITE + "END LIBRARY\n", _macro("cell_a"), "one END LIBRARY line, found 2"),

@@ -11,16 +11,9 @@ export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds)) $(ADDITIONAL_GD
 export DONT_USE_CELLS ?=
 export FILL_CELLS = nelvet__fill1
 
-# The netlist is mapped already, so the synthesis settings are never used; the flow
-# still reads them.
-export TIEHI_CELL_AND_PORT = nelvet__inv_1 Y
-export TIELO_CELL_AND_PORT = nelvet__inv_1 Y
-export MIN_BUF_CELL_AND_PORTS = nelvet__inv_1 A Y
-export ABC_DRIVER_CELL = nelvet__inv_1
-export ABC_LOAD_IN_FF = 1
-export LATCH_MAP_FILE =
-export CLKGATE_MAP_FILE =
-export ADDER_MAP_FILE =
+# The library has no buffer and no tie cell yet, so the platform takes mapped netlists
+# only (SYNTH_NETLIST_FILES) and names no cell for synthesis or tie repair.
+export SKIP_REPAIR_TIE_FANOUT ?= 1
 
 # Floorplan
 export PLACE_SITE = nelvet7t

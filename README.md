@@ -6,7 +6,7 @@ nelvet is an open standard-cell library for clockless null-convention logic (NCL
 
 | command | what it does |
 |---|---|
-| `make` | sets up `.venv` from `requirements.txt` and builds every view into `build/` (GDS, LEF, extracted netlists, Liberty, Verilog) |
+| `make` | sets up `.venv` from `requirements.txt`, builds every view into `build/` (GDS, LEF, extracted netlists, Liberty, Verilog) and the routed block, which needs OpenROAD-flow-scripts |
 | `make lib` | characterises every cell at the corners that carry Liberty, `CORES` ngspice processes at once (default 2) |
 | `make check` | the test command: runs `make`, pytest and `signoff run signoff/nelvet.toml`, then prints `signoff/pending` |
 | `make block` | assembles the OpenROAD-flow-scripts platform in `build/platform/nelvet/` (`make platform`) and places and routes the block into `build/block/`, with its figures in `build/block/figures.txt` |
@@ -33,15 +33,15 @@ Each cell has a generator, `layout/<cell>.py`, that reads the device sizes from 
 
 ## Routed block
 
-`block/nelvet_block.v` is a mapped netlist of our cells, written directly rather than synthesised, and `block/README.md` gives its ports, function and handshake. `make block` builds an OpenROAD-flow-scripts platform in `build/platform/nelvet/` from our own files in `block/platform/` (flow settings, tap and power grid scripts), the track file written from the row template (`layout/platform_tracks.py`), the cells as now built (one merged LEF, the tt Liberty and the GDS) and, from `$FLOW_HOME/platforms/sky130hd`, the kit's technology LEF, RC settings and KLayout layer map. It then runs the flow on `block/config.mk` in `build/block/work/` and copies `6_final.odb`, `6_final.gds` and `6_final.v` to `build/block/`, where signoff's `routed` check reads them. The same platform serves any other design. For the block itself, from the repository's root:
+`block/nelvet_block.v` is a mapped netlist of our cells, written directly rather than synthesised, and `block/README.md` gives its ports, function and handshake. `make block` builds an OpenROAD-flow-scripts platform in `build/platform/nelvet/` from our own files in `block/platform/` (flow settings, tap and power grid scripts), the track file written from the row template (`layout/platform_tracks.py`), the cells as now built (one merged LEF, the tt Liberty and the GDS) and, from `$FLOW_HOME/platforms/sky130hd`, the kit's technology LEF, RC settings and KLayout layer map. It then runs the flow on `block/config.mk` in `build/block/work/` and copies `6_final.odb`, `6_final.gds` and `6_final.v` to `build/block/`, where signoff's `routed` check reads them. The platform takes any mapped netlist of our cells, because the library has no buffer or tie cell for synthesis yet. For the block itself, from the repository's root:
 
     make platform
     mkdir -p build/flow && make -C build/flow -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk \
         PLATFORM_DIR=$PWD/build/platform/nelvet
 
-The flow writes its logs, reports and results under the folder it runs in (`build/flow/` here), and gives the same block as `make block`.
+The flow writes its logs, reports and results under the folder it runs in (`build/flow/` here). On 7625792 this gave the same `6_final.v` and the same figures as `make block`.
 
-The netlist is not synthesised, and nothing in it may be buffered, resized or removed, because the gates hold their state through their own feedback. Every instance and net is dont_touch from the power grid on (`block/dont_touch.tcl`). The library has no buffer yet, and the flow's resizer and clock tree steps stop at once without one, so `block/as_written.tcl` and `block/no_clock.tcl` replace them with a message. Taps are placed at the kit's latch-up distance and FILL1 closes every gap in the rows. A detailed route that leaves a violation stops the build (`nelvet/route_report.py`).
+The netlist is not synthesised, and nothing in it may be buffered, resized or removed, because the gates hold their state through their own feedback. Every instance and signal net is dont_touch from the power grid on (`block/dont_touch.tcl`). The library has no buffer yet, and the flow's resizer and clock tree steps stop at once without one, so `block/as_written.tcl` replaces the repair steps with a check that no net breaks its slew or capacitance limit, and `block/no_clock.tcl` replaces clock tree synthesis with a message. Taps are placed at the kit's latch-up distance and FILL1 closes every gap in the rows. A detailed route that leaves a violation stops the build (`nelvet/route_report.py`), and so does a pin of the routed database on no net, supply pins included (`nelvet/block_figures.py`, which writes the figures in `build/block/figures.txt`).
 
 `benches/block_netlist.py` compares the routed netlist with the written one, and `benches/handshake.py` runs the routed netlist in Icarus Verilog with the cells' models through every input value under the four-phase handshake, against the written netlist evaluated gate by gate and against the block's function (`block/function.toml`).
 

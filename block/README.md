@@ -37,7 +37,7 @@ The block follows the four-phase NCL handshake with both of its neighbours:
 
 The register has no reset. At power-up it is cleared by NULL on the inputs with `ack_in` high, as a next stage that holds DATA leaves it.
 
-`benches/handshake.py` runs the routed netlist (`build/block/6_final.v`) in Icarus Verilog with the cells' Verilog models and their specify delays. It plays both neighbours through the clear, every DATA value of the two bits in turn, and three orderings that test the hold: NULL arriving before `ack_in` rises, DATA arriving before `ack_in` falls, and DATA on one bit alone, which must not complete the stage. After each phase the outputs and `ack_out` are compared with the written netlist evaluated gate by gate from `cells/cells.toml`, and the written netlist is held to the function and to the handshake: an output pair goes to DATA only while `ack_in` is low and to NULL only while it is high, and `ack_out` falls exactly when every output pair holds DATA and rises exactly when every one is NULL. Each wait is a bound of steps, each one and a half times the slowest specify delay, and an acknowledge that does not come within it fails. `benches/block_netlist.py` first compares the routed netlist with the written one, instance by instance and net by net, leaving out taps and fillers.
+`benches/handshake.py` runs the routed netlist (`build/block/6_final.v`) in Icarus Verilog with the cells' Verilog models and their specify delays. It plays both neighbours through the clear, every DATA value of the two bits in turn, and orderings that test the hold and the completion. NULL arrives before `ack_in` rises and DATA before it falls, once with every true rail and once with every false rail, and each bit in turn arrives last and leaves last, which must hold `ack_out` until it does (46 phases in all). After each phase the outputs and `ack_out` are compared with the written netlist evaluated gate by gate from `cells/cells.toml`, and the written netlist is held to the function and to the handshake: an output pair goes to DATA only while `ack_in` is low and to NULL only while it is high, and `ack_out` falls exactly when every output pair holds DATA and rises exactly when every one is NULL. Each wait is a bound of steps, each one and a half times the slowest specify delay, and an acknowledge that does not come within it fails. `benches/block_netlist.py` first compares the routed netlist with the written one, instance by instance and net by net, leaving out taps and fillers.
 
 ## Flow settings
 
@@ -45,9 +45,9 @@ The register has no reset. At power-up it is cleared by NULL on the inputs with 
 |---|---|
 | `config.mk` | the design's flow configuration: the netlist in place of synthesis, the die, and the steps that are skipped |
 | `nelvet_block.sdc` | empty, because the block has no clock |
-| `as_written.tcl` | replaces the resizer's repair steps with a message, because they stop on a library with no buffer |
-| `dont_touch.tcl` | marks every instance and net dont_touch once the power grid has joined their supply pins |
-| `no_clock.tcl` | replaces clock tree synthesis with a message, because the block has no clock |
+| `as_written.tcl` | replaces the resizer's repair steps, which stop on a library with no buffer, with a check that no net breaks its slew or capacitance limit |
+| `dont_touch.tcl` | marks every instance and signal net dont_touch once the power grid has joined their supply pins |
+| `no_clock.tcl` | replaces clock tree synthesis with a message, because the block has no clock, and refuses an SDC with a clock |
 | `platform/` | the platform's own files: flow settings, tap placement, power grid, routing layers and the default via |
 
 The die is 8 rows of 121 sites. With taps every 13.8 um in the checkerboard that the kit's own platform uses, the first and last rows have only 30 sites between taps, and the wide cells (31 to 36 sites) fit only the inner rows. The power grid puts the met1 rails on every row at the 2.38 um pitch and straps them with met4 every 20.24 um.
