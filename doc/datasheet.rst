@@ -1139,8 +1139,8 @@ The hysteresis bench sweeps the tied inputs, as for INV_1, and then each input a
 (review case S2): every side state that lets the input set the gate on its rise and
 reset it on its fall is swept, and the bench gives the least V_up - V_down of any one
 input and the lowest and highest threshold of all. The figures below are signoff's, on
-the extracted layouts, from the CI run of a7f37f3. Swing is the greatest distance of Y
-from its rail over every static and hold state, in % of Vdd.
+the extracted layouts, from the CI run of a7f37f3 (3290dcc gave the same). Swing is the
+greatest distance of Y from its rail over every static and hold state, in % of Vdd.
 
 .. list-table:: TH22_1, mV (limits: hysteresis at least 50, thresholds 50 to 450, swing at most 2%)
    :header-rows: 1
@@ -1229,7 +1229,7 @@ Mismatch
 ~~~~~~~~
 
 Thirty fixed-seed samples at each corner, from the tied sweep as for INV_1 (CI run of
-a7f37f3):
+a7f37f3; 3290dcc gave the same):
 
 .. list-table:: Range over 30 samples (mV) and samples outside the limit
    :header-rows: 1
@@ -1562,8 +1562,7 @@ register of four TH22_1, per-bit completion by TH23W2_1 with B and C tied (A + B
 TH22_1 joining the two bits, INV_1 giving the acknowledge out and STINV_1 conditioning
 the acknowledge that comes in. ``block/README.md`` gives its ports, function and
 handshake. The figures below are ``build/block/figures.txt`` (``nelvet/block_figures.py``)
-from ``make block`` on a7f37f3, which routed the same cells as the commit of the Build
-section's run.
+from the CI run of 3290dcc. ``make block`` on a7f37f3 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -1592,23 +1591,23 @@ Magic's and KLayout's DRC on the merged GDS and LVS of all 132 devices.
 
 .. figure:: block/nelvet_block.png
 
-   The routed block (``make block-picture``, ``layout/block_picture.py``, from the GDS of
-   the same run). The met4 power straps run across the rows. The cells' outline layer
-   (areaid.standardc) is hidden, because it would frame each of the 681 fillers.
+   The routed block (``layout/block_picture.py``, as ``make block-picture`` runs it), from
+   the GDS of a run of the flow on the cells of a7f37f3 whose figures are the ones above.
+   The met4 power straps run across the rows. The cells' outline layer (areaid.standardc)
+   is hidden, because it would frame each of the 681 fillers.
 
 Build
 -----
 
 ``make check`` prints the time of each stage. The times below are from ``.ci/run`` on
-a clean clone of commit c62a489, held to two cores with ``taskset -c 0,1``. The
+a clean clone of commit 3290dcc, held to two cores with ``taskset -c 0,1``. The
 characterisation stage probes and characterises the four logic cells at tt and ss, two
-ngspice processes at once. Most of the sign-off stage is the specification rows
-(1,678 s), and most of that the 480 mismatch runs of the hysteresis bench. A sampled run
-takes 1.6 to 1.7 s of CPU for INV_1, 4.1 to 4.3 s for STINV_1, about 3.4 s for TH22_1
-and 5.5 to 10 s for TH23W2_1 (runs at tt and sf_n40 timed outside signoff), so the
-threshold gates alone add about 11 minutes of two cores. The four planted faults take
-161 s. The sign-off stage is now well past its budget of 22 minutes, and the whole run
-takes 39 of the planned 45 minutes.
+ngspice processes at once. The block stage assembles the platform and runs the flow, of
+which detailed routing takes most. Most of the sign-off stage is the specification rows
+(1,438 s), and most of that the 480 mismatch runs of the hysteresis bench: the runs of
+each cell spanned 213 s (INV_1), 389 s (STINV_1), 315 s (TH22_1) and 479 s (TH23W2_1).
+The nine planted faults take 138 s and the routed check 34 s. The sign-off stage is past
+its budget of 22 minutes, and the whole run takes 35 of the planned 45 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1617,23 +1616,26 @@ takes 39 of the planned 45 minutes.
      - time (s)
      - budget (s)
    * - environment
-     - 37
+     - 34
      - 120
    * - layout, LEF
-     - 65
+     - 66
      - 180 (with extraction)
    * - extraction
      - 4
      -
    * - characterisation
-     - 228
+     - 192
      - 600
+   * - block
+     - 76
+     - 240
    * - pytest
-     - 186
+     - 170
      - 240
    * - signoff run
-     - 1,842
+     - 1,578
      - 1,320
    * - whole run
-     - 2,362
+     - 2,120
      - 2,700
