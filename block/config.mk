@@ -22,7 +22,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP = 1
 # The library has no antenna diode. The flow's check_antennas still runs after routing,
-# and the block is small enough that it finds nothing (ANT-0001, ANT-0002 in the flow log).
+# and finds no violation in this block (ANT-0001, ANT-0002 in the flow log).
 export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export TNS_END_PERCENT = 0
