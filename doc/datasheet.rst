@@ -35,6 +35,10 @@ corners carry no Liberty, but logic and the static benches must hold there too.
      - 0.50 V
      - none
 
+The hysteresis margin is signed off at these four corners only. It is smallest at fs
+and 25 C, which is not among them. There STINV_1 keeps far less than 50 mV, and a
+mismatch sample can lose its hysteresis altogether.
+
 Devices
 -------
 
@@ -620,8 +624,10 @@ STINV_1
 M6 are several times wider than the input devices, so that M5 and M6 act as diodes
 and M3 as a switch, which are the assumptions behind eqs. (7), (8), (11) and (12) of
 the reference. It is the cell that the model tool will be compared with, and the
-library's input for slow sensor signals, because it is the one cell whose thresholds
-keep their limits in every mismatch sample. Its ports are those of INV_1.
+library's input for slow sensor signals. Its thresholds keep their limits in each of
+the 30 fixed-seed mismatch samples at the four corners, but fresh draws can put V_up
+above 450 mV at fs -40 C and V_down below 50 mV at sf -40 C. Its ports are those of
+INV_1.
 
 .. list-table:: STINV_1 device sizes (``cells/nelvet__stinv_1.spice``), every L 0.15 um
    :header-rows: 1
@@ -673,17 +679,17 @@ Sizing
 ~~~~~~
 
 The limits bind at the skewed cold corners: V_up at fs -40 C, V_down at sf -40 C and
-the hysteresis at fs -40 C. Doubling one device of a schematic with two fingers of
-0.78 um (p) or 0.53 um (n) on every device moves V_up at fs -40 C by +11.6 mV (M1),
--11.5 mV (M2), -9.6 mV (M3), +10.2 mV (M4), +0.1 mV (M5) and -2.2 mV (M6). With M3
-and M4 in equal fingers and one finger width for every n device and one for every p
-device, no drawable sizing kept V_up at fs under 450 mV (82 sizings, the best
-452.8 mV at 15 sites, and 448.6 mV at 29 sites with 24 fingers of M5 and M6). M4
-therefore has two fingers of 0.42 um under ten of M3, and the generator lets a device
-have fewer fingers than its partner on the same gate columns. Every other finger is
-as wide as the template allows, because the kit's models give a narrow finger a
-larger corner shift, and at fs and sf that moves both thresholds towards their
-limits (a sweep of the finger widths from 0.42 um to 0.78 um moved each threshold
+the hysteresis at fs -40 C, the least of any signed-off corner. Doubling one device of
+a schematic with two fingers of 0.78 um (p) or 0.53 um (n) on every device moves V_up
+at fs -40 C by +11.6 mV (M1), -11.5 mV (M2), -9.6 mV (M3), +10.2 mV (M4), +0.1 mV (M5)
+and -2.2 mV (M6). With M3 and M4 in equal fingers and one finger width for every n
+device and one for every p device, no drawable sizing kept V_up at fs under 450 mV (82
+sizings, the best 452.8 mV at 15 sites, and 448.6 mV at 29 sites with 24 fingers of M5
+and M6). M4 therefore has two fingers of 0.42 um under ten of M3, and the generator
+lets a device have fewer fingers than its partner on the same gate columns. Every other
+finger is as wide as the template allows, because the kit's models give a narrow finger
+a larger corner shift, and at fs and sf that moves both thresholds towards their limits
+(a sweep of the finger widths from 0.42 um to 0.78 um moved each threshold
 monotonically, and the widest was best at both corners).
 
 The sizes were then chosen on extracted layouts under mismatch. Each candidate below
@@ -1342,11 +1348,11 @@ that sees delays up to that much longer than Liberty's at ss.
      - 8.91, 9.61
 
 The cell leakage is 4.35 pW (TH22_1) and 3.77 pW (TH23W2_1) at tt, averaged over the
-leakage states, and 0.41 fW and 0.31 fW at ss. In CI signoff's arcs check agrees with
-every table at tt. At ss it disagrees on eight delay points of TH23W2_1's B rising with
-C high (Liberty 8% fast) and on four leakage states of a fraction of an aW, where the
-operating point comes from ngspice's pseudo-transient; they are listed on
-``signoff/pending``.
+leakage states, and 0.41 fW and 0.31 fW at ss. signoff's arcs check fails on the arcs
+that ``signoff/pending`` lists with their figures. At tt that is the energy of TH22_1's
+Y when A rises with B high and Y held high (``nelvet:arcs:nelvet__th22_1/tt/energy/Y``).
+At ss it is four held leakage states of a fraction of an aW, A&!B&Y and !A&B&!Y of
+TH22_1 and A&B&C and A&!B&C of TH23W2_1.
 
 Supply current
 ~~~~~~~~~~~~~~

@@ -542,3 +542,9 @@ Later findings
        of every device, and the netlist comparison. The fillers' supply pins were read
        from ``build/block/6_final.odb`` with openroad once (0 of 681 open); no test holds
        them.
+   * - L27
+     - (found in the project, issue 27) The datasheet overstated STINV_1's mismatch margin
+       and least hysteresis, and named stale arc misses.
+     - degrades a figure
+     - The three statements now match the runs and ``signoff/pending``.
+     - No test holds the text.
