@@ -546,5 +546,5 @@ Later findings
      - (found in the project, issue 27) The datasheet overstated STINV_1's mismatch margin
        and least hysteresis, and named stale arc misses.
      - degrades a figure
-     - The three statements now match the runs and ``signoff/pending``.
-     - No test holds the text.
+     - Corrected.
+     - The arcs and spec checks in CI on 9aacd04. No test holds the text.
